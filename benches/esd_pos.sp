@@ -1,0 +1,25 @@
+gimclamp +2 kV HBM-equivalent stress into the unpowered RF pad
+.include spice/gimclamp_front_end.spice
+.include spice/gimclamp_lna.spice
+
+* HBM NETWORK
+* 100 pF charged to 2 kV, 1500 ohm, and 8.9 uH for a 10.0 ns 10-90% rise into a short.
+* The tester has no other source, and VDD sees only the chip's own decoupling and wiring.
+chbm charge 0 100p ic=2000
+lhbm charge series 8.9u
+rhbm series rfin 1500
+
+* DUT
+* IREF floats and RFOUT carries only the replica's gate pair and its bias resistor.
+xdut rfin rfout iref vdd 0 gimclamp_front_end
+rreplica_bias rfout 0 50k
+xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+
+.save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source)
+.tran 0.1n 1.5u 0 0.5n uic
+
+.meas tran vpad_peak_v max v(rfin)
+.meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))')
+.meas tran vdd_peak_v max v(vdd)
+.end

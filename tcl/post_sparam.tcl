@@ -1,0 +1,39 @@
+source [file join [file dirname [info script]] rfmeas.tcl]
+
+set run_dir $::env(SIGNOFF_DIR)
+set band_low 2.400e9
+set band_high 2.4835e9
+
+# GAIN AND MATCH
+# Port 1 is a 1 V EMF behind 50 ohm, so v(rfout) is the gain from the EMF.
+set ac [rfmeas::read_table [file join $run_dir ac.txt]]
+set frequencies [rfmeas::column $ac frequency]
+set pad [rfmeas::column $ac v(rfin)]
+set replica [rfmeas::column $ac v(rfout)]
+set gains {}
+set reflections {}
+foreach row [rfmeas::band $frequencies $band_low $band_high] {
+    set v_pad [lindex $pad $row]
+    set impedance [rfmeas::cdiv [rfmeas::cmul [rfmeas::cx 50.0] $v_pad] [rfmeas::csub [rfmeas::cx 1.0] $v_pad]]
+    lappend reflections [rfmeas::db20 [rfmeas::cabs [rfmeas::gamma $impedance]]]
+    lappend gains [expr {[rfmeas::db20 [rfmeas::cabs [lindex $replica $row]]] - 6.0}]
+}
+
+# STABILITY
+set sp [rfmeas::read_table [file join $run_dir sp.txt]]
+set sweep [rfmeas::column $sp frequency]
+if {[lindex $sweep 0] > 10.0e6 * 1.001 || [lindex $sweep end] < 20.0e9} {
+    error "post_sparam: the .sp sweep covers [lindex $sweep 0] to [lindex $sweep end] Hz, not 10 MHz to 20 GHz"
+}
+set s11 [rfmeas::column $sp s_1_1]
+set s12 [rfmeas::column $sp s_1_2]
+set s21 [rfmeas::column $sp s_2_1]
+set s22 [rfmeas::column $sp s_2_2]
+set mus {}
+foreach row [rfmeas::band $sweep 10.0e6 20.0e9] {
+    lappend mus [rfmeas::mu [lindex $s11 $row] [lindex $s12 $row] [lindex $s21 $row] [lindex $s22 $row]]
+}
+
+rfmeas::report gain_db [rfmeas::worst $gains min]
+rfmeas::report s11_db [rfmeas::worst $reflections max]
+rfmeas::report mu_min [rfmeas::worst $mus min]
