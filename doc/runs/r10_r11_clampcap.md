@@ -10,7 +10,7 @@ in 20 fingers with the kit's stripe junction formulas.
 
 `signoff sim signoff/gimclamp.toml clampcap --corner tt` runs benches/clampcap.sp and then
 tcl/post_clampcap.tcl. The deck builds the front end's pad node without the LNA (0.25 ohm pad
-wiring, 10 fF of clamp wiring, both clamps, and 0.1 ohm on the clamp_n return), holds VDD at
+wiring, 10 fF of clamp wiring, 0.19 ohm of contact resistance and both clamps, and 0.1 ohm on the clamp_n return), holds VDD at
 1.2 V from a DC source and the pad at 0 V, and drives each of three ports with 1 V AC. The post
 script takes Im(Y11)/(2 pi f) at 2.44 GHz. All figures are from the schematic at tt, 27 C.
 

@@ -15,27 +15,27 @@ tt, 1.2 V, 27 C with the kit's models, the same options as the signoff configura
 other blocks from spice/. It runs outside CI and takes about a minute. Every figure is from the
 schematic.
 
-The front end held no contact resistance in series with the clamps when this ran (see below).
+The front end carries 0.19 ohm of contact and spreading resistance in series with each clamp
+(about 20 ohm an island), and the ESD decks run for 1.5 us.
 
 ## Results
 
 | devices per clamp | vpad_peak_v, +2 kV (V) | vpad_peak_v, -2 kV (V) | vdd_peak_v, +2 kV (V) |
 |---|---|---|---|
-| 1 | 10.781 | 11.597 | 1.906 |
-| 10 | 4.745 | 3.078 | 1.902 |
-| 105 | 3.359 | 1.583 | 1.888 |
-| 210 | 3.291 | 1.509 | 1.889 |
+| 1 | 10.991 | 11.820 | 2.771 |
+| 10 | 4.974 | 3.307 | 2.659 |
+| 105 | 3.587 | 1.813 | 2.460 |
+| 210 | 3.519 | 1.738 | 2.457 |
 
 - One device per clamp gives a pad near 11 V, which is the model's linear junction and not
   silicon. A waffle that extracts as one device would fail both rows.
 - From 105 to 210 devices the peak moves by under 0.08 V, so the product split sits where the
   instance count has little left to give. The 105-island figure is the one the benches report.
-- VDD hardly moves with the split, because the rail clamp and the VDD bus set it.
+- vdd_peak_v is set late in the run. The rail clamp releases while some HBM charge is left, and
+  VDD then drifts up on its decoupling. The figure moves little with the split.
 
 ## Open items
 
-- Contact and spreading resistance (about 20 ohm an island, 0.19 ohm a clamp) is not yet in the
-  front end. A scratch copy of the signoff decks with 0.19 ohm in series with each clamp gave
-  3.587 V (+2 kV) and 1.813 V (-2 kV) at 27 C for 105 islands. The table must be run again
-  when the front end carries it.
-- The extracted device count of the 0.2 layout is still to be checked against this table.
+- The extracted device count of the 0.2 layout is still to be checked against this table. The
+  second review's case S1 (doc/design_review.rst) says that a legal ring splits each island into
+  four devices, which would move this table toward the 210 row or beyond.
