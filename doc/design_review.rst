@@ -47,8 +47,9 @@ are in doc/runs/, each naming the bench and corner that made it.
      - clamp_n holds the whole positive pad peak from drain to source with its gate off, beyond
        the card's 1.6 V and the process's breakdown. PSP shows neither punch-through nor snapback.
      - medium
-     - See S2, which reopens this finding.
-     - esd_pos prints the pad peak, which is clamp_n's drain-source voltage.
+     - Reopened by S2. clamp_n now has L = 0.5 um.
+     - esd_pos prints the pad peak, which is clamp_n's drain-source voltage (3.59 V at 27 C and
+       3.83 V at 85 C, doc/runs/r3_esd_temperature.md).
    * - R5
      - With a 1 us trigger time constant a 1 us power-up turns the clamp on hard for microseconds.
      - low
@@ -60,14 +61,17 @@ are in doc/runs/, each naming the bench and corner that made it.
        of saturation, and DIBL moves the mirror ratio.
      - medium
      - The bias stacks a unit of M2 over the mirror unit, and M2 is wider than M1.
-     - sparam prints the operating points of M1, M2 and the bias unit at every corner,
-       recorded in doc/runs/r6_operating_points.md.
+     - sparam prints the operating points of M1, M2 and the bias unit at every corner and on
+       the 30 slow samples, recorded in doc/runs/r6_operating_point.md. The unit's M2 runs in
+       triode at tt and fast, so the ratio moves from 46.5 to 50.2 between corners. Both sides
+       match at slow, where M1 sits 74 mV above its vdsat.
    * - R7
      - At a -30 dBm tone the output swings into M2's triode edge and the transient gain is read at
        the compression knee.
      - medium
      - Rq loads the tank to a Q near 5, and the transient tone is -40 dBm.
-     - tran at tt and fast with -50, -45 and -40 dBm, recorded in doc/runs/r7_tran_level.md.
+     - tran at tt and fast with -50, -45 and -40 dBm, recorded in doc/runs/r7_tone_level.md.
+       The three gains agree within 0.01 dB and with sparam within 0.06 dB.
    * - R8
      - A 50 ohm port at the replica gate pulls its bias to 0 V and loads the tank, so S21 reads
        far below the real gain.
@@ -123,5 +127,11 @@ are in doc/runs/, each naming the bench and corner that made it.
        back first, it takes the current in small unballasted islands, although no snapback is
        relied on. PSP shows neither effect, so esd_positive passes regardless.
      - high
-     - See the note on the clamp_n gate length below.
-     - esd_pos prints vpad_peak_v, which is clamp_n's drain-source voltage.
+     - Partly fixed. clamp_n has L = 0.5 um, which costs 0.04 fF of pad capacitance and 5 mV on
+       the negative zap, and removes the short-channel part of the breakdown. The kit's process
+       specification gives a BVDSS of 2.0 V minimum only for W/L = 10/0.13 um, as a 10 nA/um
+       leakage criterion, and no figure for longer channels, snapback or pulses. The positive
+       peak of 3.6 to 3.8 V can't be budgeted under 2.0 V, because clamp_p's forward drop and
+       the rail clamp alone take about 3 V at 1.33 A. The case stays open.
+     - esd_pos prints vpad_peak_v, which is clamp_n's drain-source voltage. Listed in
+       signoff/pending as clamp_n_breakdown.

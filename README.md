@@ -49,7 +49,25 @@ count.
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure is from the schematic (no layout is drawn yet), from the `signoff sim` run of the
+named bench at tt with signoff/gimclamp.toml. doc/datasheet.md has the corners.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 15.74 dB | sparam, tt |
+| noise figure, worst in band | at most 4.0 dB | 1.43 dB | noise, tt |
+| S11, worst in band | at most -10 dB | -21.1 dB | sparam, tt |
+| stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | sparam, tt |
+| whole front end from power-up, gain at -40 dBm | at least 10 dB | 15.86 dB | tran, tt |
+| supply power at 1.2 V | at most 7.5 mW | 5.34 mW | tran, tt |
+| pad clamp capacitance at 2.44 GHz | at most 250 fF | 200.7 fF | clampcap, tt |
+| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.59 V, 3.83 V | esd_pos, tt |
+| pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.81 V, 1.93 V | esd_neg, tt |
+| waffle saving against stripe (stretch) | at least 20% | -14.9%, missed | clampcap, tt |
+
+The rail clamp leaks 7.56 uA 10 us after a 1 us ramp at the fast corner (limit 100 uA, ramp
+bench). The model rows wait for the Verilog-A model of Release 1.0, and every open item is
+listed in signoff/pending.
 
 ## Use
 
@@ -68,6 +86,15 @@ make             # runs every bench of the front end at typical and prints its t
 `make test` is the test command. It runs the Tcl measurement tests, checks that the generated
 clamp netlists are current, runs `signoff run signoff/gimclamp.toml` and prints the open items.
 `make r1` repeats the clamp split run of the design review outside CI.
+
+## Layout
+
+The layout comes with Release 0.2. The kit forbids 45 and 90 degree GatPoly bends over Activ
+(rule Gat.f) and contacts on GatPoly over Activ (Cnt.j), so a gate ring closed around an island
+inside one active area is not legal. The rings must turn their corners and join their gates over
+field oxide. Each island is then four devices of one side each, and the schematic's device
+count, width and capacitance will be redone from one small array taken through DRC, LVS and
+extraction.
 
 ## Documents
 
