@@ -6,7 +6,7 @@ BUILD   := build
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test tcltest clamps-check signoff pending runs r1 clean
+.PHONY: all typical test tcltest clamps-check signoff pending runs r1 crossings plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -43,10 +43,17 @@ pending:
 	@cat signoff/pending
 
 # RECORDED RUNS OUTSIDE CI
-runs: r1
+runs: r1 crossings
 
 r1:
 	tclsh scripts/r1_split.tcl
+
+crossings:
+	tclsh scripts/crossings.tcl
+
+# needs a whole signoff run first
+plots:
+	scripts/plots.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -85,7 +85,9 @@ make             # runs every bench of the front end at typical and prints its t
 
 `make test` is the test command. It runs the Tcl measurement tests, checks that the generated
 clamp netlists are current, runs `signoff run signoff/gimclamp.toml` and prints the open items.
-`make r1` repeats the clamp split run of the design review outside CI.
+`make r1` repeats the clamp split run of the design review and `make crossings` the runs at the
+crossings of supply, temperature and passives, both outside CI. `make plots` draws
+doc/plots/rf_corners.png from the last `signoff run` (it needs gnuplot).
 
 ## Layout
 

@@ -36,10 +36,13 @@ replica's gate, less 6 dB.
 | transient gain at -40 dBm (dB) | at least 10 | 15.86 | 15.21 | 15.06 | `tran` |
 | supply power (mW) | 7.5 at tt | 5.34 | 4.38 | 6.32 | `tran` |
 
-The floor of mu is set at low frequency, where the input is a nearly lossless capacitance and
+![Gain, S11, noise figure and mu at the three corners](plots/rf_corners.png)
+
+The plot is drawn by scripts/plots.sh from the sparam and noise runs of `signoff run`. The
+floor of mu is set at low frequency, where the input is a nearly lossless capacitance and
 mu is 1/|S22|, so the small margin there is not a sign of a resonance. The operating points at
-each corner are in doc/runs/r6_operating_point.md and the crossings of supply and temperature
-in doc/runs/lna_crossings.md.
+each corner are in doc/runs/r6_operating_point.md, and the crossings of supply, temperature and
+passives, where every row also holds, in doc/runs/crossings.md.
 
 ## Protection
 
