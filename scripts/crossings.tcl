@@ -5,6 +5,7 @@
 # markdown table of the figures. Outside CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts ngspice_run.tcl]
 set benches {sparam noise tran clampcap esd_pos esd_neg ramp}
 foreach {option value} $argv {
     switch -- $option {
@@ -85,17 +86,7 @@ proc swapped_run {bench corner temp from to} {
 
     set env(SPICE_USERINIT_DIR) [file join $out spice]
     set env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        puts stderr "crossings: ngspice failed in $folder: $message"
-        exit 1
-    }
-    set handle [open [file join $folder run.log] r]
-    set log [read $handle]
-    close $handle
-    if {[regexp -nocase {error|timestep too small} $log line]} {
-        puts stderr "crossings: $folder/run.log reports '$line'"
-        exit 1
-    }
+    set log [ngspice_run crossings $folder]
     set post [file join $root tcl post_$bench.tcl]
     if {[file exists $post]} {
         set env(SIGNOFF_DIR) $folder

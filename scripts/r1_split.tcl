@@ -6,6 +6,7 @@
 # Runs outside CI and prints a markdown table of vpad_peak_v.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts ngspice_run.tcl]
 set counts {1 10 105 210}
 set length_n {}
 set temp 27
@@ -69,17 +70,7 @@ proc run_bench {bench clamp_dir} {
     }
     close $init
     write_deck [file join $folder run.sp] $bench $clamp_dir
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        puts stderr "r1_split: ngspice failed in $folder: $message"
-        exit 1
-    }
-    set handle [open [file join $folder run.log] r]
-    set log [read $handle]
-    close $handle
-    if {[regexp -nocase {error|failed|timestep too small} $log line]} {
-        puts stderr "r1_split: $folder/run.log reports '$line'"
-        exit 1
-    }
+    set log [ngspice_run r1_split $folder]
     set figures [dict create]
     foreach name {vpad_peak_v vgs_m1_peak_v vdd_peak_v} {
         if {![regexp "\n$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
