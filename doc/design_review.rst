@@ -71,7 +71,7 @@ are in doc/runs/, each naming the bench and corner that made it.
      - medium
      - Rq loads the tank to a Q near 5, and the transient tone is -40 dBm.
      - tran at tt and fast with -50, -45 and -40 dBm, recorded in doc/runs/r7_tone_level.md.
-       The three gains agree within 0.01 dB and with sparam within 0.06 dB.
+       The three gains agree within 0.02 dB and with sparam within 0.06 dB.
    * - R8
      - A 50 ohm port at the replica gate pulls its bias to 0 V and loads the tank, so S21 reads
        far below the real gain.
@@ -128,10 +128,12 @@ are in doc/runs/, each naming the bench and corner that made it.
        relied on. PSP shows neither effect, so esd_positive passes regardless.
      - high
      - Partly fixed. clamp_n has L = 0.5 um, which costs 0.04 fF of pad capacitance and 5 mV on
-       the negative zap, and removes the short-channel part of the breakdown. The kit's process
+       the negative zap in clampcap and esd_neg runs. A longer channel is expected to remove the
+       punch-through part of the breakdown, which PSP can't show. The kit's process
        specification gives a BVDSS of 2.0 V minimum only for W/L = 10/0.13 um, as a 10 nA/um
        leakage criterion, and no figure for longer channels, snapback or pulses. The positive
-       peak of 3.6 to 3.8 V can't be budgeted under 2.0 V, because clamp_p's forward drop and
-       the rail clamp alone take about 3 V at 1.33 A. The case stays open.
+       peak of 3.6 to 3.8 V can't be budgeted under 2.0 V, because clamp_p's forward drop
+       (1.4 V in the budget) and the rail clamp (about 1.4 V at 1.33 A in a block run) already
+       take about 2.8 V. The case stays open.
      - esd_pos prints vpad_peak_v, which is clamp_n's drain-source voltage. Listed in
        signoff/pending as clamp_n_breakdown.

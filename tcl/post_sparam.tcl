@@ -14,7 +14,7 @@ set gains {}
 set reflections {}
 foreach row [rfmeas::band $frequencies $band_low $band_high] {
     set v_pad [lindex $pad $row]
-    set impedance [rfmeas::cdiv [rfmeas::cmul [rfmeas::cx 50.0] $v_pad] [rfmeas::csub [rfmeas::cx 1.0] $v_pad]]
+    set impedance [rfmeas::port_impedance $v_pad]
     lappend reflections [rfmeas::db20 [rfmeas::cabs [rfmeas::gamma $impedance]]]
     lappend gains [expr {[rfmeas::db20 [rfmeas::cabs [lindex $replica $row]]] - 6.0}]
 }

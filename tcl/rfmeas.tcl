@@ -134,6 +134,11 @@ proc rfmeas::gamma {impedance {reference 50.0}} {
     cdiv [csub $impedance [cx $reference]] [cadd $impedance [cx $reference]]
 }
 
+# Impedance at a port driven by a 1 V EMF behind a real source resistance, from the port voltage.
+proc rfmeas::port_impedance {port_voltage {source 50.0}} {
+    cdiv [cmul [cx $source] $port_voltage] [csub [cx 1.0] $port_voltage]
+}
+
 # Noise figure from the output noise density (V/rtHz) and the gain from source EMF to output.
 # The source is referred to 290 K whatever the circuit's temperature, so the deck must run
 # its source resistor at 290 K.

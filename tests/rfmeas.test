@@ -251,6 +251,11 @@ test gamma-2 {a 50 + j50 ohm load} -body {
     near_complex [rfmeas::gamma {50.0 50.0}] {0.2 0.4} 1e-12
 } -result 1
 
+test port-impedance-1 {a port at 2/3 V from 1 V behind 50 ohm is 100 ohm, at 1/3 V it is 25 ohm} -body {
+    list [near_complex [rfmeas::port_impedance {0.666666666667 0.0}] {100.0 0.0} 1e-6] \
+         [near_complex [rfmeas::port_impedance {0.333333333333 0.0}] {25.0 0.0} 1e-6]
+} -result {1 1}
+
 test db20-1 {one third is -9.54 dB and a factor of 10 is 20 dB} -body {
     list [near [rfmeas::db20 [expr {1.0/3.0}]] -9.5424 1e-4] [near [rfmeas::db20 10.0] 20.0 1e-12]
 } -result {1 1}

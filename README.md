@@ -94,9 +94,9 @@ doc/plots/rf_corners.png from the last `signoff run` (it needs gnuplot).
 The layout comes with Release 0.2. The kit forbids 45 and 90 degree GatPoly bends over Activ
 (rule Gat.f) and contacts on GatPoly over Activ (Cnt.j), so a gate ring closed around an island
 inside one active area is not legal. The rings must turn their corners and join their gates over
-field oxide. Each island is then four devices of one side each, and the schematic's device
-count, width and capacitance will be redone from one small array taken through DRC, LVS and
-extraction.
+field oxide. Each island would then extract as four devices of one side each, so the
+schematic's device count, width and capacitance will be redone from one small array taken
+through DRC, LVS and extraction.
 
 ## Documents
 
