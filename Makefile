@@ -5,8 +5,10 @@ BENCHES := sparam noise tran clampcap esd_pos esd_neg ramp
 BUILD   := build
 
 export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest clamps-check signoff pending runs r1 crossings plots clean
+.PHONY: all typical test tcltest layout signoff pending runs r1 crossings plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -18,25 +20,26 @@ typical:
 	@for bench in $(BENCHES); do cat $(BUILD)/signoff/gimclamp.sim.$$bench/spec/table.md; done
 
 # CI
-test: tcltest clamps-check signoff pending
+test: tcltest layout signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
 
-# The committed clamp netlists must be what the generator writes now.
-clamps-check:
-	@rm -rf $(BUILD)/clamps && mkdir -p $(BUILD)/clamps
-	tclsh tcl/gen_clamps.tcl -out $(BUILD)/clamps
-	@for file in gimclamp_clamp_n gimclamp_clamp_p gimclamp_clamp_n_stripe; do \
-	    diff -u spice/$$file.spice $(BUILD)/clamps/$$file.spice || { echo "$$file.spice is stale: run tclsh tcl/gen_clamps.tcl"; exit 1; }; \
-	done
+# DRAWN CORE
+layout:
+	@rm -rf $(BUILD)/gds $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gimclamp_core.tcl </dev/null
 
+# Every configuration runs whole. The main one goes last, after the drawn blocks.
 signoff:
 	@mkdir -p $(BUILD)
-	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
-	last=$$(tail -n 1 $(BUILD)/signoff.log); \
-	case "$$last" in *"SIGNOFF FAIL"*|*"SIGNOFF ERROR"*) exit 1;; esac; \
-	exit $$status
+	@status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+	    log=$(BUILD)/$$(basename $$config .toml).log; \
+	    signoff run $$config 2>&1 | tee $$log; code=$${PIPESTATUS[0]}; \
+	    last=$$(tail -n 1 $$log); \
+	    case "$$last" in *"SIGNOFF PASS"*|*"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

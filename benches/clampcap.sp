@@ -1,19 +1,12 @@
 gimclamp pad clamp capacitance at 2.44 GHz
-.include spice/gimclamp_front_end.spice
-.include spice/gimclamp_lna.spice
+.include spice/gimclamp_pad.spice
 
 * PAD NODE
-* The front end's pad node without the LNA: pad wiring, contact resistance, both
-* clamps and the clamp_n return. The pad's own metal is left out.
+* The front end's pad subcircuit alone, so the LNA is disconnected. The pad's own metal is
+* left out.
 vdd vdd 0 {vdd}
 vpad rfin 0 dc 0 ac 1
-xrpad rfin pad Rparasitic r=0.25
-xcpad pad 0 cparasitic c=10f
-xrcontact_p pad drain_p Rparasitic r=0.19
-xrcontact_n pad drain_n Rparasitic r=0.19
-xclamp_p drain_p vdd gimclamp_clamp_p
-xclamp_n drain_n vss_clamp gimclamp_clamp_n
-xrvss_clamp vss_clamp 0 Rparasitic r=0.1
+xpad rfin pad vdd 0 gimclamp_pad
 
 * WAFFLE AGAINST STRIPE
 vwaffle waffle 0 dc 0 ac 1

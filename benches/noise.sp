@@ -1,5 +1,6 @@
 gimclamp noise bench
 .include spice/gimclamp_front_end.spice
+.include spice/gimclamp_pad.spice
 .include spice/gimclamp_lna.spice
 .include benches/board.inc
 

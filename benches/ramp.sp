@@ -1,5 +1,6 @@
 * gimclamp supply ramp, rail clamp leakage and power-up surge
 .include spice/gimclamp_front_end.spice
+.include spice/gimclamp_pad.spice
 .include spice/gimclamp_lna.spice
 .include benches/board.inc
 

@@ -1,0 +1,17 @@
+.subckt gimclamp_pad RFIN PAD VDD VSS
+
+* PAD WIRING
+* Top metal from the bond pad to the clamps. The pad's own metal is not part of the IP.
+xrpad RFIN PAD Rparasitic r=0.25
+xcpad PAD VSS cparasitic c=10f
+
+* PAD CLAMPS
+* Contact and spreading resistance of the drain islands, about 20 ohm an island, 0.19 ohm
+* over the clamp. The drawn clamps extract without resistance, so it stays here.
+xrcontact_p PAD drain_p Rparasitic r=0.19
+xrcontact_n PAD drain_n Rparasitic r=0.19
+xclamp_p drain_p VDD gimclamp_clamp_p
+xclamp_n drain_n vss_clamp gimclamp_clamp_n
+xrvss_clamp vss_clamp VSS Rparasitic r=0.1
+
+.ends gimclamp_pad
