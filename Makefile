@@ -54,9 +54,13 @@ r1:
 crossings:
 	tclsh scripts/crossings.tcl
 
-# needs a whole signoff run first
+# PLOTS
+# rf_corners.png needs a whole signoff run first, the layout plots make layout.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
 plots:
 	scripts/plots.sh
+	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds doc/plots
 
 clean:
 	rm -rf $(BUILD)
