@@ -6,10 +6,10 @@ xrpad RFIN PAD Rparasitic r=0.25
 xcpad PAD VSS cparasitic c=10f
 
 * PAD CLAMPS
-* Contact and spreading resistance of the drain islands, about 20 ohm an island, 0.19 ohm
-* over the clamp. The drawn clamps extract without resistance, so it stays here.
-xrcontact_p PAD drain_p Rparasitic r=0.19
-xrcontact_n PAD drain_n Rparasitic r=0.19
+* Contact and spreading resistance of the drain islands, about 20 ohm an island, 0.15 ohm
+* over 132 islands. The drawn clamps extract without resistance, so it stays here.
+xrcontact_p PAD drain_p Rparasitic r=0.15
+xrcontact_n PAD drain_n Rparasitic r=0.15
 xclamp_p drain_p VDD gimclamp_clamp_p
 xclamp_n drain_n vss_clamp gimclamp_clamp_n
 xrvss_clamp vss_clamp VSS Rparasitic r=0.1
