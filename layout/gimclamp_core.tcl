@@ -69,7 +69,7 @@ proc waffle_geometry {length columns rows} {
     set frame [expr {$reach + 0.07}]         ;# inner edge of the poly frame
     dict create length $length columns $columns rows $rows pitch $pitch reach $reach \
         frame $frame frame_outer [expr {$frame + 0.40}] \
-        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] \
+        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] source_line 0.16 \
         x_last [expr {($columns - 1)*$pitch}] y_last [expr {($rows - 1)*$pitch}]
 }
 
@@ -144,15 +144,31 @@ proc waffle_poly {geometry} {
     }
 }
 
-# Source mesh over the whole array, frame and tap ring, with a 0.18 um gap round each drain pad.
+# Source lines through every row and column of source contacts, midway between drains, and a
+# Metal1 ring over the poly frame and the tap. Narrow lines keep the drain stacks far from
+# source metal, which sets most of the clamp's wiring capacitance.
 proc waffle_source_mesh {geometry} {
     dict with geometry {}
-    set outer $tap_outer
-    waffle_box paint metal1 [expr {-$outer}] [expr {-$outer}] [expr {$x_last + $outer}] [expr {$y_last + $outer}]
-    foreach row [index_list 0 $rows] {
-        foreach column [index_list 0 $columns] {
-            erase_square metal1 [expr {$column*$pitch}] [expr {$row*$pitch}] 0.68
-        }
+    set x0 [expr {-$tap_outer}]
+    set y0 [expr {-$tap_outer}]
+    set x1 [expr {$x_last + $tap_outer}]
+    set y1 [expr {$y_last + $tap_outer}]
+
+    # the ring takes in the outermost source lines, so no notch is left beside it
+    set half [expr {$source_line/2}]
+    set inner [expr {$pitch/2 - $half}]
+    waffle_box paint metal1 $x0 $y0 $x1 [expr {-$inner}]
+    waffle_box paint metal1 $x0 [expr {$y_last + $inner}] $x1 $y1
+    waffle_box paint metal1 $x0 $y0 [expr {-$inner}] $y1
+    waffle_box paint metal1 [expr {$x_last + $inner}] $y0 $x1 $y1
+
+    foreach column [index_list 0 [expr {$columns - 1}]] {
+        set x [expr {($column + 0.5)*$pitch}]
+        waffle_box paint metal1 [expr {$x - $half}] [expr {-$inner}] [expr {$x + $half}] [expr {$y_last + $inner}]
+    }
+    foreach row [index_list 0 [expr {$rows - 1}]] {
+        set y [expr {($row + 0.5)*$pitch}]
+        waffle_box paint metal1 [expr {-$inner}] [expr {$y - $half}] [expr {$x_last + $inner}] [expr {$y + $half}]
     }
 }
 
