@@ -57,12 +57,40 @@ proc finish_cell {cell} {
 
 # CLAMP_N
 
+# Coordinates are rounded to the 5 nm grid before Magic sees them.
+proc waffle_box {action layer x0 y0 x1 y1} {
+    set corners {}
+    foreach value [list $x0 $y0 $x1 $y1] { lappend corners [format %.3fum [expr {round($value*200)/200.0}]] }
+    box {*}$corners
+    $action $layer
+}
+
+proc paint_square {layer x y size} {
+    set half [expr {$size/2.0}]
+    waffle_box paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc erase_box {layer x0 y0 x1 y1} {
+    waffle_box erase $layer $x0 $y0 $x1 $y1
+}
+
+proc waffle_pin {name layer x0 y0 x1 y1} {
+    waffle_box paint $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc index_list {first count} {
+    set values {}
+    for {set index $first} {$index < $first + $count} {incr index} { lappend values $index }
+    return $values
+}
+
 # Waffle of drain islands. Each island is a crossing of two 0.30 um active strips inside a
 # poly ring with a 0.44 um hole, so every ring side is a plain gate over one strip and the
-# ring corners lie over field. The rings merge into one poly plate over the field, which is
-# contacted only in a frame round the array. Sources are the strip segments between rings,
-# joined by a Metal1 mesh with a hole round every drain. Each drain climbs a via stack to a
-# Metal5 row, and the rows meet on a Metal5 spine under a TopMetal1 bar.
+# ring corners lie over field. The rings merge into one poly plate over the field, contacted
+# only in a frame round the array. Each drain climbs a via stack to a Metal5 row, and the rows
+# meet on a Metal5 spine under a TopMetal1 bar.
 proc waffle_geometry {length columns rows} {
     set pitch [expr {0.44 + 2*$length + 0.38}]
     set reach [expr {0.56 + $length}]        ;# island centre to strip end
@@ -71,33 +99,6 @@ proc waffle_geometry {length columns rows} {
         frame $frame frame_outer [expr {$frame + 0.40}] \
         tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] source_line 0.16 \
         x_last [expr {($columns - 1)*$pitch}] y_last [expr {($rows - 1)*$pitch}]
-}
-
-proc waffle_active {geometry diffusion contact} {
-    dict with geometry {}
-    foreach row [index_list 0 $rows] {
-        set y [expr {$row*$pitch}]
-        waffle_box paint $diffusion [expr {-$reach}] [expr {$y - 0.15}] [expr {$x_last + $reach}] [expr {$y + 0.15}]
-    }
-    foreach column [index_list 0 $columns] {
-        set x [expr {$column*$pitch}]
-        waffle_box paint $diffusion [expr {$x - 0.15}] [expr {-$reach}] [expr {$x + 0.15}] [expr {$y_last + $reach}]
-    }
-
-    # source contacts midway between rings, and at both ends of every strip
-    set end [expr {0.41 + $length}]
-    foreach row [index_list 0 $rows] {
-        set y [expr {$row*$pitch}]
-        set points [list [expr {-$end}] [expr {$x_last + $end}]]
-        foreach column [index_list 0 [expr {$columns - 1}]] { lappend points [expr {($column + 0.5)*$pitch}] }
-        foreach x $points { paint_square $contact $x $y 0.16 }
-    }
-    foreach column [index_list 0 $columns] {
-        set x [expr {$column*$pitch}]
-        set points [list [expr {-$end}] [expr {$y_last + $end}]]
-        foreach row [index_list 0 [expr {$rows - 1}]] { lappend points [expr {($row + 0.5)*$pitch}] }
-        foreach y $points { paint_square $contact $x $y 0.16 }
-    }
 }
 
 # Poly is painted before the active, so the gates compose into transistors where they cross.
@@ -142,6 +143,65 @@ proc waffle_poly {geometry} {
         paint_square pc [expr {-$middle}] $y 0.16
         paint_square pc [expr {$x_last + $middle}] $y 0.16
     }
+}
+
+proc waffle_active {geometry diffusion contact} {
+    dict with geometry {}
+    foreach row [index_list 0 $rows] {
+        set y [expr {$row*$pitch}]
+        waffle_box paint $diffusion [expr {-$reach}] [expr {$y - 0.15}] [expr {$x_last + $reach}] [expr {$y + 0.15}]
+    }
+    foreach column [index_list 0 $columns] {
+        set x [expr {$column*$pitch}]
+        waffle_box paint $diffusion [expr {$x - 0.15}] [expr {-$reach}] [expr {$x + 0.15}] [expr {$y_last + $reach}]
+    }
+
+    # source contacts midway between rings, and at both ends of every strip
+    set end [expr {0.41 + $length}]
+    foreach row [index_list 0 $rows] {
+        set y [expr {$row*$pitch}]
+        set points [list [expr {-$end}] [expr {$x_last + $end}]]
+        foreach column [index_list 0 [expr {$columns - 1}]] { lappend points [expr {($column + 0.5)*$pitch}] }
+        foreach x $points { paint_square $contact $x $y 0.16 }
+    }
+    foreach column [index_list 0 $columns] {
+        set x [expr {$column*$pitch}]
+        set points [list [expr {-$end}] [expr {$y_last + $end}]]
+        foreach row [index_list 0 [expr {$rows - 1}]] { lappend points [expr {($row + 0.5)*$pitch}] }
+        foreach y $points { paint_square $contact $x $y 0.16 }
+    }
+}
+
+# Substrate or well tap ring outside the poly frame, under the source mesh.
+proc waffle_tap_ring {geometry diffusion contact} {
+    dict with geometry {}
+    set inner $tap_inner
+    set outer $tap_outer
+    set x0 [expr {-$outer}]
+    set y0 [expr {-$outer}]
+    set x1 [expr {$x_last + $outer}]
+    set y1 [expr {$y_last + $outer}]
+    waffle_box paint $diffusion $x0 $y0 $x1 [expr {-$inner}]
+    waffle_box paint $diffusion $x0 [expr {$y_last + $inner}] $x1 $y1
+    waffle_box paint $diffusion $x0 $y0 [expr {-$inner}] $y1
+    waffle_box paint $diffusion [expr {$x_last + $inner}] $y0 $x1 $y1
+
+    set middle [expr {($inner + $outer)/2}]
+    set count_x [expr {int(($x_last + 2*$middle)/0.5)}]
+    set count_y [expr {int(($y_last + 2*$middle)/0.5)}]
+    set step_x [expr {($x_last + 2*$middle)/$count_x}]
+    set step_y [expr {($y_last + 2*$middle)/$count_y}]
+    foreach index [index_list 0 [expr {$count_x + 1}]] {
+        set x [expr {round((-$middle + $index*$step_x)*100)/100.0}]
+        paint_square $contact $x [expr {-$middle}] 0.16
+        paint_square $contact $x [expr {$y_last + $middle}] 0.16
+    }
+    foreach index [index_list 1 [expr {$count_y - 1}]] {
+        set y [expr {round((-$middle + $index*$step_y)*100)/100.0}]
+        paint_square $contact [expr {-$middle}] $y 0.16
+        paint_square $contact [expr {$x_last + $middle}] $y 0.16
+    }
+    list $x0 $y0 $x1 $y1
 }
 
 # Source lines through every row and column of source contacts, midway between drains, and a
@@ -201,72 +261,6 @@ proc waffle_pad_bar {geometry} {
     waffle_box paint metal5 $x0 $y0 $x1 $y1
     waffle_box paint via5 [expr {$x0 + 0.69}] [expr {$y0 + 0.69}] [expr {$x1 - 0.69}] [expr {$y1 - 0.69}]
     waffle_box paint metal6 $x0 $y0 $x1 $y1
-    list $x0 $y0 $x1 $y1
-}
-
-proc paint_square {layer x y size} {
-    set half [expr {$size/2.0}]
-    waffle_box paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc erase_square {layer x y size} {
-    set half [expr {$size/2.0}]
-    erase_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc erase_box {layer x0 y0 x1 y1} {
-    waffle_box erase $layer $x0 $y0 $x1 $y1
-}
-
-# Coordinates are rounded to the 5 nm grid before Magic sees them.
-proc waffle_box {action layer x0 y0 x1 y1} {
-    set corners {}
-    foreach value [list $x0 $y0 $x1 $y1] { lappend corners [format %.3fum [expr {round($value*200)/200.0}]] }
-    box {*}$corners
-    $action $layer
-}
-
-proc waffle_pin {name layer x0 y0 x1 y1} {
-    waffle_box paint $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
-
-proc index_list {first count} {
-    set values {}
-    for {set index $first} {$index < $first + $count} {incr index} { lappend values $index }
-    return $values
-}
-
-# Substrate or well tap ring outside the poly frame, under the source mesh.
-proc waffle_tap_ring {geometry diffusion contact} {
-    dict with geometry {}
-    set inner $tap_inner
-    set outer $tap_outer
-    set x0 [expr {-$outer}]
-    set y0 [expr {-$outer}]
-    set x1 [expr {$x_last + $outer}]
-    set y1 [expr {$y_last + $outer}]
-    waffle_box paint $diffusion $x0 $y0 $x1 [expr {-$inner}]
-    waffle_box paint $diffusion $x0 [expr {$y_last + $inner}] $x1 $y1
-    waffle_box paint $diffusion $x0 $y0 [expr {-$inner}] $y1
-    waffle_box paint $diffusion [expr {$x_last + $inner}] $y0 $x1 $y1
-
-    set middle [expr {($inner + $outer)/2}]
-    set count_x [expr {int(($x_last + 2*$middle)/0.5)}]
-    set count_y [expr {int(($y_last + 2*$middle)/0.5)}]
-    set step_x [expr {($x_last + 2*$middle)/$count_x}]
-    set step_y [expr {($y_last + 2*$middle)/$count_y}]
-    foreach index [index_list 0 [expr {$count_x + 1}]] {
-        set x [expr {round((-$middle + $index*$step_x)*100)/100.0}]
-        paint_square $contact $x [expr {-$middle}] 0.16
-        paint_square $contact $x [expr {$y_last + $middle}] 0.16
-    }
-    foreach index [index_list 1 [expr {$count_y - 1}]] {
-        set y [expr {round((-$middle + $index*$step_y)*100)/100.0}]
-        paint_square $contact [expr {-$middle}] $y 0.16
-        paint_square $contact [expr {$x_last + $middle}] $y 0.16
-    }
     list $x0 $y0 $x1 $y1
 }
 

@@ -1,38 +1,46 @@
 # R10 and R11: pad clamp capacitance
 
-Each pad clamp has 105 devices, one per 0.38 um drain island with a closed gate ring. W is
-1.52 um an island (159.6 um a clamp). clamp_n has L = 0.5 um and clamp_p L = 0.13 um. The
-drain junction is the island alone (0.1444 um2, 1.52 um of perimeter, all of it gate edge), so
-the model sees no STI sidewall on the pad side. The stripe clamp has the same width and length
-in 20 fingers with the kit's stripe junction formulas.
+Each pad clamp is 132 waffle islands of four devices of W = 0.30 um (158.4 um a clamp), drawn
+and extracted as in the V5 record. clamp_n has L = 0.5 um and clamp_p L = 0.13 um. The stripe
+clamp has the width and length of clamp_n in 20 fingers of 7.92 um. All three drawn clamps run
+their drains through via stacks to Metal5 and a TopMetal1 bar.
 
 ## Run
 
 `signoff sim signoff/gimclamp.toml clampcap --corner tt` runs benches/clampcap.sp and then
-tcl/post_clampcap.tcl. The deck builds the front end's pad node without the LNA (0.25 ohm pad
-wiring, 10 fF of clamp wiring, 0.19 ohm of contact resistance and both clamps, and 0.1 ohm on the clamp_n return), holds VDD at
-1.2 V from a DC source and the pad at 0 V, and drives each of three ports with 1 V AC. The post
-script takes Im(Y11)/(2 pi f) at 2.44 GHz. All figures are from the schematic at tt, 27 C.
+tcl/post_clampcap.tcl, on the extracted clamps (the main configuration lists their layout) and
+again with `--schematic`. The deck builds the front end's pad node without the LNA (0.25 ohm pad
+wiring, 10 fF of clamp wiring, 0.15 ohm of contact resistance and both clamps, and 0.1 ohm on
+the clamp_n return), holds VDD at 1.2 V from a DC source and the pad at 0 V, and drives each of
+three ports with 1 V AC. The post script takes Im(Y11)/(2 pi f) at 2.44 GHz. All figures are at
+tt, 27 C.
 
 ## Results
 
-| figure | value | limit |
-|---|---|---|
-| c_pad_ff | 200.7 fF | at most 250 fF |
-| c_clamp_n_ff (waffle, clamp_n alone) | 116.8 fF | |
-| c_clamp_n_stripe_ff | 101.7 fF | |
-| waffle_saving_pct | -14.9 % | stretch, at least 20 % |
+| figure | schematic | extracted | extracted, drawn drain junction | limit |
+|---|---|---|---|---|
+| c_pad_ff (fF) | 215.9 | 289.9 | 240.2 | at most 250 |
+| c_clamp_n_ff, waffle alone (fF) | 126.6 | 163.2 | 134.2 | |
+| c_clamp_n_stripe_ff (fF) | 100.9 | 135.2 | 135.2 | |
+| waffle_saving_pct (%) | -25.5 | -20.7 | 0.8 | stretch, at least 20 |
 
-clamp_p alone is about 74 fF, so the pad total is clamp_n, clamp_p and the 10 fF of wiring. The
-limit is met with about 49 fF to spare.
+The third column is a scratch rerun of the extracted deck in which each waffle device's drain
+AD and PD were set to a quarter of the drawn island instead of Magic's half (V5 record).
 
-## Why the waffle is larger
+- On the schematic the pad meets the limit with 34 fF to spare.
+- The extracted clamps add about 60 fF of drain wiring (27.8 fF on clamp_n, 32 fF on clamp_p).
+  signoff gives every extracted device pre_layout=0, which shortens the card's gate overlap
+  (lov from 29 to 20 nm) and takes about 36 fF off. Magic doubles the waffle drain junction,
+  which adds about 50 fF. On signoff's netlist the clamp_capacitance row is therefore missed.
+  With the drawn junction it is met by about 10 fF. The row stays judged on signoff's netlist,
+  with a 'tool:' entry in the pending list.
+- The stripe's drain junction is extracted correctly and its wiring is 23.9 fF, so its
+  extracted figure is the drawn one.
+
+## Why the waffle is not smaller
 
 The kit's NMOS card sets its outer fringe capacitance per finger (cfrw = 2e-16/ng, scaled by
-the finger width), so every single-finger instance adds about 0.3 fF of gate-edge fringe on the
-pad side. With 105 instances that is about 31 fF. A single device with ng=105 and the same
-junction areas and perimeters reads 85.4 fF at 2.44 GHz (scratch run), against 116.8 fF for the
-105 instances. Without that fringe the waffle is 16% below the stripe, close to the 15% that
-review R11 expected. The junction saving is real. The fringe per instance is a property of the
-card, fitted on stripe devices, and whether silicon shows it can only be settled on the
-extracted layout and on silicon. The stretch row stays printed as missed.
+the finger width), so each of the 528 single-finger devices carries its own gate-edge fringe.
+On the schematic that outweighs the junction saving, as it did with 105 islands in Release 0.1.
+In the layout the waffle's wiring and the stripe's wiring are nearly equal, and with the drawn
+junction the waffle clamp is 0.8% below the stripe. The stretch row stays printed as missed.
