@@ -18,7 +18,7 @@ once on the extracted clamps (the main configuration lists their GDS) and once w
 | esd_neg | 27 | 1.643 | 1.622 | at most 5.0 |
 | esd_neg | 85 | 1.717 | 1.683 | at most 5.0 |
 
-vgs_m1_peak_v is at most 2.30 V and vdd_peak_v at most 2.45 V in every case. The extracted
+vgs_m1_peak_v is at most 2.31 V and vdd_peak_v at most 2.45 V in every case. The extracted
 clamps read about 0.02 to 0.03 V lower than the schematic.
 
 ## Clamps alone
@@ -33,6 +33,6 @@ at 1.33 A, without the contact resistance.
 | clamp_p forward drop (V) | 1.042 | 1.055 | 0.994 | at most 1.4 |
 | stripe capacitance (fF) | 135.2 | 135.9 | 137.7 | at most 250 |
 
-The stripe's forward drop with the same bench was 1.93 V (tt), 1.83 V (slow) and 2.02 V
-(fast), because its 20 finger instances carry the whole current through PSP's linearised
+A forward-drop deck like clamp_n's, run once on the extracted stripe and not kept, read
+1.93 V (tt), 1.83 V (slow) and 2.02 V (fast), because its 20 finger instances carry the whole current through PSP's linearised
 junction (review finding R1).
