@@ -91,13 +91,13 @@ proc index_list {first count} {
 # ring corners lie over field. The rings merge into one poly plate over the field, contacted
 # only in a frame round the array. Each drain climbs a via stack to a Metal5 row, and the rows
 # meet on a Metal5 spine under a TopMetal1 bar.
-proc waffle_geometry {length columns rows} {
+proc waffle_geometry {length columns rows source_line} {
     set pitch [expr {0.44 + 2*$length + 0.38}]
     set reach [expr {0.56 + $length}]        ;# island centre to strip end
     set frame [expr {$reach + 0.07}]         ;# inner edge of the poly frame
     dict create length $length columns $columns rows $rows pitch $pitch reach $reach \
         frame $frame frame_outer [expr {$frame + 0.40}] \
-        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] source_line 0.16 \
+        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] source_line $source_line \
         x_last [expr {($columns - 1)*$pitch}] y_last [expr {($rows - 1)*$pitch}]
 }
 
@@ -247,7 +247,7 @@ proc waffle_drains {geometry contact} {
                 if {$metal ne ""} { waffle_box paint $metal [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] }
             }
         }
-        waffle_box paint metal5 -0.15 [expr {$y - 0.15}] [expr {$x_last + $frame_outer + 2.0}] [expr {$y + 0.15}]
+        waffle_box paint metal5 -0.30 [expr {$y - 0.30}] [expr {$x_last + $frame_outer + 2.0}] [expr {$y + 0.30}]
     }
 }
 
@@ -265,7 +265,7 @@ proc waffle_pad_bar {geometry} {
 }
 
 proc draw_clamp_n {} {
-    set geometry [waffle_geometry 0.5 11 12]
+    set geometry [waffle_geometry 0.5 11 12 0.30]
     waffle_poly $geometry
     waffle_active $geometry ndiff ndc
     set tap [waffle_tap_ring $geometry psd psc]
@@ -281,7 +281,8 @@ proc draw_clamp_n {} {
 # CLAMP_P
 
 proc draw_clamp_p {} {
-    set geometry [waffle_geometry 0.13 11 12]
+    # Source lines of 0.30 um would add about 8 fF to the pad at this pitch.
+    set geometry [waffle_geometry 0.13 11 12 0.16]
     waffle_poly $geometry
     waffle_active $geometry pdiff pdc
     set tap [waffle_tap_ring $geometry nsd nsc]
