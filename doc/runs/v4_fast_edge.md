@@ -21,7 +21,7 @@ command without the inductance setting.
 | esd_pos | 85 | 10 ns | 3.620 | 2.303 | 2.366 |
 | esd_pos | 85 | 2 ns | 3.748 | 2.592 | 2.404 |
 | esd_neg | 27 | 10 ns | 1.622 | 1.023 | |
-| esd_neg | 27 | 2 ns | 1.665 | 1.073 | |
+| esd_neg | 27 | 2 ns | 1.664 | 1.073 | |
 | esd_neg | 85 | 10 ns | 1.683 | 0.973 | |
 | esd_neg | 85 | 2 ns | 1.734 | 1.012 | |
 

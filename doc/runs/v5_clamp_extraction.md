@@ -30,7 +30,7 @@ zero DRC errors and an LVS match.
 | drain PD (um) | 0.44 | 0.44 | 0.88 | 0.88 |
 | source AS (um2), inner segment | 0.057 | 0.057 | 0.057 (482 devices) | 0.057 (482 devices) |
 | source AS (um2), strip end | 0.102 | 0.057 | 0.102 (46 devices) | 0.102 (46 devices) |
-| wiring, PAD to rail (fF) | | | 27.8 | 28.8, and 3.2 to substrate |
+| wiring, PAD to rail (fF) | | | 29.8 | 28.9, and 3.3 to substrate |
 
 The device count, W and L agree with the drawn islands, so the R1 split of the schematic
 (the R1 record) holds for the layout. The source shares agree as well. The schematic gives
@@ -49,20 +49,20 @@ clampcap at tt, `signoff sim signoff/gimclamp.toml clampcap --corner tt`:
 | netlist | c_pad_ff | c_clamp_n_ff | c_clamp_n_stripe_ff | waffle_saving_pct |
 |---|---|---|---|---|
 | schematic (--schematic) | 215.9 | 126.6 | 100.9 | -25.5 |
-| extracted, as signoff simulates it | 289.9 | 163.2 | 135.2 | -20.7 |
-| extracted, drain AD and PD halved to the drawn island (scratch rerun of the same deck) | 240.2 | 134.2 | 135.2 | 0.8 |
+| extracted, as signoff simulates it | 292.1 | 165.1 | 135.2 | -22.1 |
+| extracted, drain AD and PD halved to the drawn island (scratch rerun of the same deck) | 242.5 | 136.1 | 135.2 | -0.7 |
 
-The extracted clamps carry about 60 fF of drain wiring, and their devices lose about 36 fF of
-gate overlap because extracted devices run with pre_layout=0. Magic's doubled drain junction
-adds about 50 fF. With the drawn junction the pad meets the 250 fF limit by about 10 fF. On the
+The extracted clamps carry about 62 fF of drain wiring. Their devices lose about 35 fF of
+gate overlap, because signoff runs extracted devices with pre_layout=0 (the card's lov falls
+from 29 to 20 nm). Magic's doubled drain junction adds about 50 fF. With the drawn junction the pad meets the 250 fF limit by 7.5 fF. On the
 netlist that signoff simulates, the clamp_capacitance row is missed.
 
 The row stays judged on signoff's netlist. Its pending entry reads:
 
-    gimclamp:spec:clamp_capacitance   tool: Magic extracts each waffle drain island of clamp_n and clamp_p as four devices and gives each of them half of the island's drain area and perimeter (ad=0.087p pd=0.88u against a drawn island of 0.174 um2 and 1.76 um), which doubles the extracted drain junction. clampcap at tt reads 289.9 fF on the extracted clamps and 240.2 fF with the drain shares of the drawn geometry (limit 250 fF).
+    gimclamp:spec:clamp_capacitance   tool: Magic extracts each waffle drain island of clamp_n and clamp_p as four devices and gives each of them half of the island's drain area and perimeter (ad=0.087p pd=0.88u against a drawn island of 0.174 um2 and 1.76 um), which doubles the extracted drain junction. clampcap at tt reads 292.1 fF on the extracted clamps and 242.5 fF with the drain shares of the drawn geometry (limit 250 fF).
 
 ## Open items
 
-- The waffle metal carries the whole HBM current on 0.16 um Metal1 source lines and 0.30 um
-  Metal5 drain rows. The extraction has no resistance (parasitics "c"), and no current density
+- The waffle metal carries the whole HBM current on Metal1 source lines of 0.30 um (clamp_n)
+  and 0.16 um (clamp_p) and on 0.60 um Metal5 drain rows. The extraction has no resistance (parasitics "c"), and no current density
   check was run.
