@@ -21,6 +21,13 @@ once on the extracted clamps (the main configuration lists their GDS) and once w
 vgs_m1_peak_v is at most 2.31 V and vdd_peak_v at most 2.45 V in every case. The extracted
 clamps read about 0.02 to 0.03 V lower than the schematic.
 
+## LNA benches
+
+The larger extracted pad capacitance also loads the input match. `signoff sim
+signoff/gimclamp.toml sparam --corner tt` and the same for noise, with the extracted clamps
+and the Release 0.1 LNA, read gain_db 15.68 dB (15.74 dB on the schematic clamps), s11_db
+-18.8 dB (-21.1 dB) and nf_db 1.45 dB (1.43 dB). Every row holds.
+
 ## Clamps alone
 
 `signoff run signoff/gimclamp_clamp_n.toml -j 2`, and the same for clamp_p and the stripe,
