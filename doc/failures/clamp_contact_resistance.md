@@ -6,6 +6,7 @@ ESD benches with "the schematic of gimclamp_clamp_p has no .subckt Rparasitic", 
 cell may only hold devices that signoff knows as the kit's, and Rparasitic is not among them.
 
 The islands are identical in the schematic, so 20 ohm per island is exactly a lumped
-20/105 = 0.19 ohm per clamp. The clamps now hold only the MOS devices, and the lumped value must
-be added to the front end as Rparasitic in series with each clamp. Run:
+20/105 = 0.19 ohm per clamp. The clamps now hold only the MOS devices, and the lumped value is
+placed as Rparasitic in series with each clamp (spice/gimclamp_pad.spice, 0.15 ohm since the
+clamps have 132 islands). Run:
 `signoff sim signoff/gimclamp.toml esd_neg --corner tt`.
