@@ -19,9 +19,12 @@ xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
 .save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source)
-.tran 0.1n 1.5u 0 0.5n uic
+* The rail clamp holds for microseconds, so the run goes on well past its release to catch
+* any late rise of VDD from the HBM capacitor's last charge.
+.tran 0.1n 5u 0 0.5n uic
 
 .meas tran vpad_peak_v max par('-v(rfin)')
 .meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))')
 .meas tran vdd_peak_v max v(vdd)
+.meas tran vdd_late_peak_v max v(vdd) from=300n   ; two HBM time constants after the edge
 .end

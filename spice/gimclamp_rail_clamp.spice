@@ -1,17 +1,27 @@
 .subckt gimclamp_rail_clamp VDD VSS
 
 * TRIGGER
-* rppd near 100 kohm and 3.75 pF give a time constant of about 0.4 us, which holds the
-* clamp through the 150 ns HBM decay and keeps the 1 us power-up surge short
-xr VDD rc VSS rppd w=0.5u l=200u b=0       ; 400 squares, about 100 kohm
-xc rc VSS cap_cmim w=50u l=50u             ; 2500 um2, about 3.75 pF
+* A short time constant fires on the zap's edge but lags a 1 us supply ramp by only 60 mV,
+* so power-up and supply steps leave the clamp off.
+xr VDD trigger VSS rppd w=0.5u l=100u b=0     ; 200 squares, about 50 kohm
+xc trigger VSS cap_cmim w=25u l=25u           ; 625 um2, about 0.94 pF, 50 ns with the gate load
 
-* INVERTER
-xmp gate rc VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8     ; charges the clamp gate within a few ns of the zap edge
-* A narrow NMOS keeps the trip point high, so the clamp holds longer on a zap. Four times the
-* width halves the power-up surge, but the clamp then releases earlier and VDD rises further
-* while the residual HBM charge drains.
-xmn gate rc VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2     ; holds the gate low when powered
+* HOLD TIMER
+* The trigger charges the hold node within a few ns, and rppd discharges it over microseconds,
+* so the clamp stays on until the HBM capacitor is empty. The timer is not fed back to the
+* trigger, so it can't latch.
+xmset hold trigger VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2   ; charges 5 pF to VDD within the edge
+xchold hold VSS cap_cmim w=60u l=60u                           ; 3600 um2, about 5.4 pF
+xrhold hold VSS VSS rppd w=0.5u l=800u b=0                     ; 1600 squares, about 420 kohm, 2.2 us
+xmpinv hold_n hold VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xmninv hold_n hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* GATE DRIVER
+* NAND of trigger and hold_n: either a fresh edge or a running hold turns the clamp on.
+xmptrigger gate trigger VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8   ; charges the clamp gate within a few ns of the edge
+xmphold gate hold_n VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2       ; only holds the charged gate up
+xmntrigger gate trigger stack VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xmnhold stack hold_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * CLAMP
 * 2000 um takes 1.33 A at about 1.45 V with the gate at the rail (85 C), inside the 1.6 V budget
