@@ -11,7 +11,7 @@ xc trigger VSS cap_cmim w=25u l=25u           ; 625 um2, about 0.94 pF, 50 ns wi
 * so the clamp stays on until the HBM capacitor is empty. The timer is not fed back to the
 * trigger, so it can't latch.
 xmset hold trigger VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2   ; charges 5 pF to VDD within the edge
-xchold hold VSS cap_cmim w=60u l=60u                           ; 3600 um2, about 5.4 pF
+xchold hold VSS cap_cmim w=30u l=30u m=4                        ; 3600 um2, about 5.4 pF
 xrhold hold VSS VSS rppd w=0.5u l=800u b=0                     ; 1600 squares, about 420 kohm, 2.2 us
 xmpinv hold_n hold VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xmninv hold_n hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
