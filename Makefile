@@ -29,6 +29,7 @@ tcltest:
 layout:
 	@rm -rf $(BUILD)/gds $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gimclamp_core.tcl </dev/null
+	klayout -b -r scripts/gds_extblock.py -rd gds_dir=$(BUILD)/gds
 
 # Every configuration runs whole. The main one goes last, after the drawn blocks.
 signoff:
