@@ -21,7 +21,10 @@ def add_extblock(path):
     extblock = pya.Region()
     for body in bodies.each():
         extblock.insert(body.bbox().enlarged(grow, grow))
-    top.shapes(layout.layer(111, 0)).insert(extblock.merged())
+    # Replaced, not added to, so a second run leaves the same GDS.
+    shapes = top.shapes(layout.layer(111, 0))
+    shapes.clear()
+    shapes.insert(extblock.merged())
     layout.write(path)
     return bodies.count()
 
