@@ -1,10 +1,11 @@
 # R5: rail clamp on a supply ramp
 
-The rail clamp (spice/gimclamp_rail_clamp.spice) is triggered by rppd of about 100 kohm and a
-3.75 pF cap_cmim, a time constant near 0.39 us (about 0.31 us at bcs and 0.47 us at wcs). An inverter
-drives a 2000 um sg13_lv NMOS from VDD to VSS. On a 1 us supply ramp the RC node lags VDD, so the
-clamp turns on for a few hundred nanoseconds and then releases. The ramp bench (benches/ramp.sp)
-prints both the leakage that is left 10 us after the ramp and the surge during it.
+The rail clamp (spice/gimclamp_rail_clamp.spice) fires from a 50 ns RC trigger and holds through
+a separate timer of about 2 us (see the record of the rail clamp hold, V3). A 1 us supply ramp
+lags the trigger by about 60 mV, far below a PMOS threshold, so the clamp stays off at power-up.
+Release 0.1 had one 0.4 us trigger, which turned the clamp on near the end of every ramp for a
+few hundred nanoseconds. The ramp bench (benches/ramp.sp) prints the leakage that is left 10 us
+after the ramp and the surge during it.
 
 ## Testbench
 
@@ -20,42 +21,39 @@ prints both the leakage that is left 10 us after the ramp and the surge during i
 
 ## Results
 
-All figures are from the schematic, with `signoff sim signoff/gimclamp.toml ramp --corner X`.
-The pad clamps were the generated waffle netlists and the LNA was its first full cut.
+`signoff sim signoff/gimclamp.toml ramp --corner tt,slow,fast -j 2 --samples 0`, once with the
+rail clamp extracted from its drawn cell and once with `--schematic`. The other blocks are
+schematics in both.
 
-| run | corner | i_clamp_ua | i_surge_ma |
+| run | corner | i_clamp_ua (uA) | i_surge_ma (mA) |
 |---|---|---|---|
-| ramp, tt | tt, 1.2 V, 27 C | 0.127 | 24.5 |
-| ramp, slow | ss, 1.0 V, -20 C | 0.00043 | 0.074 |
-| ramp, fast | ff, 1.32 V, 85 C | 7.56 | 58.3 |
+| ramp, extracted | tt, 1.2 V, 27 C | 0.128 | 0.0107 |
+| ramp, extracted | slow, ss, 1.0 V, -20 C | 0.00041 | 0.0071 |
+| ramp, extracted | fast, ff, 1.32 V, 85 C | 7.64 | 0.0599 |
+| ramp, schematic | tt, 1.2 V, 27 C | 0.129 | 0.0081 |
+| ramp, schematic | slow, ss, 1.0 V, -20 C | 0.00046 | 0.0052 |
+| ramp, schematic | fast, ff, 1.32 V, 85 C | 7.64 | 0.0510 |
 
-The specification's limit is 100 uA at the fast corner, so the leakage row is met with a wide
-margin. The surge is largest at fast, where the clamp carries about 58 mA for a few hundred
-nanoseconds near the end of the ramp.
+The specification's limit is 100 uA at the fast corner, so rail_clamp_leakage is met with a wide
+margin. The leakage is the 2000 um NMOS below threshold and did not change from Release 0.1. The
+surge is now under 0.1 mA at every corner, against 58 mA at fast in Release 0.1. What is left is
+the charging current of the clamp's own capacitance during the ramp.
 
 ## Crossings
 
-We also ran the cases that the corner set leaves out. The first four used `--at` on the same
-bench. The last one ran the deck that signoff wrote for the fast corner in ngspice directly,
-with the wcs resistor and capacitor sections in place of bcs, so the trigger is at its slowest
-while the transistors are fast.
+The first four runs use `--at` on the same bench with the extracted rail clamp. The last one ran
+the deck that signoff wrote for the fast corner in ngspice directly, with the wcs resistor and
+capacitor sections in place of bcs, so the trigger is at its slowest while the transistors are
+fast.
 
-| run | conditions | i_clamp_ua | i_surge_ma |
+| run | conditions | i_clamp_ua (uA) | i_surge_ma (mA) |
 |---|---|---|---|
-| ramp, fast, `--at vdd=1.0` | ff, 1.0 V, 85 C | 6.20 | 25.5 |
-| ramp, fast, `--at temp=-20` | ff, 1.32 V, -20 C | 0.090 | 11.0 |
-| ramp, tt, `--at temp=85` | tt, 1.2 V, 85 C | 1.59 | 57.4 |
-| ramp, slow, `--at temp=85` | ss, 1.0 V, 85 C | 0.145 | 23.1 |
-| ramp deck of the fast corner, res_wcs and cap_wcs | ff, 1.32 V, 85 C | 7.56 | 165 |
+| ramp, fast, `--at vdd=1.0` | ff, 1.0 V, 85 C | 6.27 | 0.0484 |
+| ramp, fast, `--at temp=-20` | ff, 1.32 V, -20 C | 0.091 | 0.0093 |
+| ramp, tt, `--at temp=85` | tt, 1.2 V, 85 C | 1.60 | 0.0273 |
+| ramp, slow, `--at temp=85` | ss, 1.0 V, 85 C | 0.146 | 0.0106 |
+| ramp deck of the fast corner, res_wcs and cap_wcs | ff, 1.32 V, 85 C | 7.64 | 0.0813 |
 
-The surge follows the trigger time constant closely, because the RC lag at the end of the ramp
-sits near the inverter's trip point. With a slow trigger and fast transistors it reaches 165 mA.
-A wider inverter NMOS would lower the trip point and halve the surge, but it shortens the hold
-time on a zap, so we kept the narrow one.
-
-## Open items
-
-- At slow, and at fast with -20 C, signoff reports rail_clamp_leakage as not measured, because
-  a leakage far below 1 uA looks to it like a figure in the wrong unit. The bench prints uA. The
-  [[bench]] entry for ramp needs `as_printed = ["i_clamp_ua"]`. The row itself is held at fast
-  only, where it is read normally.
+Release 0.1 reached 165 mA in the last case, because its trigger lag at the end of the ramp sat
+near the inverter's trip point. The 50 ns trigger keeps the lag near 80 mV even at wcs, so the
+surge no longer follows the passives' corner.
