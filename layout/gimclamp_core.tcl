@@ -74,9 +74,9 @@ proc draw_clamp_n_stripe {} {
 }
 
 # RAIL_CLAMP
-# Kit MOS geometry at the device's origin: source/drain columns on Metal2 at a 0.51 um pitch
-# from x = 0.51, drains on the even columns, gate straps above and below the fingers, and a
-# substrate or well ring whose Metal1 runs from -0.08 to 0.51 (nf + 1) + 0.59.
+# The kit's MOS generator puts the source and drain columns on Metal2 at a 0.51 um pitch from
+# x = 0.51 (drains on the even columns), gate straps above and below the fingers, and a ring
+# whose Metal1 runs from -0.08 to 0.51 (nf + 1) + 0.59, all from the device's origin.
 
 proc rail_column_x {x k} {
     return [expr {$x + 0.51 + 0.51 * $k}]
@@ -114,7 +114,7 @@ proc rail_riser {x y_from y_track} {
     rect metal4 $x [expr {min($y_from, $y_track) - 0.25}] $x1 [expr {max($y_from, $y_track) + 0.25}]
 }
 
-# Gate exit: Metal2 from the top gate strap up to a Via2 pad at y_pad.
+# Gate exit to a Via2 pad
 proc rail_gate_pad {x y w y_pad} {
     set x0 [expr {$x + 0.51}]
     set x1 [expr {$x0 + 0.4}]
@@ -131,7 +131,8 @@ proc rail_ring_tap {x y} {
     rail_via3 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x - 0.4}] [expr {$y - 0.3}]
 }
 
-# Resistor segment ends: Metal2 pads at 0.07 to 0.43 um, 0.005 to 0.375 um from each end.
+# Via2 on a resistor end, whose Metal2 pad spans 0.07 to 0.43 um across and 0.005 to 0.375 um
+# from the end
 proc rail_rppd {name x y l} {
     device rppd $name $x $y w 0.5 l $l bar 0 guard 0
 }
@@ -142,7 +143,7 @@ proc rail_rppd_pad {x y_pad} {
     rect metal3 [expr {$x - 0.05}] [expr {$y_pad - 0.1}] [expr {$x + 0.55}] [expr {$y_pad + 0.47}]
 }
 
-# Plate of a cap_cmim to a Metal3 track: TopMetal1 or Metal5 down to a via stack at (x, y).
+# Plate tap from Metal5 down to a Metal3 track
 proc rail_plate_tap {x y y_track} {
     rect metal5 $x $y [expr {$x + 2.0}] [expr {$y + 2.0}]
     rect via4 [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + 1.4}] [expr {$y + 1.4}]

@@ -17,14 +17,14 @@ xmpinv hold_n hold VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xmninv hold_n hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * GATE DRIVER
-* NAND of trigger and hold_n: either a fresh edge or a running hold turns the clamp on.
+* A NAND of trigger and hold_n, so a fresh edge or a running hold turns the clamp on.
 xmptrigger gate trigger VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8   ; charges the clamp gate within a few ns of the edge
 xmphold gate hold_n VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2       ; only holds the charged gate up
 xmntrigger gate trigger stack VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmnhold stack hold_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * CLAMP
-* 2000 um takes 1.33 A at about 1.45 V with the gate at the rail (85 C), inside the 1.6 V budget
+* 2000 um takes 1.33 A at 1.38 V (tt) and 1.49 V (slow), inside the 1.6 V budget
 xmclamp VDD gate VSS VSS sg13_lv_nmos w=2000u l=0.13u ng=200   ; 10 um fingers
 
 .ends gimclamp_rail_clamp
