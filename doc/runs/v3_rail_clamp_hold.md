@@ -106,6 +106,14 @@ after it.
 The current never reaches 100 uA. Its peak is the charging current of the clamp's own
 capacitance during the 10 ns edge, and the clamp does not turn on.
 
+## Fast power-up
+
+A supply that rises faster than the trigger fires the clamp, as any RC clamp would. We ran the
+deck that signoff wrote for rail_clamp_step at fast (extracted) by hand in ngspice, with the
+supply ramped to 1.32 V in 20 ns and no step. The clamp drew 0.74 A at 26 ns, then 75 uA at
+2 us and 7.7 uA at 5 us, and 7.6 uA from 10 to 30 us, the same leakage as after a slow ramp.
+The hold time runs out and the clamp releases, so it does not latch.
+
 ## Rail clamp alone at 1.33 A
 
 rail_clamp_zap (benches/rail_clamp_zap.sp) drives 1.33 A into the unpowered VDD of the rail
@@ -125,8 +133,8 @@ The schematic gives the same three figures to 1 mV.
 
 tests/faults/rail_clamp_trigger.patch swaps the trigger resistor and capacitor in the schematic
 and in the drawn cell, and the fault draws the rail clamp again. `signoff run
-signoff/gimclamp.toml --only faults -j 2` caught it: esd_positive read 8.79 V at tt and 27 C
-and 8.59 V at 85 C, against 5.0 V.
+signoff/gimclamp.toml --only faults -j 2` caught it twice, the second time on the final
+patch: esd_positive read 8.79 V at tt and 27 C and 8.59 V at 85 C, against 5.0 V.
 
 ## Open items
 
