@@ -6,15 +6,15 @@
 
 * SUPPLY AND REFERENCE
 vsupply board 0 pwl(0 0 1u {vdd})
-xsupply board vdd 0 board_supply
+xsupply board vdd vss board_supply
 xreference iref 0 board_reference
 
 * SOURCE
 rsource rfin 0 50
 
 * DUT
-xdut rfin rfout iref vdd 0 gimclamp_front_end
-xreplica rfout 0 board_replica
+xdut rfin rfout iref vdd vss gimclamp_front_end
+xreplica rfout vss board_replica
 
 * The VDD bus resistor carries the rail clamp alone, so its own
 * current is read, with the kit's temperature coefficient already applied.

@@ -6,7 +6,7 @@ gimclamp S-parameter bench
 
 * SUPPLY AND REFERENCE
 vsupply board 0 {vdd}
-xsupply board vdd 0 board_supply
+xsupply board vdd vss board_supply
 xreference iref 0 board_reference
 
 * PORTS
@@ -17,8 +17,8 @@ vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
 ccouple port2 rfout 10n
 
 * DUT
-xdut rfin rfout iref vdd 0 gimclamp_front_end
-xreplica rfout 0 board_replica
+xdut rfin rfout iref vdd vss gimclamp_front_end
+xreplica rfout vss board_replica
 
 .control
 set wr_singlescale
@@ -26,33 +26,36 @@ set wr_vecnames
 option numdgt=10
 
 * OPERATING POINT
-* Printed for the record, and held to no row.
+* Printed for the record, and held to no row. The core is read from the nets labelled in its
+* layout and from the current in Ls, so the same lines serve the extracted core.
 shell rm -f ac.txt sp.txt
 op
-let m1_id_ma = 1e3*@n.xdut.xlna.xcore.xm1.nsg13_lv_nmos[ids]
-let m1_vds_v = @n.xdut.xlna.xcore.xm1.nsg13_lv_nmos[vds]
-let m1_vdsat_v = @n.xdut.xlna.xcore.xm1.nsg13_lv_nmos[vdss]
-let m2_id_ma = 1e3*@n.xdut.xlna.xcore.xm2.nsg13_lv_nmos[ids]
-let m2_vds_v = @n.xdut.xlna.xcore.xm2.nsg13_lv_nmos[vds]
-let m2_vdsat_v = @n.xdut.xlna.xcore.xm2.nsg13_lv_nmos[vdss]
+let m1_id_ma = 1e3*@l.xdut.xlna.xls.l1[i]
+let m1_vgs_v = v(xdut.xlna.gate) - v(xdut.xlna.source)
+let m1_vds_v = v(xdut.xlna.xcore.mid) - v(xdut.xlna.source)
+let m2_vgs_v = v(xdut.vcas) - v(xdut.xlna.xcore.mid)
+let m2_vds_v = v(xdut.xlna.drain) - v(xdut.xlna.xcore.mid)
+let cascode_gate_v = v(xdut.vcas) - v(vss)
 let unit_id_ua = 1e6*@n.xdut.xbias.xm1u.nsg13_lv_nmos[ids]
 let unit1_vds_v = @n.xdut.xbias.xm1u.nsg13_lv_nmos[vds]
 let unit1_vdsat_v = @n.xdut.xbias.xm1u.nsg13_lv_nmos[vdss]
 let unit2_vds_v = @n.xdut.xbias.xm2u.nsg13_lv_nmos[vds]
 let unit2_vdsat_v = @n.xdut.xbias.xm2u.nsg13_lv_nmos[vdss]
-let replica_gate_v = v(rfout)
-let iref_v = v(iref)
+let ratio = 1e3*m1_id_ma/unit_id_ua
+let replica_gate_v = v(rfout) - v(vss)
+let iref_v = v(iref) - v(vss)
 echo "op_m1_id_ma = $&m1_id_ma"
+echo "op_m1_vgs_v = $&m1_vgs_v"
 echo "op_m1_vds_v = $&m1_vds_v"
-echo "op_m1_vdsat_v = $&m1_vdsat_v"
-echo "op_m2_id_ma = $&m2_id_ma"
+echo "op_m2_vgs_v = $&m2_vgs_v"
 echo "op_m2_vds_v = $&m2_vds_v"
-echo "op_m2_vdsat_v = $&m2_vdsat_v"
+echo "op_cascode_gate_v = $&cascode_gate_v"
 echo "op_unit_id_ua = $&unit_id_ua"
 echo "op_unit1_vds_v = $&unit1_vds_v"
 echo "op_unit1_vdsat_v = $&unit1_vdsat_v"
 echo "op_unit2_vds_v = $&unit2_vds_v"
 echo "op_unit2_vdsat_v = $&unit2_vdsat_v"
+echo "op_mirror_ratio = $&ratio"
 echo "op_replica_gate_v = $&replica_gate_v"
 echo "op_iref_v = $&iref_v"
 

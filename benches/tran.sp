@@ -10,7 +10,7 @@ gimclamp power-up and tone bench
 
 * SUPPLY AND REFERENCE
 vsupply board 0 pwl(0 0 1u {vdd})
-xsupply board vdd 0 board_supply
+xsupply board vdd vss board_supply
 xreference iref 0 board_reference
 
 * SOURCE
@@ -18,8 +18,8 @@ vsource emf 0 dc 0 sin(0 {tone_emf} 2.44e9 4u)   ; after the rail clamp has rele
 rsource emf rfin 50
 
 * DUT
-xdut rfin rfout iref vdd 0 gimclamp_front_end
-xreplica rfout 0 board_replica
+xdut rfin rfout iref vdd vss gimclamp_front_end
+xreplica rfout vss board_replica
 
 .control
 save v(board) v(vdd) v(xdut.vdd_rail) v(iref) v(emf) v(rfout) i(vsupply)

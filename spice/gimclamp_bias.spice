@@ -1,9 +1,9 @@
-.subckt gimclamp_bias IREF VBIAS VDD VSS
+.subckt gimclamp_bias IREF VBIAS CASCODE VSS
 
 * MIRROR UNIT
 * One finger of M2 over one finger of M1. At ss and 1.0 V the unit M1 then sees the drain
 * voltage of M1 in the core, where the headroom is least.
-xm2u IREF VDD mid VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
+xm2u IREF CASCODE mid VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
 xm1u mid IREF VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * RF BYPASS

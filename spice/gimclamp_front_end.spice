@@ -12,8 +12,8 @@ xrvss_bus vss_rail VSS Rparasitic r=0.3
 xrail vdd_rail vss_rail gimclamp_rail_clamp
 
 * LNA AND BIAS
-xlna pad RFOUT vbias VDD VSS gimclamp_lna
-xbias IREF vbias VDD VSS gimclamp_bias
+xlna pad RFOUT vbias vcas VDD VSS gimclamp_lna
+xbias IREF vbias vcas VSS gimclamp_bias
 xcvbias vbias VSS cparasitic c=20f
 xcout RFOUT VSS cparasitic c=15f
 

@@ -1,4 +1,4 @@
-.subckt gimclamp_lna IN OUT VBIAS VDD VSS
+.subckt gimclamp_lna IN OUT VBIAS CASCODE VDD VSS
 
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both.
@@ -17,7 +17,13 @@ xmclamp_p gate VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 
 * CORE
-xcore gate source drain VDD VSS gimclamp_lna_core
+xcore gate source drain CASCODE VSS gimclamp_lna_core
+
+* CASCODE GATE
+* M2's gate is fed from VDD through rppd and returned to the local VSS by a MIM, so no bond
+* wire inductance lies in series with it.
+xrcas VDD CASCODE VSS rppd w=0.5u l=10u             ; about 5 kohm
+xccas CASCODE VSS cap_cmim w=40u l=40u              ; 2.4 pF
 
 * OUTPUT TANK
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
