@@ -31,7 +31,13 @@ xld VDD drain gimclamp_coil l=4n q=10 cp=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
 xrq drain VDD VSS rppd w=4u l=10u                   ; 650 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
-xcc drain OUT cap_cmim w=20u l=20u                  ; 600 fF
+xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
+
+* OUTPUT ISOLATION
+* A small series resistor before the mixer gate. With chip VSS on its bond wire, both ports
+* are nearly lossless near 5.6 GHz, and this loss at the output keeps mu above 1 there. It
+* costs little gain because the mixer gate is a high impedance.
+xrout coupled OUT VSS rsil w=1u l=6u                ; about 45 ohm
 
 * SUPPLY DECAP
 * Most of the decap sits behind a damping resistor. A bare 38 pF rings with the 1 nH bond

@@ -30,10 +30,14 @@ set s12 [rfmeas::column $sp s_1_2]
 set s21 [rfmeas::column $sp s_2_1]
 set s22 [rfmeas::column $sp s_2_2]
 set mus {}
+set rf_mus {}
 foreach row [rfmeas::band $sweep 10.0e6 20.0e9] {
-    lappend mus [rfmeas::mu [lindex $s11 $row] [lindex $s12 $row] [lindex $s21 $row] [lindex $s22 $row]]
+    set mu [rfmeas::mu [lindex $s11 $row] [lindex $s12 $row] [lindex $s21 $row] [lindex $s22 $row]]
+    lappend mus $mu
+    if {[lindex $sweep $row] >= 100.0e6} { lappend rf_mus $mu }
 }
 
 rfmeas::report gain_db [rfmeas::worst $gains min]
 rfmeas::report s11_db [rfmeas::worst $reflections max]
 rfmeas::report mu_min [rfmeas::worst $mus min]
+rfmeas::report mu_rf_min [rfmeas::worst $rf_mus min]
