@@ -29,7 +29,7 @@ xccas CASCODE VSS cap_cmim w=40u l=40u              ; 2.4 pF
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
 xld VDD drain gimclamp_coil l=4n q=10 cp=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
-xrq drain VDD VSS rppd w=4u l=10u                   ; 650 ohm
+xrq drain VDD VSS rppd w=4u l=11.5u                 ; 750 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
 xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
 
