@@ -29,7 +29,7 @@ xccas CASCODE VSS cap_cmim w=40u l=40u              ; 2.4 pF
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
 xld VDD drain gimclamp_coil l=4n q=10 cp=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
-xrq drain VDD VSS rppd w=4u l=11.5u                 ; 750 ohm
+xrq drain VDD VSS rppd w=4u l=11.5u                 ; 760 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
 xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
 
@@ -37,7 +37,7 @@ xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
 * A small series resistor before the mixer gate. With chip VSS on its bond wire, both ports
 * are nearly lossless near 5.6 GHz, and this loss at the output keeps mu above 1 there. It
 * costs little gain because the mixer gate is a high impedance.
-xrout coupled OUT VSS rsil w=1u l=6u                ; about 45 ohm
+xrout coupled OUT VSS rsil w=1u l=6u                ; 50 ohm
 
 * SUPPLY DECAP
 * Most of the decap sits behind a damping resistor. A bare 38 pF rings with the 1 nH bond
