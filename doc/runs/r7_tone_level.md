@@ -19,3 +19,14 @@ figures are from the schematic, with the waffle pad clamps in the front end.
 The three levels agree within 0.02 dB and the transient agrees with the .ac gain within 0.06 dB,
 inside the 0.3 dB and 0.5 dB that R7 asks for. At -40 dBm the replica gate swings about 80 mV
 peak, far from M2's saturation edge.
+
+## Release 0.2
+
+Rq is now 760 ohm, the core is in RF mode, and a 50 ohm rsil sits between Cc and the mixer
+gate. We reran `signoff sim signoff/gimclamp.toml tran --corner tt --at tone_dbm=-50` (and -45,
+and -40 without --at) with the extracted lna_core on the package model. The sparam figure at
+2.44 GHz is interpolated from the ac.txt of the extracted tt sparam run. Fast was not rerun.
+
+| corner | -50 dBm | -45 dBm | -40 dBm | spread | sparam at 2.44 GHz | largest difference |
+|---|---|---|---|---|---|---|
+| tt | 16.655 | 16.659 | 16.656 | 0.004 | 16.68 | 0.03 |

@@ -62,9 +62,9 @@ straps of alternate columns run side by side.
 
 ## Figures
 
-`signoff sim signoff/gimclamp.toml BENCH --corner CORNER -j 2 --samples 0`, with the extracted
+`signoff sim signoff/gimclamp.toml BENCH --corner CORNER -j 1 --samples 0`, with the extracted
 core (layout key set) and with --schematic, on the package model of the V1 record (VDD bond
-1 nH, VSS bond 0.5 nH). Rq is 750 ohm.
+1 nH, VSS bond 0.5 nH). Rq is 760 ohm.
 
 | figure | our target | tt sch / ext | slow sch / ext | fast sch / ext |
 |---|---|---|---|---|
@@ -74,11 +74,14 @@ core (layout key set) and with --schematic, on the package model of the V1 recor
 | sparam mu_min | | 1.002 / 1.002 | 1.002 / 1.002 | 1.002 / 1.002 |
 | sparam mu_rf_min | 1.05 | 1.003 / 1.003 | 1.003 / 1.003 | 1.003 / 1.003 |
 | noise nf_db (dB) | 2.0 at tt, 2.5 | 2.41 / 1.48 | 2.13 / 1.34 | 2.87 / 1.72 |
-| tran gain_db (dB) | | 15.28 / 16.66 | TRAN_SLOW | TRAN_FAST |
-| tran power_mw (mW) | | 5.34 / 5.34 | | |
+| tran gain_db (dB) | | 15.28 / 16.66 | - / 15.44 | - / 16.17 |
+| tran power_mw (mW) | | 5.34 / 5.34 | - / 4.38 | - / 6.32 |
+
+tran was run on the schematic at tt only, and on the extracted core at all three corners. The
+mismatch samples were run on the extracted core only.
 
 On the extracted core every row of the specification holds, and our own targets for noise and
 gain hold at every corner and in every sample. On the schematic the noise figure misses our
 2.0 dB at tt and 2.5 dB at fast, and the gain misses our 14 dB at slow, because of the 42 ohm
-of gate resistance above. mu_rf_min misses 1.05 at 100 MHz for the reason given in the V1
+of gate resistance above, largely. mu_rf_min misses 1.05 at 100 MHz for the reason given in the V1
 record.
