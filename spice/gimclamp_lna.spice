@@ -1,4 +1,4 @@
-.subckt gimclamp_lna IN OUT VBIAS VDD VSS
+.subckt gimclamp_lna IN OUT VBIAS CASCODE VDD VSS
 
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both.
@@ -17,15 +17,27 @@ xmclamp_p gate VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 
 * CORE
-xcore gate source drain VDD VSS gimclamp_lna_core
+xcore gate source drain CASCODE VSS gimclamp_lna_core
+
+* CASCODE GATE
+* M2's gate is fed from VDD through rppd and returned to the local VSS by a MIM, so no bond
+* wire inductance lies in series with it.
+xrcas VDD CASCODE VSS rppd w=0.5u l=10u             ; about 5 kohm
+xccas CASCODE VSS cap_cmim w=40u l=40u              ; 2.4 pF
 
 * OUTPUT TANK
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
 xld VDD drain gimclamp_coil l=4n q=10 cp=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
-xrq drain VDD VSS rppd w=4u l=10u                   ; 650 ohm
+xrq drain VDD VSS rppd w=4u l=11.5u                 ; 760 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
-xcc drain OUT cap_cmim w=20u l=20u                  ; 600 fF
+xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
+
+* OUTPUT ISOLATION
+* A small series resistor before the mixer gate. With chip VSS on its bond wire, both ports
+* are nearly lossless near 5.6 GHz, and this loss at the output keeps mu above 1 there. It
+* costs little gain because the mixer gate is a high impedance.
+xrout coupled OUT VSS rsil w=1u l=6u                ; 50 ohm
 
 * SUPPLY DECAP
 * Most of the decap sits behind a damping resistor. A bare 38 pF rings with the 1 nH bond
