@@ -30,9 +30,6 @@ option numdgt=10
 * layout and from the current in Ls, so the same lines serve the extracted core.
 shell rm -f ac.txt sp.txt
 
-* At slow, the .ac run's own operating point failed after gmin and source stepping. A
-* 1 Tohm shunt at every node lets it converge directly and changes no printed figure.
-option rshunt=1e12
 op
 let m1_id_ma = 1e3*@l.xdut.xlna.xls.l1[i]
 let m1_vgs_v = v(xdut.xlna.gate) - v(xdut.xlna.source)

@@ -15,6 +15,7 @@ xrail vdd_rail vss_rail gimclamp_rail_clamp
 xlna pad RFOUT vbias vcas VDD VSS gimclamp_lna
 xbias IREF vbias vcas VSS gimclamp_bias
 xcvbias vbias VSS cparasitic c=20f
+xcvcas vcas VSS cparasitic c=20f
 xcout RFOUT VSS cparasitic c=15f
 
 .ends gimclamp_front_end

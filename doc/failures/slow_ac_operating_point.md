@@ -9,5 +9,11 @@ The deck now sets `option rshunt=1e12` before its op. Every node then has a 1 To
 ground, and the op converges without stepping. The tt figures with the extracted core were
 unchanged to five digits (gain_db 15.869 dB, s11_db -14.332 dB).
 
+With every block drawn and extracted, the noise deck at tt met the same trouble: each of its
+analyses failed gmin stepping (singular at xdut.vbias) and took source stepping, and the run
+lasted over 18 minutes. The same deck with rshunt=1e12 converged without stepping in 27 s and
+read nf_db = 1.486. The option now sits in the spice options of signoff/gimclamp.toml, so
+every bench of the front end has it, and the sparam deck no longer sets it.
+
 Run: `signoff sim signoff/gimclamp.toml sparam --corner slow`, and a copy of the run's deck
 with itl1=500, gmin=1e-10 or rshunt=1e12 (the last converged without stepping).
