@@ -21,6 +21,10 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source)
 * The rail clamp holds for microseconds, so the run goes on well past its release to catch
 * any late rise of VDD from the HBM capacitor's last charge.
+* With every block extracted, the negative zap took over 30 minutes at the front end's
+* reltol of 1e-4, with many rejected steps. At 1e-3 the first 300 ns ran in 47 s instead of
+* over 3.5 minutes and gave the same pad peak to five digits.
+.option reltol=1e-3
 .tran 0.1n 5u 0 0.5n uic
 
 .meas tran vpad_peak_v max v(rfin)

@@ -40,6 +40,10 @@ set wr_vecnames
 option numdgt=10
 shell rm -f gain.txt noise.txt check.txt rppd.txt
 
+* With the core extracted, each analysis failed gmin stepping and took minutes of source
+* stepping. A 1 Tohm shunt at every node lets the operating points converge directly.
+option rshunt=1e12
+
 * GAIN
 ac lin 35 2.4e9 2.4835e9
 wrdata gain.txt v(rfout)

@@ -30,6 +30,11 @@ option numdgt=10
 * layout and from the current in Ls, so the same lines serve the extracted core.
 shell rm -f ac.txt sp.txt
 
+* With the core extracted, the operating points failed gmin and source stepping at slow and
+* took minutes at tt. A 1 Tohm shunt at every node lets them converge directly and changes no
+* printed figure.
+option rshunt=1e12
+
 op
 let m1_id_ma = 1e3*@l.xdut.xlna.xls.l1[i]
 let m1_vgs_v = v(xdut.xlna.gate) - v(xdut.xlna.source)

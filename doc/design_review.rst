@@ -3,8 +3,10 @@ Design review
 
 The plan for gimclamp was reviewed before design work by reviewers who had no part in it. They
 worked cases by hand against the kit's model cards and simulated nothing. A second reading of the
-plan and the specification added the cases S1 and S2. The table keeps each finding with its
-failing case, severity, the fix or the reason for none, and the test or run that covers it.
+plan and the specification added the cases S1 and S2. A review of the landed Release 0.1 reran
+cases against its netlists and benches and added V1 to V6, which Release 0.2 fixes. The table
+keeps each finding with its failing case, severity, the fix or the reason for none, and the test
+or run that covers it.
 Where the covering run belongs to a later release, the row says so. Results of the recorded runs
 are in doc/runs/, each naming the bench and corner that made it.
 
@@ -23,10 +25,12 @@ are in doc/runs/, each naming the bench and corner that made it.
        one device, about 1.35 V for 105). A waffle extracted as one device would look unsafe,
        and one split finely would look better than silicon.
      - high
-     - One device per drain island in the schematic, with contact and spreading resistance per
-       island as the kit's Rparasitic. The 0.2 layout must extract the same device count.
-     - Recorded run ``make r1``: esd_pos and esd_neg at 1, 10, 105 and 210 devices of the same
-       width and area (doc/runs/r1_split.md). The extracted device count waits for the 0.2 layout.
+     - The schematic has the drawn device count, four devices of W = 0.30 um for each of the 132
+       drain islands (m=528 on one kit line), with contact and spreading resistance of 0.15 ohm a
+       clamp as the kit's Rparasitic.
+     - Recorded run ``make r1``: esd_pos, esd_neg and clampcap at 1, 10, 132, 264 and 528
+       devices of the same width and area (doc/runs/r1_split.md). Both drawn pad clamps extract
+       as 528 devices of W = 0.30 um (doc/runs/v5_clamp_extraction.md).
    * - R2
      - An ESD bench with a supply source returns the positive zap through that source, so the pad
        reads about 2.4 V even with a dead rail clamp.
@@ -53,18 +57,20 @@ are in doc/runs/, each naming the bench and corner that made it.
    * - R5
      - With a 1 us trigger time constant a 1 us power-up turns the clamp on hard for microseconds.
      - low
-     - Trigger time constant of 0.3 to 0.5 us, and the surge is printed.
+     - Since V3 the trigger is a 50 ns RC that a 1 us ramp lags by about 60 mV, and a separate
+       2 us hold timer keeps the clamp on after a zap. The surge is printed.
      - ramp prints i_surge_ma and tran prints i_peak_ma at every corner, recorded in
-       doc/runs/r5_ramp.md.
+       doc/runs/r5_ramp.md (0.06 mA at fast on the extracted rail clamp, 58 mA in Release 0.1).
    * - R6
      - At slow process, 1.0 V and -20 C the cascode's gate-source voltage leaves M1 near the edge
        of saturation, and DIBL moves the mirror ratio.
      - medium
      - The bias stacks a unit of M2 over the mirror unit, and M2 is wider than M1.
      - sparam prints the operating points of M1, M2 and the bias unit at every corner and on
-       the 30 slow samples, recorded in doc/runs/r6_operating_point.md. The unit's M2 runs in
-       triode at tt and fast, so the ratio moves from 46.5 to 50.2 between corners. Both sides
-       match at slow, where M1 sits 74 mV above its vdsat.
+       the 30 slow samples, recorded in doc/runs/r6_operating_point.md. The unit's M2 still runs in
+       triode at tt and fast with its gate on the cascode node of V1, so the ratio moves from
+       46.5 to 50.2 between corners. Both sides match at slow, where headroom is least. Listed
+       in signoff/pending as mirror_unit_triode.
    * - R7
      - At a -30 dBm tone the output swings into M2's triode edge and the transient gain is read at
        the compression knee.
@@ -93,13 +99,15 @@ are in doc/runs/, each naming the bench and corner that made it.
      - medium
      - The budget carries the fringe, and the island count is the lever for this row and R1.
      - clampcap (row clamp_capacitance) in every ``signoff run``, recorded in
-       doc/runs/r10_r11_clampcap.md. The extracted figure waits for the 0.2 layout.
+       doc/runs/r10_r11_clampcap.md: 215.9 fF on the schematic and 242.5 fF with the drawn drain
+       junction. signoff's extracted netlist reads more, see V5.
    * - R11
      - The smallest contacted island gives a waffle saving near 15% against a stripe of equal
        width, below the 20% stretch goal.
      - low
      - None. The stretch row stays printed with its figure.
-     - clampcap prints waffle_saving_pct (row waffle_saving, stretch).
+     - clampcap prints waffle_saving_pct (row waffle_saving, stretch): -25.5% on the schematic
+       and -0.7% with the drawn drain junction, doc/runs/r10_r11_clampcap.md. Listed as missed.
    * - R12
      - Cin passes most of the pad transient to M1's gate, and Rb with the gate capacitance holds
        it, so M1 sees about 4 V on a positive zap.
@@ -118,10 +126,11 @@ are in doc/runs/, each naming the bench and corner that made it.
        (Cnt.j). Rings linked across the source extract as one device, and corners over field
        oxide split each ring into four shorter devices.
      - high
-     - Not built yet. The 0.2 layout must put ring corners and gate links over field oxide, and
-       the schematic's device count, width and capacitance are then redone from one small array
-       taken through DRC, LVS and extraction.
-     - Listed in signoff/pending until the array is drawn.
+     - The drawn waffle has 0.30 um active strips, a square ring with a 0.44 um hole whose
+       corners lie over field, and rings merged into one poly plate contacted round the array.
+       Each island is four devices, and the schematic follows it (V5).
+     - A 3 by 3 array and then both full clamps through DRC and LVS in ``signoff run`` of
+       signoff/gimclamp_clamp_n.toml and gimclamp_clamp_p.toml (doc/runs/v5_clamp_extraction.md).
    * - S2
      - In a positive zap clamp_n holds the pad peak with its gate off. If it breaks down and snaps
        back first, it takes the current in small unballasted islands, although no snapback is
@@ -135,5 +144,66 @@ are in doc/runs/, each naming the bench and corner that made it.
        peak of 3.6 to 3.8 V can't be budgeted under 2.0 V, because clamp_p's forward drop
        (1.4 V in the budget) and the rail clamp (about 1.4 V at 1.33 A in a block run) already
        take about 2.8 V. The case stays open.
-     - esd_pos prints vpad_peak_v, which is clamp_n's drain-source voltage. Listed in
-       signoff/pending as clamp_n_breakdown.
+     - esd_pos prints vpad_peak_v, which is clamp_n's drain-source voltage (3.45 V at 27 C
+       and 3.66 V at 85 C on the extracted core). Listed in signoff/pending as
+       clamp_n_breakdown.
+   * - V1
+     - With the chip's VSS behind a 0.5 nH bond wire, mu falls to 0.925 at 5.6 to 6.3 GHz, and
+       with 2.5 nH on VDD |S11| exceeds 1 near 0.35 GHz. The printed mu_min of 1.002 sits at
+       10 MHz, where it is 1/|S22| of the AC-coupled port.
+     - high
+     - benches/board.inc models both bond wires (1 nH and 0.3 ohm on VDD, 0.5 nH and 0.1 ohm on
+       VSS), with the replica on the chip's VSS. M2's gate has its own node (vcas), fed from VDD
+       by 5 kohm of rppd and bypassed by 2.4 pF to the local VSS, and the bias unit shares it. A
+       50 ohm rsil before the mixer gate keeps mu above 1 near 5.6 GHz. A VSS bond of 2 nH or
+       more is still unstable near 0.6 GHz (listed as vss_bond_stability), and mu_rf_min reads
+       1.003 at 100 MHz for the same 1/|S22| reason (listed as mu_rf_min).
+     - sparam at every corner prints mu_min and mu_rf_min on the package model. Recorded sweep
+       of 0.5 to 3 nH on each rail at tt and fast (doc/runs/v1_package_sweep.md).
+   * - V2
+     - M1 and M2 ran in the kit's default rfmode=0, without gate resistance, substrate network
+       or non-quasi-static terms. rfmode=1 moves the noise figure at tt from 1.43 to 2.46 dB.
+     - high
+     - M1 and M2 in rfmode=1. M1 keeps 48 fingers of 2.5 um, because the bias unit is one
+       finger fed by the 100 uA reference. Wider fingers lowered the noise figure by up to
+       0.3 dB but need 200 to 600 uA of reference. The kit's card does not divide rgo by the
+       finger count, so the schematic (42 ohm of gate resistance) and the extracted core,
+       simulated finger by finger (about 2.4 ohm), differ by about 0.9 dB. Listed as
+       nf_gate_resistance.
+     - noise and sparam at every corner on the extracted core. The extracted lna_core's 96
+       devices all carry rfmode=1 (doc/runs/v2_rf_mode.md).
+   * - V3
+     - The 0.4 us trigger released the rail clamp while the HBM capacitor still held charge,
+       which VDD's decoupling then took. VDD peaked at 2.46 V (27 C) and 2.96 V (passives at
+       bcs) near 1.37 us.
+     - medium
+     - A 50 ns trigger sets a 2 us hold timer (5.4 pF and 420 kohm of rppd) with no feedback to
+       the trigger, so nothing can latch. A NAND of trigger and hold drives the 2000 um NMOS.
+     - esd_pos and esd_neg run 5 us and print vdd_late_peak_v (from 300 ns) at 27 and 85 C in
+       every ``signoff run``, against our 1.32 V target. Recorded with the passives at wcs and
+       bcs, a 100 mV supply step at fast (8.07 uA after 10 us) and a 20 ns power-up
+       (doc/runs/v3_rail_clamp_hold.md).
+   * - V4
+     - The 8.9 uH that gives the specified 10 ns rise holds the HBM peak at 1.21 A instead of
+       1.33 A.
+     - low
+     - None. The 10 ns source of the specification stays in CI.
+     - Recorded run of esd_pos and esd_neg with a 2 ns rise (2 uH) at 27 and 85 C on the
+       extracted clamps (doc/runs/v4_fast_edge.md).
+   * - V5
+     - A gate ring closed over active breaks the kit's rules, so the drawn island is four devices
+       of W = 0.30 um, not one of 1.52 um, and Magic gives each of them half of the island's
+       drain area, twice the drawn junction.
+     - medium
+     - The schematic follows the drawn island (132 islands, m=528, each device with a quarter
+       of the island's drain). The clamp rows stay judged on Magic's netlist, where clampcap
+       misses 250 fF, and a 'tool:' row in signoff/pending gives that figure with the 242.5 fF
+       of the drawn geometry.
+     - Extracted device count, W, AD and PD against the drawn islands, and clampcap on the
+       extracted clamps (doc/runs/v5_clamp_extraction.md).
+   * - V6
+     - None. A clamp written as 105 generated lines can be one kit line with m.
+     - low
+     - Each pad clamp is one hand-written kit line with m=528. The generator is gone.
+     - The m=528 line and 528 separate lines agree to four digits in clampcap and both pad
+       peaks (doc/runs/r1_split.md).

@@ -37,11 +37,10 @@ foreach bench $benches {
             lappend settings --at vdd=$vdd
         }
         set out [file join build crossings $bench.$corner]
-        if {[catch {exec signoff sim signoff/gimclamp.toml $bench --corner $corner {*}$settings \
-                        --samples 0 -j 2 --out $out 2>@1} log]} {
-            puts stderr "crossings: $bench at $corner $at failed:\n$log"
-            exit 1
-        }
+        # signoff sim exits non-zero when a row is missed. The figures still stand, so only a
+        # run that prints none stops the script.
+        catch {exec signoff sim signoff/gimclamp.toml $bench --corner $corner {*}$settings \
+                   --samples 0 -j 2 --out $out 2>@1} log
         set found 0
         foreach line [split $log "\n"] {
             if {[regexp "^$bench \[^:\]+: (.+)$" $line -> figures]} {
@@ -63,12 +62,14 @@ foreach bench $benches {
 proc swapped_run {bench corner temp from to} {
     global root env
     set out [file join $root build crossings $bench.$corner.$to]
-    if {[catch {exec signoff sim signoff/gimclamp.toml $bench --corner $corner --at temp=$temp \
-                    --samples 0 -j 2 --out $out 2>@1} log]} {
-        puts stderr "crossings: $bench at $corner failed:\n$log"
+    catch {exec signoff sim signoff/gimclamp.toml $bench --corner $corner --at temp=$temp \
+               --samples 0 -j 2 --out $out 2>@1} log
+    set folders [glob -nocomplain -type d [file join $out spec $bench *]]
+    if {[llength $folders] == 0 || ![file exists [file join [lindex $folders 0] run.sp]]} {
+        puts stderr "crossings: $bench at $corner wrote no deck:\n$log"
         exit 1
     }
-    set folder [lindex [glob -type d [file join $out spec $bench *]] 0]
+    set folder [lindex $folders 0]
     set handle [open [file join $folder run.sp] r]
     set deck [read $handle]
     close $handle

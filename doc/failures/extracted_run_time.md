@@ -1,0 +1,32 @@
+# Benches too slow with every block extracted
+
+The first whole `signoff run signoff/gimclamp.toml` with all five drawn blocks in the benches
+took 41 minutes and failed on time-outs, not on figures:
+
+- esd_neg at tt and 85 C had not finished after 30 minutes (esd_neg at 27 C took 1100 s, and
+  esd_pos about 320 s a temperature).
+- tran at tt had not finished after its 10 minutes, so front_end_typical, front_end and power
+  had no value. tran at slow and fast finished.
+- noise at tt took over 18 minutes, because each of its analyses failed gmin stepping
+  (singular at xdut.vbias) and fell back to source stepping.
+
+Copies of the decks that signoff wrote showed where the time went. The first 300 ns of the
+negative zap took over 3.5 minutes at reltol 1e-4, with many rejected steps, and 47 s at
+reltol 1e-3 with the same pad peak to five digits. Putting the rail clamp or lna_core back on
+its schematic alone did not cure it. The noise deck with rshunt=1e12 converged without
+stepping and ran in 27 s (nf_db 1.486).
+
+Fixes:
+
+- The ESD decks set reltol to 1e-3. A run of both decks at tt took 5.4 minutes for all four
+  temperatures, and the pad peaks moved by under 1 mV against the slow runs (esd_pos 3.4483
+  and 3.6643 V, esd_neg 1.6215 V at 27 C).
+- The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
+  configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
+  timestep too small at the replica's bias node.
+- The tran bench has 30 minutes. Its run at tt integrates a 4 us power-up with a step limit
+  set for the 2.44 GHz tone and takes near 20 minutes on the extracted core.
+
+Runs: `signoff run signoff/gimclamp.toml`, `signoff sim signoff/gimclamp.toml esd_pos esd_neg
+--corner tt -j 4 --samples 0`, `signoff sim signoff/gimclamp.toml tran --corner tt -j 1
+--samples 0`, and ngspice on copies of the written decks.
