@@ -21,6 +21,16 @@ Fixes:
 - The ESD decks set reltol to 1e-3. A run of both decks at tt took 5.4 minutes for all four
   temperatures, and the pad peaks moved by under 1 mV against the slow runs (esd_pos 3.4483
   and 3.6643 V, esd_neg 1.6215 V at 27 C).
+- The planted rail clamp fault was no longer caught. With the clamp held off the pad runs to
+  about 9.5 V, and the faulted esd_pos at 27 C stopped with a timestep too small at 7.7 ns
+  (node series, the HBM network). A crash is no catch, so esd_positive went from pass to
+  error, not to fail. reltol 1e-3, itl4, gmin, abstol and trapezoidal integration all stopped
+  at the same instant. A 0.1 ns step limit or rshunt=1e12 carried a 50 ns copy through
+  (9.49 V), and the ESD decks now set rshunt=1e12 beside reltol 1e-3. The whole faulted run at
+  27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p). The fault stays
+  aimed at esd_positive and is listed as open. The same patch held to the rail clamp's own
+  row (the clamp alone under a forced 1.33 A) read 1.38 V, the clean figure, which we have not
+  explained, so no fault entry was added there.
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
   configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
   timestep too small at the replica's bias node.
