@@ -1,6 +1,6 @@
 # Crossings of supply, temperature and passives
 
-The three corners move process, supply, temperature and passives together. We ran every bench
+The three corners move process, supply, temperature and passives together. We ran the benches
 once more at the crossings that the specification's ranges allow, so that no block stops
 working between corners.
 
@@ -10,11 +10,42 @@ working between corners.
 the high supply, and at fast process and 85 C on the low supply. It then takes the deck of a
 `signoff sim` run at a corner again with the kit's resistor and capacitor sections swapped to
 the other extreme (fast transistors with wcs passives, slow transistors with bcs passives, and
-for the typical-only benches tt transistors with bcs and wcs passives), and runs it in ngspice
-with the same start-up file and post script. The ESD decks are unpowered, so only their
-temperature crosses. All figures are from the schematic.
+for clampcap tt transistors with bcs and wcs passives), and runs it in ngspice with the same
+start-up file and post script.
 
-## Supply and temperature
+## Release 0.2, extracted core
+
+`tclsh scripts/crossings.tcl -benches "sparam noise clampcap ramp"`, with the five drawn blocks
+from their extraction and bias and coils from their netlists. tran and the ESD decks were not
+rerun, because a run takes 5 to 20 minutes on the extracted core. Their crossings below are the
+Release 0.1 schematic records, and the rail clamp's ESD runs at slow and fast with the passives
+at wcs and bcs are in the V3 record.
+
+| bench | crossing | figures |
+|---|---|---|
+| sparam | ss, 1.32 V, -20 C | gain_db 15.31, s11_db -14.9, mu_min 1.002, mu_rf_min 1.003, M1 4.34 mA, mirror ratio 46.8 |
+| sparam | ff, 1.0 V, 85 C | gain_db 15.16, s11_db -11.7, mu_min 1.002, mu_rf_min 1.003, M1 4.44 mA, M1 vds 0.419 V |
+| sparam | ff, 1.32 V, 85 C, wcs passives | gain_db 14.69, s11_db -13.9, mu_min 1.002, mirror ratio 50.2, unit M2 vds 0.049 V |
+| sparam | ss, 1.0 V, -20 C, bcs passives | gain_db 15.43, s11_db -12.9, mu_min 1.002, M1 vds 0.284 V |
+| noise | ss, 1.32 V, -20 C | nf_db 1.29 |
+| noise | ff, 1.0 V, 85 C | nf_db 1.78 |
+| noise | ff, 1.32 V, 85 C, wcs passives | nf_db 1.83 |
+| noise | ss, 1.0 V, -20 C, bcs passives | nf_db 1.27 |
+| clampcap | ss, 1.32 V, -20 C | c_pad_ff 295.6, waffle_saving_pct -22.7 |
+| clampcap | ff, 1.0 V, 85 C | c_pad_ff 294.3, waffle_saving_pct -21.8 |
+| clampcap | tt, bcs / wcs passives | c_pad_ff 291.1 / 293.1 |
+| ramp | ss, 1.32 V, -20 C | i_clamp_ua 0.001, i_surge_ma 0.009 |
+| ramp | ff, 1.0 V, 85 C | i_clamp_ua 6.26, i_surge_ma 0.048 |
+| ramp | ff, 1.32 V, 85 C, wcs passives | i_clamp_ua 7.64, i_surge_ma 0.081 |
+| ramp | ss, 1.0 V, -20 C, bcs passives | i_clamp_ua 0.0004, i_surge_ma 0.007 |
+
+Every row holds at these crossings but clamp_capacitance, which misses on the extracted
+netlist here as at tt (the V5 record). The mirror unit's M2 sits in triode with fast
+transistors and wcs passives, as listed in signoff/pending.
+
+## Release 0.1, schematic
+
+### Supply and temperature
 
 | bench | crossing | figures |
 |---|---|---|
@@ -33,7 +64,7 @@ temperature crosses. All figures are from the schematic.
 | ramp | ss, 1.32 V, -20 C | i_clamp_ua 0.001, i_surge_ma 18.0 |
 | ramp | ff, 1.0 V, 85 C | i_clamp_ua 6.20, i_surge_ma 25.5 |
 
-## Passives against transistors
+### Passives against transistors
 
 | bench | crossing | figures |
 |---|---|---|
