@@ -34,8 +34,11 @@ Fixes:
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
   configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
   timestep too small at the replica's bias node.
-- The tran bench has 30 minutes. Its run at tt integrates a 4 us power-up with a step limit
-  set for the 2.44 GHz tone and takes near 20 minutes on the extracted core.
+- Not fixed: tran at tt. A run with 30 minutes allowed had not finished after 24 minutes,
+  while slow and fast finish within 10. A shortened copy still showed 24 mV peak to peak on
+  VDD at 1.3 us, after the supply ramp, which does not tell slow settling from a low-level
+  ringing. The bench keeps its 10 minutes, and the three rows that read tran at tt are
+  listed as open in signoff/pending until the cause is found.
 
 Runs: `signoff run signoff/gimclamp.toml`, `signoff sim signoff/gimclamp.toml esd_pos esd_neg
 --corner tt -j 4 --samples 0`, `signoff sim signoff/gimclamp.toml tran --corner tt -j 1
