@@ -27,12 +27,10 @@ Fixes:
   error, not to fail. reltol 1e-3, itl4, gmin, abstol and trapezoidal integration all stopped
   at the same instant. A 0.1 ns step limit or rshunt=1e12 carried a 50 ns copy through
   (9.49 V), and the ESD decks now set rshunt=1e12 beside reltol 1e-3. The whole faulted run at
-  27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p), and gmin,
-  trapezoidal integration or a 0.2 ns step limit did not help. With abstol 1e-9 and vntol
-  1e-4 beside them it ran the whole 5 us (pad 9.49 V), and the ESD decks now set all four.
-  The same patch held to the rail clamp's own row (the clamp alone under a forced 1.33 A)
-  read 1.38 V, the clean figure, which we have not explained, so no fault entry was added
-  there.
+  27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p). The fault stays
+  aimed at esd_positive and is listed as open. The same patch held to the rail clamp's own
+  row (the clamp alone under a forced 1.33 A) read 1.38 V, the clean figure, which we have not
+  explained, so no fault entry was added there.
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
   configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
   timestep too small at the replica's bias node.
