@@ -27,8 +27,11 @@ Fixes:
   error, not to fail. reltol 1e-3, itl4, gmin, abstol and trapezoidal integration all stopped
   at the same instant. A 0.1 ns step limit or rshunt=1e12 carried a 50 ns copy through
   (9.49 V), and the ESD decks now set rshunt=1e12 beside reltol 1e-3. The whole faulted run at
-  27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p). The fault stays
-  aimed at esd_positive and is listed as open. The same patch held to the rail clamp's own
+  27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p). gmin,
+  trapezoidal integration and a 0.2 ns step limit did not help. abstol 1e-9 and vntol 1e-4
+  carried the run at 27 C through the whole 5 us (pad 9.49 V), but in a whole signoff run the
+  faulted run at 85 C then stopped at 8.1 ns (node series), so that change was not kept. The
+  fault stays aimed at esd_positive and is listed as open. The same patch held to the rail clamp's own
   row (the clamp alone under a forced 1.33 A) read 1.38 V, the clean figure, which we have not
   explained, so no fault entry was added there.
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
