@@ -8,6 +8,13 @@ gimclamp power-up and tone bench
 .param tone_level = {tone_dbm}                              ; signoff sets tone_dbm by name (--at)
 .param tone_emf = {sqrt(8*50*1e-3*pwr(10, tone_level/10))}  ; peak EMF for the available power
 
+* SOLVER
+* KLU in place of ngspice's default sparse solver. With every block extracted, the default
+* solver spent 0.5 s factoring each time point at tt (178 s of 214 s for the first 0.3 us,
+* against 2 s at slow with as many iterations), so the run never ended within its time-out.
+* KLU gave the same node voltages to eight digits at 0.3 us and ran the whole deck in 3 minutes.
+.option klu
+
 * SUPPLY AND REFERENCE
 vsupply board 0 pwl(0 0 1u {vdd})
 xsupply board vdd vss board_supply

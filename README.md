@@ -67,8 +67,8 @@ where the run column says so. doc/datasheet.md has the corners.
 | noise figure, worst in band | at most 4.0 dB | 1.49 dB | noise |
 | S11, worst in band | at most -10 dB | -15.25 dB | sparam |
 | stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | sparam |
-| whole front end from power-up, gain at -40 dBm | at least 10 dB | no value at tt, listed (15.28 dB on the schematic, 15.50 and 16.14 dB extracted at slow and fast) | tran, V2 record |
-| supply power at 1.2 V | at most 7.5 mW | no value at tt, listed (5.34 mW on the schematic) | tran, V2 record |
+| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.68 dB | `signoff sim ... tran --corner tt` |
+| supply power at 1.2 V | at most 7.5 mW | 5.34 mW | `signoff sim ... tran --corner tt` |
 | pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.5 fF with the drawn drain junction) | clampcap |
 | pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.45 V, 3.66 V | `signoff sim ... esd_pos --corner tt` |
 | pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.62 V, 1.68 V | `signoff sim ... esd_neg --corner tt` |
@@ -77,9 +77,7 @@ where the run column says so. doc/datasheet.md has the corners.
 
 At the fast corner the rail clamp leaks 7.64 uA 10 us after a 1 us ramp (limit 100 uA, ramp
 bench). The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
-waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The tran bench
-does not finish at tt on the extracted core within its 10 minutes, so the whole-circuit rows
-and power have no value at tt and are listed. The model rows
+waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The model rows
 wait for the Verilog-A model of Release 1.0. Every open item is listed in signoff/pending.
 
 ## Use

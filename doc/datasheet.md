@@ -43,13 +43,13 @@ signoff/gimclamp.toml` of this release unless the run column says otherwise.
 | mu, 10 MHz to 20 GHz | at least 1 | | 1.002 | 1.002 | 1.002 | sparam |
 | mu, 100 MHz to 20 GHz (mu_rf_min) | none | 1.05 | 1.003 | 1.003 | 1.003 | sparam, V2 record (missed) |
 | noise figure, source at 290 K (dB) | 4.0 at tt, 5.0 | 2.0 at tt, 2.5 | 1.49 | 1.34 | 1.74 | noise |
-| transient gain at -40 dBm (dB) | at least 10 | | no value (listed) | 15.50 | 16.14 | tran |
-| supply power (mW) | 7.5 at tt | | no value (listed) | 4.38 | 6.32 | tran |
+| transient gain at -40 dBm (dB) | at least 10 | | 16.68 | 15.50 | 16.14 | tran (`signoff sim`) |
+| supply power (mW) | 7.5 at tt | | 5.34 | 4.38 | 6.32 | tran (`signoff sim`) |
 
-The tran bench does not finish at tt on the extracted core within its 10 minutes (a run allowed
-30 minutes had not ended after 24), so the rows front_end_typical, front_end and power have no
-value at tt and stand in signoff/pending. On the schematic at tt it gave 15.28 dB and 5.34 mW
-(doc/runs/v2_rf_mode.md).
+The tran figures are from `signoff sim signoff/gimclamp.toml tran --corner tt -j 1` (and
+`--corner slow`, `--corner fast`) with the deck on the KLU solver, extracted. Before KLU the run
+at tt did not end within its 10 minutes; slow and fast read the same to 0.01 dB and 0.01 mW on
+either solver (doc/failures/extracted_run_time.md).
 
 mu_rf_min falls at 100 MHz, where the input is a nearly lossless capacitance and port 2 sees Cc
 into the tank, so mu is about 1/|S22| whatever the amplifier does. Above 1 GHz the least mu is

@@ -37,12 +37,19 @@ Fixes:
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
   configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
   timestep too small at the replica's bias node.
-- Not fixed: tran at tt. A run with 30 minutes allowed had not finished after 24 minutes,
-  while slow and fast finish within 10. A shortened copy still showed 24 mV peak to peak on
-  VDD at 1.3 us, after the supply ramp, which does not tell slow settling from a low-level
-  ringing. The bench keeps its 10 minutes, and the three rows that read tran at tt are
-  listed as open in signoff/pending until the cause is found.
+- tran at tt: a run with 30 minutes allowed had not finished after 24 minutes, while slow and
+  fast finished within 10. Copies of the written deck cut short at 0.3 us showed the cause:
+  the iteration counts at tt and slow were alike (1202 and 1002 iterations, 76 and 75 rejected
+  points), but ngspice's default sparse solver spent 178 of 214 s factoring the matrix at tt
+  against 2 s at slow, about 0.15 s a factorisation. Why the sparse solver's ordering costs so
+  much more at tt was not traced (a pivot order chosen from the tt values is the likely cause,
+  not shown). With
+  `.option klu` in the deck the same 0.3 us ran in 10 s with the node voltages equal to eight
+  digits, and the whole deck at tt in 189 s: gain 16.68 dB, power 5.34 mW (the schematic at tt
+  gave 5.34 mW). slow and fast on KLU gave 15.50 and 16.15 dB, 4.38 and 6.32 mW, as before.
+  Only the tran deck takes KLU; the other decks were not rerun on it.
 
 Runs: `signoff run signoff/gimclamp.toml`, `signoff sim signoff/gimclamp.toml esd_pos esd_neg
 --corner tt -j 4 --samples 0`, `signoff sim signoff/gimclamp.toml tran --corner tt -j 1
---samples 0`, and ngspice on copies of the written decks.
+--samples 0` (and `--corner slow`, `--corner fast` on KLU), and ngspice on copies of the
+written decks, with `rusage all` for the solver's times.
