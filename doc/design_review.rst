@@ -38,7 +38,7 @@ are in doc/runs/, each naming the bench and corner that made it.
      - The ESD decks have no supply, RF or IREF source. VDD sees only the chip's decoupling and
        wiring.
      - Planted fault ``rail_clamp_trigger`` (tests/faults/rail_clamp_trigger.patch) holds the
-       clamp NMOS off and must fail spec:esd_positive in every ``signoff run``.
+       clamp NMOS off on the zap's edge and must fail spec:esd_positive in every ``signoff run``.
    * - R3
      - About 1.1 ohm of bus at 1.33 A drops 1.47 V at 27 C and 1.76 V at 85 C. Plain resistors
        carry no temperature coefficient, so a bench with them reads 0.3 V low.

@@ -30,10 +30,21 @@ Fixes:
   27 C then got past the peak but stopped at 1.04 us (node xdut.xpad.drain_p). gmin,
   trapezoidal integration and a 0.2 ns step limit did not help. abstol 1e-9 and vntol 1e-4
   carried the run at 27 C through the whole 5 us (pad 9.49 V), but in a whole signoff run the
-  faulted run at 85 C then stopped at 8.1 ns (node series), so that change was not kept. The
-  fault stays aimed at esd_positive and is listed as open. The same patch held to the rail clamp's own
-  row (the clamp alone under a forced 1.33 A) read 1.38 V, the clean figure, which we have not
-  explained, so no fault entry was added there.
+  faulted run at 85 C then stopped at 8.1 ns (node series), so that change was not kept.
+- Waveforms of the faulted run at 85 C showed why it is hard to integrate. The trigger node
+  follows VDD on the edge, so the clamp stays off while the pad rises to 9.17 V and VDD to
+  7.97 V at 2.8 ns. The trigger node then sags below VDD, the hold timer charges, and near
+  8 ns the clamp snaps on and pulls VDD from about 5 V to 1.9 V within a nanosecond. The snap
+  looks regenerative, since the swapped capacitor couples the falling VDD back onto the trigger
+  node and turns the driver on harder. The same late turn-on explains why the patch held to
+  the rail clamp alone read the clean 1.38 V: that bench measures from 20 to 50 ns, after the
+  snap, and its VDD peaked at 3.57 V near 8 ns outside that window.
+- Fix: esd_pos sets rshunt=1e9 in place of 1e12. A 1 Gohm shunt at every node takes about
+  1 nA a volt, nothing beside the zap's amperes. The faulted run then ended at 27 C (pad
+  9.48 V, 302 s) and at 85 C (9.17 V, 319 s), and the clean pad peaks stayed at 3.4484 and
+  3.6643 V with vdd_late_peak_v at 0.838 and 0.842 V. KLU with the same shunt also ended both
+  faulted runs. itl4=100, or rshunt=1e10 with gmin=1e-10, still stopped at 1.04 us and 7.8 ns.
+  esd_neg keeps rshunt=1e12, because no fault runs it.
 - The noise deck sets rshunt=1e12, as the sparam deck already did. It is not in the
   configuration's spice options, because the tran deck at tt then stopped at 0.2 ps with a
   timestep too small at the replica's bias node.
