@@ -15,11 +15,10 @@ start-up file and post script.
 
 ## Release 0.2, extracted core
 
-`tclsh scripts/crossings.tcl -benches "sparam noise clampcap ramp"`, with the five drawn blocks
-from their extraction and bias and coils from their netlists. tran and the ESD decks were not
-rerun, because a run takes 5 to 20 minutes on the extracted core. Their crossings below are the
-Release 0.1 schematic records, and the rail clamp's ESD runs at slow and fast with the passives
-at wcs and bcs are in the V3 record.
+`tclsh scripts/crossings.tcl -benches "sparam noise clampcap ramp"`, then `-benches tran`,
+`-benches esd_pos` and `-benches esd_neg`, with the five drawn blocks from their extraction and
+bias and coils from their netlists. The tran runs are on the deck with KLU, and esd_pos on its
+1 Gohm node shunt.
 
 | bench | crossing | figures |
 |---|---|---|
@@ -38,9 +37,21 @@ at wcs and bcs are in the V3 record.
 | ramp | ff, 1.0 V, 85 C | i_clamp_ua 6.26, i_surge_ma 0.048 |
 | ramp | ff, 1.32 V, 85 C, wcs passives | i_clamp_ua 7.64, i_surge_ma 0.081 |
 | ramp | ss, 1.0 V, -20 C, bcs passives | i_clamp_ua 0.0004, i_surge_ma 0.007 |
+| tran | ss, 1.32 V, -20 C | gain_db 16.09, power_mw 5.80, i_peak_ma 0.032 |
+| tran | ff, 1.0 V, 85 C | gain_db 15.65, power_mw 4.51, i_peak_ma 0.048 |
+| tran | ff, 1.32 V, 85 C, wcs passives | gain_db 15.48, power_mw 6.32, i_peak_ma 0.081 |
+| tran | ss, 1.0 V, -20 C, bcs passives | gain_db 15.96, power_mw 4.38, i_peak_ma 0.039 |
+| esd_pos | ss, -20 C | vpad_peak_v 3.39, vgs_m1_peak_v 2.38, vdd_peak_v 1.93, vdd_late_peak_v 0.89 |
+| esd_pos | ff, 85 C | vpad_peak_v 3.55, vgs_m1_peak_v 2.23, vdd_peak_v 1.98, vdd_late_peak_v 0.79 |
+| esd_pos | tt, 27 C, bcs / wcs passives | vpad_peak_v 3.44 / 3.46, vgs_m1_peak_v 2.24 / 2.33, vdd_late_peak_v 0.84 / 0.84 |
+| esd_neg | ss, -20 C | vpad_peak_v 1.56, vgs_m1_peak_v 1.08 |
+| esd_neg | ff, 85 C | vpad_peak_v 1.68, vgs_m1_peak_v 0.95 |
+| esd_neg | tt, 27 C, bcs / wcs passives | vpad_peak_v 1.62 / 1.62, vgs_m1_peak_v 1.01 / 1.03 |
 
 Every row holds at these crossings but clamp_capacitance, which misses on the extracted
-netlist here as at tt (the V5 record). The mirror unit's M2 sits in triode with fast
+netlist here as at tt (the V5 record). vdd_late_peak_v stays under our target of 1.32 V at
+every crossing, and the rail clamp's power-up surge, 165 mA with wcs passives in Release 0.1,
+is now under 0.1 mA. The mirror unit's M2 sits in triode with fast
 transistors and wcs passives, as listed in signoff/pending.
 
 ## Release 0.1, schematic
