@@ -1,0 +1,199 @@
+// Behavioural model of the gimclamp protected LNA front end, fitted from block runs.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
+    inout RFIN, RFOUT, IREF, VDD, VSS;
+    electrical RFIN, RFOUT, IREF, VDD, VSS;
+    electrical pad, drain_p, junction_p, drain_n, junction_n, vss_clamp;
+    electrical g0, lg_loss, gate, source, ls_loss;
+    electrical drain, ld_loss, cascode, coupled, damp;
+
+    branch (g0, lg_loss) lg_branch;
+    branch (source, ls_loss) ls_branch;
+    branch (VDD, ld_loss) ld_branch;
+
+    // PAD WIRING
+    parameter real wire_scale = 1.0;          // kit corner and temperature factor of Rparasitic
+    parameter real r_pad = 0.25;
+    parameter real r_contact_p = 0.15;
+    parameter real r_contact_n = 0.15;
+    parameter real r_vss_clamp = 0.1;
+    parameter real c_pad = 10f;
+
+    // PAD CLAMPS, SMALL SIGNAL
+    parameter real c_clamp_p = 100f;          // pad to VDD
+    parameter real g_clamp_p = 0.0;
+    parameter real c_clamp_n = 120f;          // pad to VSS
+    parameter real g_clamp_n = 0.0;
+
+    // PAD CLAMPS, FORWARD I-V
+    parameter real is_p = 1e-12;
+    parameter real n_p = 1.0;
+    parameter real rs_p = 0.5;
+    parameter real beta_p = 0.1;
+    parameter real vth_p = 0.5;
+    parameter real is_n = 1e-12;
+    parameter real n_n = 1.0;
+    parameter real rs_n = 0.5;
+    parameter real beta_n = 0.1;
+    parameter real vth_n = 0.5;
+    parameter real s_channel = 0.05;          // knee width of the channel onset
+
+    // INPUT MATCH
+    parameter real cin = 5.5p;
+    parameter real lg = 8.2n;
+    parameter real r_lg = 8.38;
+    parameter real cp_lg = 40f;
+    parameter real c_gate = 10f;              // gate wiring and gate clamps to VSS
+    parameter real c_gate_vdd = 5f;           // gate clamp to VDD
+    parameter real g_gate = 0.0;
+    parameter real cgs_mim = 300f;
+    parameter real ls = 0.6n;
+    parameter real r_ls = 0.92;
+    parameter real cp_ls = 10f;
+    parameter real rb = 20k;
+
+    // CORE, SMALL SIGNAL
+    // Admittance matrix of lna_core at its bias, terminal currents into the core against the
+    // voltages of gate, source, drain and cascode: a conductance and a capacitance for each term.
+    parameter real ygg_g = 0.0;  parameter real ygg_c = 0.0;
+    parameter real ygs_g = 0.0;  parameter real ygs_c = 0.0;
+    parameter real ygd_g = 0.0;  parameter real ygd_c = 0.0;
+    parameter real ygc_g = 0.0;  parameter real ygc_c = 0.0;
+    parameter real ysg_g = 0.0;  parameter real ysg_c = 0.0;
+    parameter real yss_g = 0.0;  parameter real yss_c = 0.0;
+    parameter real ysd_g = 0.0;  parameter real ysd_c = 0.0;
+    parameter real ysc_g = 0.0;  parameter real ysc_c = 0.0;
+    parameter real ydg_g = 0.0;  parameter real ydg_c = 0.0;
+    parameter real yds_g = 0.0;  parameter real yds_c = 0.0;
+    parameter real ydd_g = 0.0;  parameter real ydd_c = 0.0;
+    parameter real ydc_g = 0.0;  parameter real ydc_c = 0.0;
+    parameter real ycg_g = 0.0;  parameter real ycg_c = 0.0;
+    parameter real ycs_g = 0.0;  parameter real ycs_c = 0.0;
+    parameter real ycd_g = 0.0;  parameter real ycd_c = 0.0;
+    parameter real ycc_g = 0.0;  parameter real ycc_c = 0.0;
+
+    // CORE, CHANNEL
+    parameter real gm = 37m;                  // DC transconductance at the bias
+    parameter real g3 = 0.0;                  // cubic term, A/V^3
+    parameter real v_limit = 0.3;             // soft limit on the cubic's argument
+    parameter real gamma = 1.0;
+    parameter real idd = 4.4m;                // bias current of the core
+
+    // OUTPUT TANK
+    parameter real ld = 4n;
+    parameter real r_ld = 6.13;
+    parameter real cp_ld = 30f;
+    parameter real ctank = 850f;
+    parameter real rq = 760;
+    parameter real c_drain = 10f;
+    parameter real cc = 600f;
+    parameter real rout = 50;
+    parameter real c_out = 15f;
+
+    // CASCODE GATE AND SUPPLY
+    parameter real rcas = 5k;
+    parameter real ccas = 2.4p;
+    parameter real c_cascode = 20f;
+    parameter real c_decap = 2.4p;
+    parameter real c_damp = 38p;
+    parameter real r_damp = 2.5;
+    parameter real r_iref = 6.6k;
+
+    real kt4, v_g, v_s, v_d, v_c, v_d_inc, v_c_inc, vgs, u, v_ch_p, v_ch_n;
+
+    analog function real softplus;
+        input x, s;
+        real x, s;
+        begin
+            if (x > 0.0)
+                softplus = x + s*ln(1.0 + exp(-x/s));
+            else
+                softplus = s*ln(1.0 + exp(x/s));
+        end
+    endfunction
+
+    analog begin
+        kt4 = 4.0*`P_K*$temperature;
+
+        // PAD WIRING
+        I(RFIN, pad) <+ V(RFIN, pad)/(r_pad*wire_scale) + white_noise(kt4/(r_pad*wire_scale), "r_pad");
+        I(pad, VSS) <+ c_pad*ddt(V(pad, VSS));
+
+        // PAD CLAMPS
+        I(pad, VDD) <+ g_clamp_p*V(pad, VDD) + c_clamp_p*ddt(V(pad, VDD));
+        I(pad, VSS) <+ g_clamp_n*V(pad, VSS) + c_clamp_n*ddt(V(pad, VSS));
+
+        I(pad, drain_p) <+ V(pad, drain_p)/(r_contact_p*wire_scale);
+        I(drain_p, junction_p) <+ V(drain_p, junction_p)/rs_p;
+        I(junction_p, VDD) <+ is_p*(limexp(V(junction_p, VDD)/(n_p*$vt)) - 1.0) + 1e-12*V(junction_p, VDD);
+        v_ch_p = softplus(V(drain_p, VDD) - vth_p, s_channel);
+        I(drain_p, VDD) <+ beta_p*v_ch_p*v_ch_p;
+
+        I(pad, drain_n) <+ V(pad, drain_n)/(r_contact_n*wire_scale);
+        I(vss_clamp, VSS) <+ V(vss_clamp, VSS)/(r_vss_clamp*wire_scale);
+        I(vss_clamp, junction_n) <+ V(vss_clamp, junction_n)/rs_n;
+        I(junction_n, drain_n) <+ is_n*(limexp(V(junction_n, drain_n)/(n_n*$vt)) - 1.0) + 1e-12*V(junction_n, drain_n);
+        v_ch_n = softplus(V(vss_clamp, drain_n) - vth_n, s_channel);
+        I(vss_clamp, drain_n) <+ beta_n*v_ch_n*v_ch_n;
+
+        // INPUT MATCH
+        I(pad, g0) <+ cin*ddt(V(pad, g0));
+        V(lg_branch) <+ lg*ddt(I(lg_branch));
+        I(lg_loss, gate) <+ V(lg_loss, gate)/r_lg + white_noise(kt4/r_lg, "r_lg");
+        I(g0, gate) <+ cp_lg*ddt(V(g0, gate));
+        I(gate, VSS) <+ g_gate*V(gate, VSS) + c_gate*ddt(V(gate, VSS));
+        I(gate, VDD) <+ c_gate_vdd*ddt(V(gate, VDD));
+        I(gate, source) <+ cgs_mim*ddt(V(gate, source));
+        V(ls_branch) <+ ls*ddt(I(ls_branch));
+        I(ls_loss, VSS) <+ V(ls_loss, VSS)/r_ls + white_noise(kt4/r_ls, "r_ls");
+        I(source, VSS) <+ cp_ls*ddt(V(source, VSS));
+        I(gate, VSS) <+ V(gate, VSS)/rb + white_noise(kt4/rb, "rb");
+
+        // CORE, SMALL SIGNAL
+        // Drain and cascode idle at VDD, so their conductance terms act on the voltage from
+        // VDD, which leaves the operating point at zero signal.
+        v_g = V(gate, VSS);
+        v_s = V(source, VSS);
+        v_d = V(drain, VSS);
+        v_c = V(cascode, VSS);
+        v_d_inc = V(drain, VDD);
+        v_c_inc = V(cascode, VDD);
+        I(gate, VSS) <+ ygg_g*v_g + ygs_g*v_s + ygd_g*v_d_inc + ygc_g*v_c_inc
+                      + ddt(ygg_c*v_g + ygs_c*v_s + ygd_c*v_d + ygc_c*v_c);
+        I(source, VSS) <+ ysg_g*v_g + yss_g*v_s + ysd_g*v_d_inc + ysc_g*v_c_inc
+                        + ddt(ysg_c*v_g + yss_c*v_s + ysd_c*v_d + ysc_c*v_c);
+        I(drain, VSS) <+ ydg_g*v_g + yds_g*v_s + ydd_g*v_d_inc + ydc_g*v_c_inc
+                       + ddt(ydg_c*v_g + yds_c*v_s + ydd_c*v_d + ydc_c*v_c);
+        I(cascode, VSS) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_inc + ycc_g*v_c_inc
+                         + ddt(ycg_c*v_g + ycs_c*v_s + ycd_c*v_d + ycc_c*v_c);
+
+        // CORE, CHANNEL
+        // The cubic acts on a softly limited gate-source voltage, so a zap on the gate does
+        // not drive it to amperes. Its small-signal cubic is g3 exactly.
+        vgs = V(gate, source);
+        u = v_limit*tanh(vgs/v_limit);
+        I(drain, source) <+ g3*u*u*u + white_noise(kt4*gamma*gm, "channel");
+        I(VDD, VSS) <+ idd;
+
+        // OUTPUT TANK
+        V(ld_branch) <+ ld*ddt(I(ld_branch));
+        I(ld_loss, drain) <+ V(ld_loss, drain)/r_ld + white_noise(kt4/r_ld, "r_ld");
+        I(VDD, drain) <+ cp_ld*ddt(V(VDD, drain)) + ctank*ddt(V(VDD, drain));
+        I(drain, VDD) <+ V(drain, VDD)/rq + white_noise(kt4/rq, "rq");
+        I(drain, VSS) <+ c_drain*ddt(V(drain, VSS));
+        I(drain, coupled) <+ cc*ddt(V(drain, coupled));
+        I(coupled, RFOUT) <+ V(coupled, RFOUT)/rout + white_noise(kt4/rout, "rout");
+        I(RFOUT, VSS) <+ c_out*ddt(V(RFOUT, VSS));
+
+        // CASCODE GATE AND SUPPLY
+        I(VDD, cascode) <+ V(VDD, cascode)/rcas + white_noise(kt4/rcas, "rcas");
+        I(cascode, VSS) <+ (ccas + c_cascode)*ddt(V(cascode, VSS));
+        I(VDD, VSS) <+ c_decap*ddt(V(VDD, VSS));
+        I(VDD, damp) <+ c_damp*ddt(V(VDD, damp));
+        I(damp, VSS) <+ V(damp, VSS)/r_damp + white_noise(kt4/r_damp, "r_damp");
+        I(IREF, VSS) <+ V(IREF, VSS)/r_iref;
+    end
+endmodule

@@ -1,0 +1,312 @@
+set root [file normalize [pwd]]
+source [file join $root tcl rfmeas.tcl]
+source [file join $root tcl model_fit.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_CORNER} {
+    if {![info exists ::env($name)]} { error "model_bench: $name is not set" }
+}
+set run_dir [file normalize $::env(SIGNOFF_DIR)]
+set header [file normalize $::env(SIGNOFF_HEADER)]
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+set celsius [model_fit::number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
+set frequency 2.44e9
+set band_low 2.400e9
+set band_high 2.4835e9
+
+# DECKS AND RUNS
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A project path in an .include line is made absolute, since the decks run in the run folder.
+proc absolute_includes {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include \"[file join $::root $path]\""
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+
+# A deck gets the corner's header and the bench's cells after its title line.
+proc write_deck {name text {substitutions {}}} {
+    set text [string map $substitutions $text]
+    if {[regexp {@[a-z_]+@} $text placeholder]} { error "model_bench: $name keeps the placeholder $placeholder" }
+    set lines [split [absolute_includes $text] "\n"]
+    set deck [join [list [lindex $lines 0] ".include \"$::header\"" ".include \"$::netlist\"" {*}[lrange $lines 1 end]] "\n"]
+    write_text [file join $::run_dir $name.sp] $deck
+}
+
+proc simulate {name {folder ""}} {
+    if {$folder eq ""} { set folder $::run_dir }
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -b [file join $::run_dir $name.sp] > $log 2>@1} message]} {
+            error "model_bench: ngspice stopped on $name: [string range $message 0 200]"
+        }
+    } finally {
+        cd $here
+    }
+    model_fit::check_log $log
+}
+
+proc table {name} { rfmeas::read_table [file join $::run_dir $name] }
+
+proc template {name} { read_text [file join $::root model $name] }
+
+proc report {name value} { rfmeas::report $name $value }
+
+# MODEL
+# The model is compiled into the run folder, so every run uses the source as it stands.
+set osdi [file join $run_dir gimclamp_front_end.osdi]
+if {[catch {exec openvaf [file join $root model gimclamp_front_end.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
+    error "model_bench: openvaf failed: $message"
+}
+set parameters [dict create]
+
+# COILS
+write_deck coils [template coils.sp]
+simulate coils
+set coil_dc [table coils_dc.txt]
+set r_ls_dc [model_fit::first $coil_dc r_ls_dc]
+set r_ld_dc [model_fit::first $coil_dc r_ld_dc]
+set coil_y [table coils_y.txt]
+foreach {coil shunt} {lg 40f ls 10f ld 30f} {
+    set shunt [expr {[string map {f e-15} $shunt]}]
+    lassign [model_fit::coil [model_fit::first $coil_y y_$coil] $frequency $shunt] inductance resistance
+    dict set parameters $coil $inductance
+    dict set parameters r_$coil $resistance
+    dict set parameters cp_$coil $shunt
+}
+
+# KIT PASSIVES
+write_deck passives [template passives.sp]
+simulate passives
+set passive_r [table passives_r.txt]
+foreach name {rb rq rcas rout r_damp wire_scale} {
+    dict set parameters $name [model_fit::number [model_fit::first $passive_r $name] $name]
+}
+set passive_c [table passives_c.txt]
+foreach name {cin cgs_mim ctank cc ccas c_decap c_damp} {
+    dict set parameters $name [model_fit::capacitance [model_fit::first $passive_c $name] $frequency]
+}
+set c_wire [model_fit::capacitance [model_fit::first $passive_c c_wire] $frequency]
+set wire_c_scale [expr {$c_wire/10e-15}]
+dict set parameters c_pad [expr {10e-15*$wire_c_scale}]
+dict set parameters c_drain [expr {10e-15*$wire_c_scale}]
+dict set parameters c_out [expr {15e-15*$wire_c_scale}]
+dict set parameters c_cascode [expr {20e-15*$wire_c_scale}]
+
+# CORE
+write_deck core [template core.sp] [list @r_ls_dc@ $r_ls_dc @r_ld_dc@ $r_ld_dc]
+simulate core
+set bias [table core_bias.txt]
+set vgs_bias [model_fit::first $bias vgs]
+set id_bias [model_fit::first $bias id]
+dict set parameters idd $id_bias
+dict set parameters r_iref [expr {[model_fit::first $bias iref_v]/100e-6}]
+set transfer [table core_dc.txt]
+lassign [model_fit::transfer [rfmeas::column $transfer vgs] [rfmeas::column $transfer id] $vgs_bias] gm g3
+dict set parameters gm $gm
+dict set parameters g3 $g3
+set columns {}
+foreach terminal {gate source drain cascode} {
+    set currents [table core_y_$terminal.txt]
+    set column {}
+    foreach other {gate source drain cascode} { lappend column $other [model_fit::first $currents i_$other] }
+    lappend columns $terminal $column
+}
+set parameters [dict merge $parameters [model_fit::admittance_matrix $columns {gate g source s drain d cascode c} $frequency]]
+set noise [table core_noise.txt]
+set gamma [model_fit::gamma [model_fit::first $noise onoise_spectrum] $gm $celsius]
+dict set parameters gamma $gamma
+
+# PAD CLAMPS
+write_deck clamps [template clamps.sp]
+simulate clamps
+set clamp_y [table clamp_y.txt]
+dict set parameters c_clamp_p [model_fit::capacitance [model_fit::first $clamp_y y_p] $frequency]
+dict set parameters g_clamp_p [model_fit::conductance [model_fit::first $clamp_y y_p]]
+dict set parameters c_clamp_n [model_fit::capacitance [model_fit::first $clamp_y y_n] $frequency]
+dict set parameters g_clamp_n [model_fit::conductance [model_fit::first $clamp_y y_n]]
+dict set parameters c_gate [expr {10e-15*$wire_c_scale + [model_fit::capacitance [model_fit::first $clamp_y y_gate_n] $frequency]}]
+dict set parameters g_gate [model_fit::conductance [model_fit::first $clamp_y y_gate_n]]
+dict set parameters c_gate_vdd [model_fit::capacitance [model_fit::first $clamp_y y_gate_p] $frequency]
+
+set extracted_iv {}
+foreach side {p n} {
+    set currents {}
+    set voltages {}
+    set fit_currents {}
+    set fit_voltages {}
+    foreach part {low high} {
+        set iv [table clamp_${side}_$part.txt]
+        foreach current [rfmeas::column $iv i-sweep] pad [rfmeas::column $iv v_rfin] clamp [rfmeas::column $iv v_clamp] {
+            lappend currents $current
+            lappend voltages $clamp
+            dict lappend extracted_iv $side [list $current $pad]
+        }
+    }
+    # every other point keeps the fit short and still covers each decade
+    foreach current $currents voltage $voltages index [lsearch -all $currents *] {
+        if {$index % 2 == 0 || $index == [llength $currents] - 1} {
+            lappend fit_currents $current
+            lappend fit_voltages $voltage
+        }
+    }
+    set fit [model_fit::clamp $fit_currents $fit_voltages $celsius]
+    foreach name {is n rs beta vth} { dict set parameters ${name}_$side [dict get $fit $name] }
+    report clamp_${side}_fit_rms [dict get $fit rms]
+}
+
+# MODEL CARD
+set card ".model gimclamp_model gimclamp_front_end_va"
+foreach name [lsort [dict keys $parameters]] {
+    append card "\n+ $name=[format %.10g [model_fit::number [dict get $parameters $name] $name]]"
+}
+write_text [file join $run_dir model_card.inc] "$card\n"
+
+# BOARD DECKS
+# The model and the transistors run in the circuit of the S-parameter bench, each with the
+# same .ac run.
+set sparam [read_text [file join $root benches sparam.sp]]
+if {![regexp {(?s)^(.*?)\n\.control\n} $sparam -> sparam_circuit]} { error "model_bench: benches/sparam.sp has no .control block" }
+set dut_line {xdut rfin rfout iref vdd vss gimclamp_front_end}
+if {[string first $dut_line $sparam_circuit] < 0} { error "model_bench: benches/sparam.sp has no line '$dut_line'" }
+set ac_control {
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option rshunt=1e12
+shell rm -f @name@_band.txt @name@_centre.txt
+op
+alter ccouple 1e-21
+ac lin 35 2.4e9 2.4835e9
+wrdata @name@_band.txt v(rfin) v(rfout)
+ac lin 1 2.44e9 2.44e9
+wrdata @name@_centre.txt v(rfin) v(rfout)
+.endc
+.end
+}
+set model_circuit [string map [list $dut_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""] $sparam_circuit]
+write_deck model_ac "$model_circuit\n[string map [list @name@ model .control\n ".control\npre_osdi $osdi\n"] $ac_control]"
+write_deck front_end_ac "$sparam_circuit\n[string map {@name@ front_end} $ac_control]"
+
+proc board_figures {name} {
+    set centre [table ${name}_centre.txt]
+    set gain [expr {[rfmeas::db20 [rfmeas::cabs [model_fit::first $centre v(rfout)]]] - 6.0}]
+    set band [table ${name}_band.txt]
+    set frequencies [rfmeas::column $band frequency]
+    set gains {}
+    set reflections {}
+    foreach row [rfmeas::band $frequencies $::band_low $::band_high] {
+        set impedance [rfmeas::port_impedance [lindex [rfmeas::column $band v(rfin)] $row]]
+        lappend reflections [rfmeas::db20 [rfmeas::cabs [rfmeas::gamma $impedance]]]
+        lappend gains [expr {[rfmeas::db20 [rfmeas::cabs [lindex [rfmeas::column $band v(rfout)] $row]]] - 6.0}]
+    }
+    list $gain [rfmeas::worst $gains min] [rfmeas::worst $reflections max]
+}
+
+simulate model_ac
+lassign [board_figures model] model_gain model_band_gain model_s11
+simulate front_end_ac
+lassign [board_figures front_end] transistor_gain transistor_band_gain transistor_s11
+
+# MODEL NOISE
+# The noise bench's own deck and post script, with the model in place of the front end.
+set noise_deck [read_text [file join $root benches noise.sp]]
+if {[string first $dut_line $noise_deck] < 0} { error "model_bench: benches/noise.sp has no line '$dut_line'" }
+set noise_deck [string map [list $dut_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\"" \
+                                 "\n.control\n" "\n.control\npre_osdi $osdi\n"] $noise_deck]
+set noise_dir [file join $run_dir model_noise]
+file mkdir $noise_dir
+write_deck model_noise $noise_deck
+set noise_log [simulate model_noise $noise_dir]
+file copy -force [file join $noise_dir model_noise.log] [file join $noise_dir run.log]
+set post_output [exec env SIGNOFF_DIR=$noise_dir tclsh [file join $root tcl post_noise.tcl]]
+if {![regexp -line {^nf_db = (\S+)$} $post_output -> model_nf]} { error "model_bench: the noise post script printed no nf_db" }
+
+# TWO TONES
+set tone_dbm -30.0
+set amplitude [expr {sqrt(8.0*50.0*1e-3*10**($tone_dbm/10.0))}]
+write_deck two_tone [template two_tone.sp] [list @osdi@ $osdi @amplitude@ $amplitude @tone_dbm@ $tone_dbm \
+                                                "ndut rfin rfout iref vdd vss gimclamp_model" \
+                                                "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
+simulate two_tone
+set tones [table two_tone.txt]
+set times {}
+set outputs {}
+foreach time [rfmeas::column $tones time] output [rfmeas::column $tones out] {
+    if {$time >= 20e-9 - 1e-15 && $time <= 120e-9 + 1e-15} {
+        lappend times $time
+        lappend outputs $output
+    }
+}
+set amplitudes {}
+foreach tone {2.43e9 2.45e9 2.41e9 2.47e9} {
+    lappend amplitudes [rfmeas::cabs [model_fit::tone $times $outputs $tone]]
+}
+lassign $amplitudes low high product_low product_high
+set iip3 [expr {0.5*([model_fit::iip3_dbm $tone_dbm $low $product_low] + [model_fit::iip3_dbm $tone_dbm $high $product_high])}]
+
+# CLAMP I-V TABLES
+write_deck clamp_iv_model [template clamp_iv_model.sp] [list @osdi@ $osdi \
+    "ndut rfin rfout iref 0 0 gimclamp_model" "ndut rfin rfout iref 0 0 gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
+simulate clamp_iv_model
+foreach {file rows} [list clamp_iv_extracted.txt $extracted_iv] {
+    set text "# current_a voltage_v side (p: into the pad to VDD, n: out of the pad from VSS), through the pad wiring\n"
+    foreach side {p n} {
+        foreach row [dict get $rows $side] { append text [format "%.6g %.6g %s\n" {*}$row $side] }
+    }
+    write_text [file join $run_dir $file] $text
+}
+set text "# current_a voltage_v side (p: into the pad to VDD, n: out of the pad from VSS), through the pad wiring\n"
+foreach side {p n} {
+    foreach part {low high} {
+        set iv [table model_${side}_$part.txt]
+        foreach current [rfmeas::column $iv i-sweep] voltage [rfmeas::column $iv v_rfin] {
+            append text [format "%.6g %.6g %s\n" [expr {abs($current)}] $voltage $side]
+        }
+    }
+}
+write_text [file join $run_dir clamp_iv_model.txt] $text
+
+# ZAPS
+foreach {polarity volts} {positive 2000 negative -2000} {
+    write_deck esd_$polarity [template esd_model.sp] [list @osdi@ $osdi @polarity@ $polarity @hbm_volts@ $volts \
+        "ndut rfin rfout iref vdd 0 gimclamp_model" "ndut rfin rfout iref vdd 0 gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
+    set log [simulate esd_$polarity]
+    set peak($polarity) [expr {$volts > 0 ? [model_fit::echoed $log vpad_max] : -[model_fit::echoed $log vpad_min]}]
+}
+
+# FIGURES
+report core_gm_ms [expr {1e3*$gm}]
+report core_g3 $g3
+report core_id_ma [expr {1e3*$id_bias}]
+report core_gamma $gamma
+report gain_model_db $model_gain
+report gain_transistor_db $transistor_gain
+report gain_error_db [model_fit::gain_error_db $model_gain $transistor_gain]
+report band_gain_model_db $model_band_gain
+report band_gain_transistor_db $transistor_band_gain
+report s11_model_db $model_s11
+report s11_transistor_db $transistor_s11
+report nf_model_db $model_nf
+report iip3_dbm $iip3
+report vpad_positive_v $peak(positive)
+report vpad_negative_v $peak(negative)

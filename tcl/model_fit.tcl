@@ -1,0 +1,352 @@
+package require Tcl 8.6
+package provide model_fit 0.1
+
+namespace eval model_fit {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable pi 3.14159265358979323846
+}
+
+proc model_fit::number {value what} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "model_fit: $what is '$value', not a finite number"
+    }
+    expr {double($value)}
+}
+
+# READING RUNS
+
+# The first row of a vector in an rfmeas table, as a number or a {re im} pair.
+proc model_fit::first {table name} {
+    set values [rfmeas::column $table $name]
+    if {[llength $values] == 0} { error "model_fit: vector $name is empty" }
+    lindex $values 0
+}
+
+# An ngspice log fails on any line that makes its results worthless.
+proc model_fit::check_log {path} {
+    if {![file readable $path]} { error "model_fit: no ngspice log at $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pattern {(?i)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|is not a valid|undefined parameter|unable to open|too (few|many) parameters|cannot open|failed!}
+    foreach line [split $text "\n"] {
+        if {[regexp $pattern $line]} {
+            error "model_fit: [file tail $path]: [string trim $line]"
+        }
+    }
+    if {![regexp {No\. of Data Rows} $text]} { error "model_fit: [file tail $path] shows no analysis" }
+    return $text
+}
+
+# A figure that a deck echoed as "name = number".
+proc model_fit::echoed {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "model_fit: the log has no line $name = number"
+    }
+    number $value $name
+}
+
+# LEAST SQUARES
+
+# Solves A x = b by Gaussian elimination with partial pivoting. A is a list of rows.
+proc model_fit::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} { set pivot $row }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} { error "model_fit: singular system" }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            if {$factor == 0.0} continue
+            set updated {}
+            foreach a [lindex $matrix $row] b [lindex $matrix $column] { lappend updated [expr {$a - $factor*$b}] }
+            lset matrix $row $updated
+        }
+    }
+    set solution {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend solution [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# Coefficients {c0 c1 ... cN} of y = sum ck (x - x0)^k, fitted to the points by least squares.
+proc model_fit::polynomial {xs ys x0 order} {
+    if {[llength $xs] != [llength $ys]} { error "model_fit: [llength $xs] abscissas for [llength $ys] values" }
+    if {[llength $xs] <= $order} { error "model_fit: [llength $xs] points can't fit order $order" }
+    set scale 0.0
+    foreach x $xs { set scale [expr {max($scale, abs([number $x abscissa] - $x0))}] }
+    if {$scale == 0.0} { error "model_fit: every abscissa is at $x0" }
+    set size [expr {$order + 1}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    foreach x $xs y $ys {
+        set y [number $y value]
+        set t [expr {($x - $x0)/$scale}]
+        set powers {}
+        for {set k 0} {$k < $size} {incr k} { lappend powers [expr {$t**$k}] }
+        for {set i 0} {$i < $size} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $powers $i]*$y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i]*[lindex $powers $j]}]
+            }
+        }
+    }
+    set coefficients {}
+    set k 0
+    foreach value [solve $normal $right] {
+        lappend coefficients [expr {$value / $scale**$k}]
+        incr k
+    }
+    return $coefficients
+}
+
+# Transconductance and cubic term of a drain current against gate-source voltage, around the bias.
+# Returns {gm g3}, with i = gm v + g3 v^3 for the small signal v.
+proc model_fit::transfer {vgs id bias} {
+    lassign [polynomial $vgs $id $bias 4] unused gm unused g3
+    if {!($gm > 0.0)} { error "model_fit: the transconductance at $bias V is $gm, not above zero" }
+    list $gm $g3
+}
+
+# ADMITTANCES AND PARTS
+
+# Conductance and capacitance of an admittance at one frequency.
+proc model_fit::conductance {admittance} { lindex $admittance 0 }
+
+proc model_fit::capacitance {admittance frequency} {
+    variable pi
+    if {!($frequency > 0.0)} { error "model_fit: capacitance needs a frequency above zero, not $frequency" }
+    expr {[lindex $admittance 1] / (2.0*$pi*$frequency)}
+}
+
+# Series L and R of a coil from its admittance, once its shunt capacitance is taken off.
+# Returns {l r}.
+proc model_fit::coil {admittance frequency shunt} {
+    variable pi
+    set omega [expr {2.0*$pi*$frequency}]
+    set series [rfmeas::csub $admittance [rfmeas::cx 0.0 [expr {$omega*$shunt}]]]
+    lassign [rfmeas::cdiv {1.0 0.0} $series] resistance reactance
+    if {!($reactance > 0.0)} { error "model_fit: the coil is not inductive at $frequency Hz" }
+    if {!($resistance > 0.0)} { error "model_fit: the coil has no loss at $frequency Hz" }
+    list [expr {$reactance/$omega}] $resistance
+}
+
+# Admittance matrix of a multiport from the terminal currents of one run per driven terminal,
+# each at 1 V. columns is a dict from the driven terminal to a dict of terminal currents.
+# Returns a dict of y{row}{column}_g and _c for model parameters, from the terminals' letters.
+proc model_fit::admittance_matrix {columns letters frequency} {
+    set parameters [dict create]
+    foreach {driven currents} $columns {
+        foreach {terminal current} $currents {
+            set name "y[dict get $letters $terminal][dict get $letters $driven]"
+            dict set parameters ${name}_g [conductance $current]
+            dict set parameters ${name}_c [capacitance $current $frequency]
+        }
+    }
+    return $parameters
+}
+
+# Excess noise factor of a drain noise current density against 4kT gm.
+proc model_fit::gamma {density gm celsius} {
+    variable boltzmann
+    set density [number $density "noise density"]
+    if {!($density > 0.0)} { error "model_fit: drain noise density must be above zero, not $density" }
+    if {!($gm > 0.0)} { error "model_fit: gm must be above zero, not $gm" }
+    expr {$density*$density / (4.0*$boltzmann*($celsius + 273.15)*$gm)}
+}
+
+# CLAMP I-V
+# A forward junction behind its series resistance, beside a channel that turns on past vth:
+#   i = is (exp(vj / (n vt)) - 1) with v = vj + rs ij, plus beta softplus(v - vth)^2.
+
+proc model_fit::thermal_voltage {celsius} {
+    variable boltzmann
+    variable charge
+    expr {$boltzmann*($celsius + 273.15)/$charge}
+}
+
+proc model_fit::softplus {x width} {
+    if {$x > 0.0} { return [expr {$x + $width*log(1.0 + exp(-$x/$width))}] }
+    expr {$width*log(1.0 + exp($x/$width))}
+}
+
+# w with w exp(w) = exp(x), for any real x.
+proc model_fit::lambert_exp {x} {
+    if {$x > 1.0} { set w [expr {$x - log($x)}] } else { set w [expr {exp($x)}] }
+    for {set step 0} {$step < 60} {incr step} {
+        set change [expr {($w + log($w) - $x) / (1.0 + 1.0/$w)}]
+        set w [expr {max($w - $change, 0.1*$w)}]
+        if {abs($change) <= 1e-13*max(1.0, $w)} break
+    }
+    return $w
+}
+
+proc model_fit::clamp_current {parameters voltage vt {width 0.05}} {
+    dict with parameters {}
+    set a [expr {$n*$vt}]
+    set x [expr {log($is*$rs/$a) + ($voltage + $is*$rs)/$a}]
+    set junction [expr {$a/$rs*[lambert_exp $x] - $is}]
+    set channel [expr {$beta*[softplus [expr {$voltage - $vth}] $width]**2}]
+    expr {$junction + $channel}
+}
+
+# Voltage across the clamp at a current, by bisection on the monotonic I-V.
+proc model_fit::clamp_voltage {parameters current vt {width 0.05}} {
+    set low -1.0
+    set high 20.0
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {0.5*($low + $high)}]
+        if {[clamp_current $parameters $middle $vt $width] > $current} { set high $middle } else { set low $middle }
+    }
+    expr {0.5*($low + $high)}
+}
+
+proc model_fit::clamp_error {point currents voltages vt} {
+    lassign $point log_is n log_rs log_beta vth
+    # rs stays above 1 mohm, so the model's junction branch keeps a sane conductance
+    if {$n < 0.7 || $n > 4.0 || $vth < -0.2 || $vth > 1.5 || $log_is > 0.0 || $log_rs < log(1e-3)} { return 1e30 }
+    set parameters [dict create is [expr {exp($log_is)}] n $n rs [expr {exp($log_rs)}] beta [expr {exp($log_beta)}] vth $vth]
+    set sum 0.0
+    foreach current $currents voltage $voltages {
+        set model [clamp_current $parameters $voltage $vt]
+        if {!($model > 0.0)} { return 1e30 }
+        set sum [expr {$sum + log($model/$current)**2}]
+    }
+    return $sum
+}
+
+# Nelder-Mead simplex on a function of a point, for a fixed count of steps.
+proc model_fit::simplex {function start steps iterations} {
+    set size [llength $start]
+    set points [list $start]
+    for {set k 0} {$k < $size} {incr k} {
+        set point $start
+        lset point $k [expr {[lindex $start $k] + [lindex $steps $k]}]
+        lappend points $point
+    }
+    set values {}
+    foreach point $points { lappend values [{*}$function $point] }
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set order [lsort -real -indices $values]
+        set points [lmap k $order {lindex $points $k}]
+        set values [lmap k $order {lindex $values $k}]
+        set centroid [lrepeat $size 0.0]
+        foreach point [lrange $points 0 end-1] {
+            set centroid [lmap c $centroid p $point {expr {$c + $p/$size}}]
+        }
+        set worst [lindex $points end]
+        set reflected [lmap c $centroid w $worst {expr {2.0*$c - $w}}]
+        set reflected_value [{*}$function $reflected]
+        if {$reflected_value < [lindex $values 0]} {
+            set expanded [lmap c $centroid w $worst {expr {3.0*$c - 2.0*$w}}]
+            set expanded_value [{*}$function $expanded]
+            if {$expanded_value < $reflected_value} {
+                lset points end $expanded; lset values end $expanded_value
+            } else {
+                lset points end $reflected; lset values end $reflected_value
+            }
+        } elseif {$reflected_value < [lindex $values end-1]} {
+            lset points end $reflected; lset values end $reflected_value
+        } else {
+            set contracted [lmap c $centroid w $worst {expr {0.5*($c + $w)}}]
+            set contracted_value [{*}$function $contracted]
+            if {$contracted_value < [lindex $values end]} {
+                lset points end $contracted; lset values end $contracted_value
+            } else {
+                set best [lindex $points 0]
+                for {set k 1} {$k <= $size} {incr k} {
+                    lset points $k [lmap b $best p [lindex $points $k] {expr {0.5*($b + $p)}}]
+                    lset values $k [{*}$function [lindex $points $k]]
+                }
+            }
+        }
+    }
+    set best [lindex [lsort -real -indices $values] 0]
+    list [lindex $points $best] [lindex $values $best]
+}
+
+# Fits the clamp model to a forward I-V. Returns a dict of is, n, rs, beta, vth and the rms
+# error of the current in natural log units.
+proc model_fit::clamp {currents voltages celsius} {
+    if {[llength $currents] != [llength $voltages] || [llength $currents] < 8} {
+        error "model_fit: a clamp fit needs at least 8 pairs of current and voltage"
+    }
+    foreach current $currents voltage $voltages {
+        if {!([number $current current] > 0.0)} { error "model_fit: clamp current $current is not above zero" }
+        number $voltage voltage
+    }
+    set vt [thermal_voltage $celsius]
+    set best {}
+    set best_value Inf
+    # Two starts, one led by the junction and one by the channel, and a restart from the best.
+    foreach start [list [list [expr {log(1e-9)}] 1.3 [expr {log(0.5)}] [expr {log(0.2)}] 0.5] \
+                        [list [expr {log(1e-14)}] 1.0 [expr {log(0.2)}] [expr {log(1.0)}] 0.3]] {
+        lassign [simplex [list model_fit::clamp_error_of $currents $voltages $vt] $start {2.0 0.2 0.5 0.5 0.1} 900] point value
+        lassign [simplex [list model_fit::clamp_error_of $currents $voltages $vt] $point {0.5 0.05 0.1 0.1 0.03} 600] point value
+        if {$value < $best_value} { set best $point; set best_value $value }
+    }
+    lassign $best log_is n log_rs log_beta vth
+    dict create is [expr {exp($log_is)}] n $n rs [expr {exp($log_rs)}] beta [expr {exp($log_beta)}] vth $vth \
+        rms [expr {sqrt($best_value/[llength $currents])}]
+}
+
+proc model_fit::clamp_error_of {currents voltages vt point} {
+    clamp_error $point $currents $voltages $vt
+}
+
+# FIGURES
+
+# Magnitude of the model's gain error against the transistors.
+proc model_fit::gain_error_db {model transistor} {
+    expr {abs([number $model "model gain"] - [number $transistor "transistor gain"])}
+}
+
+# Complex amplitude of one tone in uniformly sampled values, over a whole number of its periods.
+proc model_fit::tone {times values frequency} {
+    variable pi
+    set count [llength $values]
+    if {$count < 16 || [llength $times] != $count} { error "model_fit: a tone needs at least 16 uniform samples" }
+    set start [lindex $times 0]
+    set step [expr {([lindex $times end] - $start)/($count - 1)}]
+    if {!($step > 0.0)} { error "model_fit: the samples do not advance in time" }
+    set index 0
+    foreach time $times {
+        if {abs($time - ($start + $index*$step)) > 1e-3*$step} { error "model_fit: the samples are not uniform at row $index" }
+        incr index
+    }
+    # the last sample closes the window, so it is left out
+    set length [expr {($count - 1)*$step}]
+    set cycles [expr {$frequency*$length}]
+    if {abs($cycles - round($cycles)) > 1e-6*max(1.0, $cycles)} {
+        error "model_fit: the window of $length s holds $cycles periods of $frequency Hz, not a whole number"
+    }
+    set re 0.0
+    set im 0.0
+    foreach time [lrange $times 0 end-1] value [lrange $values 0 end-1] {
+        set phase [expr {2.0*$pi*$frequency*($time - $start)}]
+        set re [expr {$re + [number $value sample]*cos($phase)}]
+        set im [expr {$im - $value*sin($phase)}]
+    }
+    list [expr {2.0*$re/($count - 1)}] [expr {2.0*$im/($count - 1)}]
+}
+
+# Input IP3 in dBm from the power of each tone and the output amplitudes of a tone and of the
+# third-order product next to it.
+proc model_fit::iip3_dbm {tone_dbm fundamental product} {
+    set fundamental [number $fundamental "fundamental amplitude"]
+    set product [number $product "third-order amplitude"]
+    if {!($fundamental > 0.0) || !($product > 0.0)} { error "model_fit: IIP3 needs both amplitudes above zero" }
+    if {!($product < $fundamental)} { error "model_fit: the third-order product is not below the fundamental" }
+    expr {[number $tone_dbm "tone power"] + 10.0*log10($fundamental/$product)}
+}
