@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout signoff pending runs r1 crossings plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -30,6 +30,11 @@ layout:
 	@rm -rf $(BUILD)/gds $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gimclamp_core.tcl </dev/null
 	klayout -b -r scripts/gds_extblock.py -rd gds_dir=$(BUILD)/gds
+
+# VERILOG-A MODEL
+model:
+	@mkdir -p $(BUILD)/model
+	openvaf model/gimclamp_front_end.va -o $(BUILD)/model/gimclamp_front_end.osdi
 
 # Every configuration runs whole. The main one goes last, after the drawn blocks.
 signoff:
