@@ -1,4 +1,4 @@
-gimclamp pad clamps, forward I-V through the pad wiring and admittance at idle
+gimclamp pad clamps, forward I-V through the pad wiring, and the clamps' admittance at idle
 * FORWARD, RAILS UNPOWERED
 * Current into the pad as in a positive zap reaches VDD through clamp_p; current drawn out
 * as in a negative zap comes from VSS through clamp_n.
@@ -31,6 +31,13 @@ xmgate_n y_gate_n 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 vy_gate_p y_gate_p 0 dc 0 ac 1
 xmgate_p y_gate_p vdd_idle vdd_idle vdd_idle sg13_lv_pmos w=4u l=0.13u ng=2
 
+* RAIL CLAMP
+* Powered, through the front end's buses, for its load on VDD.
+vy_rail y_rail 0 dc {vdd} ac 1
+xrvdd_bus y_rail y_rail_clamp Rparasitic r=0.25
+xrvss_bus y_rail_return 0 Rparasitic r=0.3
+xrail y_rail_clamp y_rail_return gimclamp_rail_clamp
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,6 +68,7 @@ let y_p = -i(vy_p)
 let y_n = -i(vy_n)
 let y_gate_n = -i(vy_gate_n)
 let y_gate_p = -i(vy_gate_p)
-wrdata clamp_y.txt y_p y_n y_gate_n y_gate_p
+let y_rail = -i(vy_rail)
+wrdata clamp_y.txt y_p y_n y_gate_n y_gate_p y_rail
 .endc
 .end

@@ -55,7 +55,9 @@ op
 let id = -i(vdrain)
 let vgs = v(gate) - v(source)
 let iref_v = $iref_v
-wrdata core_bias.txt vgs id iref_v
+let drain_v = v(drain)
+let cascode_v = v(cascode)
+wrdata core_bias.txt vgs id iref_v drain_v cascode_v
 
 * TRANSFER
 dc vgate $low $high 2m

@@ -8,7 +8,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
     electrical RFIN, RFOUT, IREF, VDD, VSS;
     electrical pad, drain_p, junction_p, drain_n, junction_n, vss_clamp;
     electrical g0, lg_loss, gate, source, ls_loss;
-    electrical drain, ld_loss, cascode, coupled, damp;
+    electrical drain, ld_loss, cascode, coupled, damp, rail;
 
     branch (g0, lg_loss) lg_branch;
     branch (source, ls_loss) ls_branch;
@@ -80,6 +80,8 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
     parameter real g3 = 0.0;                  // cubic term, A/V^3
     parameter real v_limit = 0.3;             // soft limit on the cubic's argument
     parameter real gamma = 1.0;
+    parameter real v_drain_op = 1.17;         // drain and cascode gate at the core's bias
+    parameter real v_cascode_op = 1.2;
     parameter real idd = 4.4m;                // bias current of the core
 
     // OUTPUT TANK
@@ -88,6 +90,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
     parameter real cp_ld = 30f;
     parameter real ctank = 850f;
     parameter real rq = 760;
+    parameter real c_rq = 2.5f;               // rppd body to substrate at the drain end
     parameter real c_drain = 10f;
     parameter real cc = 600f;
     parameter real rout = 50;
@@ -101,8 +104,10 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
     parameter real c_damp = 38p;
     parameter real r_damp = 2.5;
     parameter real r_iref = 6.6k;
+    parameter real r_rail = 1.0;              // rail clamp's admittance as a series RC
+    parameter real c_rail = 0.0;
 
-    real kt4, v_g, v_s, v_d, v_c, v_d_inc, v_c_inc, vgs, u, v_ch_p, v_ch_n;
+    real kt4, v_g, v_s, v_d, v_c, v_d_ac, v_c_ac, vgs, u, v_ch_p, v_ch_n;
 
     analog function real softplus;
         input x, s;
@@ -123,7 +128,9 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
         I(pad, VSS) <+ c_pad*ddt(V(pad, VSS));
 
         // PAD CLAMPS
-        I(pad, VDD) <+ g_clamp_p*V(pad, VDD) + c_clamp_p*ddt(V(pad, VDD));
+        // The pad idles at 0 V, so the loss of clamp_p acts on the pad voltage alone and
+        // draws no current from VDD at the operating point.
+        I(pad, VDD) <+ g_clamp_p*V(pad, VSS) + c_clamp_p*ddt(V(pad, VDD));
         I(pad, VSS) <+ g_clamp_n*V(pad, VSS) + c_clamp_n*ddt(V(pad, VSS));
 
         I(pad, drain_p) <+ V(pad, drain_p)/(r_contact_p*wire_scale);
@@ -153,21 +160,22 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
         I(gate, VSS) <+ V(gate, VSS)/rb + white_noise(kt4/rb, "rb");
 
         // CORE, SMALL SIGNAL
-        // Drain and cascode idle at VDD, so their conductance terms act on the voltage from
-        // VDD, which leaves the operating point at zero signal.
+        // Drain and cascode idle near VDD. Their conductance terms act on the voltage from
+        // the operating point of the block run, so they pass only microamperes at the front
+        // end's own operating point.
         v_g = V(gate, VSS);
         v_s = V(source, VSS);
         v_d = V(drain, VSS);
         v_c = V(cascode, VSS);
-        v_d_inc = V(drain, VDD);
-        v_c_inc = V(cascode, VDD);
-        I(gate, VSS) <+ ygg_g*v_g + ygs_g*v_s + ygd_g*v_d_inc + ygc_g*v_c_inc
+        v_d_ac = V(drain, VSS) - v_drain_op;
+        v_c_ac = V(cascode, VSS) - v_cascode_op;
+        I(gate, VSS) <+ ygg_g*v_g + ygs_g*v_s + ygd_g*v_d_ac + ygc_g*v_c_ac
                       + ddt(ygg_c*v_g + ygs_c*v_s + ygd_c*v_d + ygc_c*v_c);
-        I(source, VSS) <+ ysg_g*v_g + yss_g*v_s + ysd_g*v_d_inc + ysc_g*v_c_inc
+        I(source, VSS) <+ ysg_g*v_g + yss_g*v_s + ysd_g*v_d_ac + ysc_g*v_c_ac
                         + ddt(ysg_c*v_g + yss_c*v_s + ysd_c*v_d + ysc_c*v_c);
-        I(drain, VSS) <+ ydg_g*v_g + yds_g*v_s + ydd_g*v_d_inc + ydc_g*v_c_inc
+        I(drain, VSS) <+ ydg_g*v_g + yds_g*v_s + ydd_g*v_d_ac + ydc_g*v_c_ac
                        + ddt(ydg_c*v_g + yds_c*v_s + ydd_c*v_d + ydc_c*v_c);
-        I(cascode, VSS) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_inc + ycc_g*v_c_inc
+        I(cascode, VSS) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_ac + ycc_g*v_c_ac
                          + ddt(ycg_c*v_g + ycs_c*v_s + ycd_c*v_d + ycc_c*v_c);
 
         // CORE, CHANNEL
@@ -183,7 +191,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
         I(ld_loss, drain) <+ V(ld_loss, drain)/r_ld + white_noise(kt4/r_ld, "r_ld");
         I(VDD, drain) <+ cp_ld*ddt(V(VDD, drain)) + ctank*ddt(V(VDD, drain));
         I(drain, VDD) <+ V(drain, VDD)/rq + white_noise(kt4/rq, "rq");
-        I(drain, VSS) <+ c_drain*ddt(V(drain, VSS));
+        I(drain, VSS) <+ (c_drain + c_rq)*ddt(V(drain, VSS));
         I(drain, coupled) <+ cc*ddt(V(drain, coupled));
         I(coupled, RFOUT) <+ V(coupled, RFOUT)/rout + white_noise(kt4/rout, "rout");
         I(RFOUT, VSS) <+ c_out*ddt(V(RFOUT, VSS));
@@ -194,6 +202,8 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
         I(VDD, VSS) <+ c_decap*ddt(V(VDD, VSS));
         I(VDD, damp) <+ c_damp*ddt(V(VDD, damp));
         I(damp, VSS) <+ V(damp, VSS)/r_damp + white_noise(kt4/r_damp, "r_damp");
+        I(VDD, rail) <+ V(VDD, rail)/r_rail;
+        I(rail, VSS) <+ c_rail*ddt(V(rail, VSS));
         I(IREF, VSS) <+ V(IREF, VSS)/r_iref;
     end
 endmodule

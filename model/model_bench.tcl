@@ -109,7 +109,11 @@ set wire_c_scale [expr {$c_wire/10e-15}]
 dict set parameters c_pad [expr {10e-15*$wire_c_scale}]
 dict set parameters c_drain [expr {10e-15*$wire_c_scale}]
 dict set parameters c_out [expr {15e-15*$wire_c_scale}]
-dict set parameters c_cascode [expr {20e-15*$wire_c_scale}]
+foreach name {c_rb c_rq c_rcas} {
+    set rppd_end($name) [model_fit::capacitance [model_fit::first $passive_c $name] $frequency]
+}
+dict set parameters c_rq $rppd_end(c_rq)
+dict set parameters c_cascode [expr {20e-15*$wire_c_scale + $rppd_end(c_rcas)}]
 
 # CORE
 write_deck core [template core.sp] [list @r_ls_dc@ $r_ls_dc @r_ld_dc@ $r_ld_dc]
@@ -118,6 +122,8 @@ set bias [table core_bias.txt]
 set vgs_bias [model_fit::first $bias vgs]
 set id_bias [model_fit::first $bias id]
 dict set parameters idd $id_bias
+dict set parameters v_drain_op [model_fit::first $bias drain_v]
+dict set parameters v_cascode_op [model_fit::first $bias cascode_v]
 dict set parameters r_iref [expr {[model_fit::first $bias iref_v]/100e-6}]
 set transfer [table core_dc.txt]
 lassign [model_fit::transfer [rfmeas::column $transfer vgs] [rfmeas::column $transfer id] $vgs_bias] gm g3
@@ -143,9 +149,12 @@ dict set parameters c_clamp_p [model_fit::capacitance [model_fit::first $clamp_y
 dict set parameters g_clamp_p [model_fit::conductance [model_fit::first $clamp_y y_p]]
 dict set parameters c_clamp_n [model_fit::capacitance [model_fit::first $clamp_y y_n] $frequency]
 dict set parameters g_clamp_n [model_fit::conductance [model_fit::first $clamp_y y_n]]
-dict set parameters c_gate [expr {10e-15*$wire_c_scale + [model_fit::capacitance [model_fit::first $clamp_y y_gate_n] $frequency]}]
+dict set parameters c_gate [expr {10e-15*$wire_c_scale + $rppd_end(c_rb) + [model_fit::capacitance [model_fit::first $clamp_y y_gate_n] $frequency]}]
 dict set parameters g_gate [model_fit::conductance [model_fit::first $clamp_y y_gate_n]]
 dict set parameters c_gate_vdd [model_fit::capacitance [model_fit::first $clamp_y y_gate_p] $frequency]
+lassign [model_fit::series_rc [model_fit::first $clamp_y y_rail] $frequency] r_rail c_rail
+dict set parameters r_rail $r_rail
+dict set parameters c_rail $c_rail
 
 set extracted_iv {}
 foreach side {p n} {
@@ -174,11 +183,17 @@ foreach side {p n} {
 }
 
 # MODEL CARD
-set card ".model gimclamp_model gimclamp_front_end_va"
-foreach name [lsort [dict keys $parameters]] {
-    append card "\n+ $name=[format %.10g [model_fit::number [dict get $parameters $name] $name]]"
+# The zap decks hold the drawn rail clamp, so their card leaves out its admittance, and
+# their rails start from 0 V.
+proc card {name parameters} {
+    set text ".model $name gimclamp_front_end_va"
+    foreach parameter [lsort [dict keys $parameters]] {
+        append text "\n+ $parameter=[format %.10g [model_fit::number [dict get $parameters $parameter] $parameter]]"
+    }
+    return "$text\n"
 }
-write_text [file join $run_dir model_card.inc] "$card\n"
+write_text [file join $run_dir model_card.inc] [card gimclamp_model $parameters]
+write_text [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
 
 # BOARD DECKS
 # The model and the transistors run in the circuit of the S-parameter bench, each with the
@@ -242,27 +257,42 @@ set post_output [exec env SIGNOFF_DIR=$noise_dir tclsh [file join $root tcl post
 if {![regexp -line {^nf_db = (\S+)$} $post_output -> model_nf]} { error "model_bench: the noise post script printed no nf_db" }
 
 # TWO TONES
-set tone_dbm -30.0
-set amplitude [expr {sqrt(8.0*50.0*1e-3*10**($tone_dbm/10.0))}]
-write_deck two_tone [template two_tone.sp] [list @osdi@ $osdi @amplitude@ $amplitude @tone_dbm@ $tone_dbm \
-                                                "ndut rfin rfout iref vdd vss gimclamp_model" \
-                                                "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
-simulate two_tone
-set tones [table two_tone.txt]
-set times {}
-set outputs {}
-foreach time [rfmeas::column $tones time] output [rfmeas::column $tones out] {
-    if {$time >= 20e-9 - 1e-15 && $time <= 120e-9 + 1e-15} {
-        lappend times $time
-        lappend outputs $output
+# The replica gate swings about 0.3 V a tone at -30 dBm, where the mixer pair already limits,
+# so the tones are -50 and -40 dBm and the two results must agree as a third-order product does.
+proc two_tone_iip3 {tone_dbm load} {
+    set amplitude [expr {sqrt(8.0*50.0*1e-3*10**($tone_dbm/10.0))}]
+    set name two_tone_[string map {- m} $tone_dbm]_$load
+    set text [template two_tone.sp]
+    if {$load eq "linear"} {
+        set text [string map {"xreplica rfout vss board_replica" "rreplica rfout vss 50k"} $text]
     }
+    write_deck $name $text [list @osdi@ $::osdi @amplitude@ $amplitude @tone_dbm@ $tone_dbm @table@ $name.txt \
+        "ndut rfin rfout iref vdd vss gimclamp_model" \
+        "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $::run_dir model_card.inc]\""]
+    simulate $name
+    set tones [table $name.txt]
+    set times {}
+    set outputs {}
+    foreach time [rfmeas::column $tones time] output [rfmeas::column $tones out] {
+        if {$time >= 20e-9 - 1e-15 && $time <= 120e-9 + 1e-15} {
+            lappend times $time
+            lappend outputs $output
+        }
+    }
+    set amplitudes {}
+    foreach tone {2.43e9 2.45e9 2.41e9 2.47e9} {
+        lappend amplitudes [rfmeas::cabs [model_fit::tone $times $outputs $tone]]
+    }
+    lassign $amplitudes low high product_low product_high
+    expr {0.5*([model_fit::iip3_dbm $tone_dbm $low $product_low] + [model_fit::iip3_dbm $tone_dbm $high $product_high])}
 }
-set amplitudes {}
-foreach tone {2.43e9 2.45e9 2.41e9 2.47e9} {
-    lappend amplitudes [rfmeas::cabs [model_fit::tone $times $outputs $tone]]
+
+set iip3_low [two_tone_iip3 -50.0 replica]
+set iip3 [two_tone_iip3 -40.0 replica]
+if {abs($iip3 - $iip3_low) > 0.5} {
+    error "model_bench: IIP3 reads [format %.2f $iip3_low] dBm from -50 dBm tones and [format %.2f $iip3] dBm from -40 dBm, so the products are not third order"
 }
-lassign $amplitudes low high product_low product_high
-set iip3 [expr {0.5*([model_fit::iip3_dbm $tone_dbm $low $product_low] + [model_fit::iip3_dbm $tone_dbm $high $product_high])}]
+set iip3_linear [two_tone_iip3 -40.0 linear]
 
 # CLAMP I-V TABLES
 write_deck clamp_iv_model [template clamp_iv_model.sp] [list @osdi@ $osdi \
@@ -289,7 +319,7 @@ write_text [file join $run_dir clamp_iv_model.txt] $text
 # ZAPS
 foreach {polarity volts} {positive 2000 negative -2000} {
     write_deck esd_$polarity [template esd_model.sp] [list @osdi@ $osdi @polarity@ $polarity @hbm_volts@ $volts \
-        "ndut rfin rfout iref vdd 0 gimclamp_model" "ndut rfin rfout iref vdd 0 gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
+        "ndut rfin rfout iref vdd 0 gimclamp_model" "ndut rfin rfout iref vdd 0 gimclamp_model\n.include \"[file join $run_dir model_card_zap.inc]\""]
     set log [simulate esd_$polarity]
     set peak($polarity) [expr {$volts > 0 ? [model_fit::echoed $log vpad_max] : -[model_fit::echoed $log vpad_min]}]
 }
@@ -308,5 +338,6 @@ report s11_model_db $model_s11
 report s11_transistor_db $transistor_s11
 report nf_model_db $model_nf
 report iip3_dbm $iip3
+report iip3_linear_load_dbm $iip3_linear
 report vpad_positive_v $peak(positive)
 report vpad_negative_v $peak(negative)

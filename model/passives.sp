@@ -21,12 +21,13 @@ vcwire cwire 0 dc 0 ac 1
 xcwire cwire 0 cparasitic c=10f
 
 * RESISTORS
-* 0.1 V across each, read at the operating point.
-vrb rb 0 dc 0.1
+* 0.1 V across each, read at the operating point. The rppd bodies also load their ends with
+* a few femtofarads to the substrate, read from the same sources at 2.44 GHz.
+vrb rb 0 dc 0.1 ac 1
 xrb rb 0 0 rppd w=0.5u l=38.5u
-vrq rq 0 dc 0.1
+vrq rq 0 dc 0.1 ac 1
 xrq rq 0 0 rppd w=4u l=11.5u
-vrcas rcas 0 dc 0.1
+vrcas rcas 0 dc 0.1 ac 1
 xrcas rcas 0 0 rppd w=0.5u l=10u
 vrout rout 0 dc 0.1
 xrout rout 0 0 rsil w=1u l=6u
@@ -59,6 +60,9 @@ let ccas = -i(vccas)
 let c_decap = -i(vcdecap)
 let c_damp = -i(vcdamp)
 let c_wire = -i(vcwire)
-wrdata passives_c.txt cin cgs_mim ctank cc ccas c_decap c_damp c_wire
+let c_rb = -i(vrb)
+let c_rq = -i(vrq)
+let c_rcas = -i(vrcas)
+wrdata passives_c.txt cin cgs_mim ctank cc ccas c_decap c_damp c_wire c_rb c_rq c_rcas
 .endc
 .end

@@ -22,10 +22,10 @@ pre_osdi @osdi@
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-shell rm -f two_tone.txt
+shell rm -f @table@
 tran 5p 120n 0 5p
 linearize v(rfout) v(vss)
 let out = v(rfout) - v(vss)
-wrdata two_tone.txt out
+wrdata @table@ out
 .endc
 .end

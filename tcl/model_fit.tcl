@@ -130,6 +130,16 @@ proc model_fit::capacitance {admittance frequency} {
     expr {[lindex $admittance 1] / (2.0*$pi*$frequency)}
 }
 
+# Series R and C with the same admittance at one frequency, which passes no DC.
+# Returns {r c}.
+proc model_fit::series_rc {admittance frequency} {
+    variable pi
+    lassign [rfmeas::cdiv {1.0 0.0} $admittance] resistance reactance
+    if {!($reactance < 0.0)} { error "model_fit: the admittance is not capacitive at $frequency Hz" }
+    if {!($resistance > 0.0)} { error "model_fit: the admittance has no loss at $frequency Hz" }
+    list $resistance [expr {-1.0/(2.0*$pi*$frequency*$reactance)}]
+}
+
 # Series L and R of a coil from its admittance, once its shunt capacitance is taken off.
 # Returns {l r}.
 proc model_fit::coil {admittance frequency shunt} {

@@ -110,6 +110,17 @@ test coil-2 {a capacitive admittance is no coil} -body {
     model_fit::coil {1e-4 5e-3} 2.44e9 30e-15
 } -returnCodes error -match glob -result {*not inductive*}
 
+test series_rc-1 {100 ohm in series with 1.6 pF} -body {
+    set omega [expr {2*acos(-1)*2.44e9}]
+    set admittance [rfmeas::cdiv {1.0 0.0} [list 100.0 [expr {-1.0/($omega*1.6e-12)}]]]
+    lassign [model_fit::series_rc $admittance 2.44e9] resistance capacitance
+    list [model_near $resistance 100.0 1e-9] [model_near $capacitance 1.6e-12 1e-21]
+} -result {1 1}
+
+test series_rc-2 {an inductive admittance is refused} -body {
+    model_fit::series_rc {1e-3 -5e-3} 2.44e9
+} -returnCodes error -match glob -result {*not capacitive*}
+
 test capacitance-1 {850 fF from its admittance} -body {
     set admittance [list 0.0 [expr {2*acos(-1)*2.44e9*850e-15}]]
     model_near [model_fit::capacitance $admittance 2.44e9] 850e-15 1e-20
