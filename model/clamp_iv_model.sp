@@ -1,5 +1,6 @@
 gimclamp model clamp I-V through the pad wiring, rails at 0 V
 ndut rfin rfout iref 0 0 gimclamp_model
+.include "@card@"
 rout_load rfout 0 1meg
 iclamp 0 rfin dc 0
 

@@ -85,8 +85,7 @@ set coil_dc [table coils_dc.txt]
 set r_ls_dc [model_fit::first $coil_dc r_ls_dc]
 set r_ld_dc [model_fit::first $coil_dc r_ld_dc]
 set coil_y [table coils_y.txt]
-foreach {coil shunt} {lg 40f ls 10f ld 30f} {
-    set shunt [expr {[string map {f e-15} $shunt]}]
+foreach {coil shunt} {lg 40e-15 ls 10e-15 ld 30e-15} {
     lassign [model_fit::coil [model_fit::first $coil_y y_$coil] $frequency $shunt] inductance resistance
     dict set parameters $coil $inductance
     dict set parameters r_$coil $resistance
@@ -104,6 +103,9 @@ set passive_c [table passives_c.txt]
 foreach name {cin cgs_mim ctank cc ccas c_decap c_damp} {
     dict set parameters $name [model_fit::capacitance [model_fit::first $passive_c $name] $frequency]
 }
+
+# WIRE LOADS
+# The front end's estimated wire loads are the kit's cparasitic, scaled as the kit scales 10 fF.
 set c_wire [model_fit::capacitance [model_fit::first $passive_c c_wire] $frequency]
 set wire_c_scale [expr {$c_wire/10e-15}]
 dict set parameters c_pad [expr {10e-15*$wire_c_scale}]
@@ -171,11 +173,13 @@ foreach side {p n} {
         }
     }
     # every other point keeps the fit short and still covers each decade
-    foreach current $currents voltage $voltages index [lsearch -all $currents *] {
+    set index 0
+    foreach current $currents voltage $voltages {
         if {$index % 2 == 0 || $index == [llength $currents] - 1} {
             lappend fit_currents $current
             lappend fit_voltages $voltage
         }
+        incr index
     }
     set fit [model_fit::clamp $fit_currents $fit_voltages $celsius]
     foreach name {is n rs beta vth} { dict set parameters ${name}_$side [dict get $fit $name] }
@@ -218,7 +222,8 @@ wrdata @name@_centre.txt v(rfin) v(rfout)
 .endc
 .end
 }
-set model_circuit [string map [list $dut_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""] $sparam_circuit]
+set model_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""
+set model_circuit [string map [list $dut_line $model_line] $sparam_circuit]
 write_deck model_ac "$model_circuit\n[string map [list @name@ model .control\n ".control\npre_osdi $osdi\n"] $ac_control]"
 write_deck front_end_ac "$sparam_circuit\n[string map {@name@ front_end} $ac_control]"
 
@@ -246,12 +251,11 @@ lassign [board_figures front_end] transistor_gain transistor_band_gain transisto
 # The noise bench's own deck and post script, with the model in place of the front end.
 set noise_deck [read_text [file join $root benches noise.sp]]
 if {[string first $dut_line $noise_deck] < 0} { error "model_bench: benches/noise.sp has no line '$dut_line'" }
-set noise_deck [string map [list $dut_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\"" \
-                                 "\n.control\n" "\n.control\npre_osdi $osdi\n"] $noise_deck]
+set noise_deck [string map [list $dut_line $model_line "\n.control\n" "\n.control\npre_osdi $osdi\n"] $noise_deck]
 set noise_dir [file join $run_dir model_noise]
 file mkdir $noise_dir
 write_deck model_noise $noise_deck
-set noise_log [simulate model_noise $noise_dir]
+simulate model_noise $noise_dir
 file copy -force [file join $noise_dir model_noise.log] [file join $noise_dir run.log]
 set post_output [exec env SIGNOFF_DIR=$noise_dir tclsh [file join $root tcl post_noise.tcl]]
 if {![regexp -line {^nf_db = (\S+)$} $post_output -> model_nf]} { error "model_bench: the noise post script printed no nf_db" }
@@ -266,9 +270,8 @@ proc two_tone_iip3 {tone_dbm load} {
     if {$load eq "linear"} {
         set text [string map {"xreplica rfout vss board_replica" "rreplica rfout vss 50k"} $text]
     }
-    write_deck $name $text [list @osdi@ $::osdi @amplitude@ $amplitude @tone_dbm@ $tone_dbm @table@ $name.txt \
-        "ndut rfin rfout iref vdd vss gimclamp_model" \
-        "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $::run_dir model_card.inc]\""]
+    write_deck $name $text [list @osdi@ $::osdi @card@ [file join $::run_dir model_card.inc] \
+                                 @amplitude@ $amplitude @tone_dbm@ $tone_dbm @table@ $name.txt]
     simulate $name
     set tones [table $name.txt]
     set times {}
@@ -295,8 +298,7 @@ if {abs($iip3 - $iip3_low) > 0.5} {
 set iip3_linear [two_tone_iip3 -40.0 linear]
 
 # CLAMP I-V TABLES
-write_deck clamp_iv_model [template clamp_iv_model.sp] [list @osdi@ $osdi \
-    "ndut rfin rfout iref 0 0 gimclamp_model" "ndut rfin rfout iref 0 0 gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""]
+write_deck clamp_iv_model [template clamp_iv_model.sp] [list @osdi@ $osdi @card@ [file join $run_dir model_card.inc]]
 simulate clamp_iv_model
 foreach {file rows} [list clamp_iv_extracted.txt $extracted_iv] {
     set text "# current_a voltage_v side (p: into the pad to VDD, n: out of the pad from VSS), through the pad wiring\n"
@@ -318,8 +320,8 @@ write_text [file join $run_dir clamp_iv_model.txt] $text
 
 # ZAPS
 foreach {polarity volts} {positive 2000 negative -2000} {
-    write_deck esd_$polarity [template esd_model.sp] [list @osdi@ $osdi @polarity@ $polarity @hbm_volts@ $volts \
-        "ndut rfin rfout iref vdd 0 gimclamp_model" "ndut rfin rfout iref vdd 0 gimclamp_model\n.include \"[file join $run_dir model_card_zap.inc]\""]
+    write_deck esd_$polarity [template esd_model.sp] [list @osdi@ $osdi @card@ [file join $run_dir model_card_zap.inc] \
+                                                           @polarity@ $polarity @hbm_volts@ $volts]
     set log [simulate esd_$polarity]
     set peak($polarity) [expr {$volts > 0 ? [model_fit::echoed $log vpad_max] : -[model_fit::echoed $log vpad_min]}]
 }

@@ -15,6 +15,7 @@ rsource emf rfin 50
 
 * DUT
 ndut rfin rfout iref vdd vss gimclamp_model
+.include "@card@"
 xreplica rfout vss board_replica
 
 .control
