@@ -223,7 +223,9 @@ wrdata @name@_centre.txt v(rfin) v(rfout)
 .end
 }
 set model_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""
+# The model deck keeps the board and drops the front end's netlists, which it does not use.
 set model_circuit [string map [list $dut_line $model_line] $sparam_circuit]
+regsub -all -line {^\.include\s+spice/\S+\n} $model_circuit {} model_circuit
 write_deck model_ac "$model_circuit\n[string map [list @name@ model .control\n ".control\npre_osdi $osdi\n"] $ac_control]"
 write_deck front_end_ac "$sparam_circuit\n[string map {@name@ front_end} $ac_control]"
 
@@ -252,6 +254,7 @@ lassign [board_figures front_end] transistor_gain transistor_band_gain transisto
 set noise_deck [read_text [file join $root benches noise.sp]]
 if {[string first $dut_line $noise_deck] < 0} { error "model_bench: benches/noise.sp has no line '$dut_line'" }
 set noise_deck [string map [list $dut_line $model_line "\n.control\n" "\n.control\npre_osdi $osdi\n"] $noise_deck]
+regsub -all -line {^\.include\s+spice/\S+\n} $noise_deck {} noise_deck
 set noise_dir [file join $run_dir model_noise]
 file mkdir $noise_dir
 write_deck model_noise $noise_deck

@@ -27,9 +27,9 @@ block and the coil from their netlists.
 | model/core.sp | gimclamp_lna_core with gimclamp_bias, source and drain at the drops of Ls and Ld | admittance matrix, gm and g3 from a sweep of 40 mV each side of the bias, gamma from the short-circuit drain noise, bias current and drain and cascode voltages |
 | model/clamps.sp | gimclamp_clamp_p and gimclamp_clamp_n through the pad wiring, the kit's gate clamp devices, gimclamp_rail_clamp through its buses | clamp I-V from 50 uA to 1.33 A, each clamp's admittance with the pad at 0 V, gate clamp capacitance, rail clamp load on VDD |
 
-The sizes, coil values and wire loads are the design's own and live in these decks. The bench
-never reads spice/gimclamp_lna.spice for the model, so a slip in that netlist moves the
-transistors and not the model.
+The sizes, coil values and wire loads are the design's own and live in these decks. No model
+parameter comes from spice/gimclamp_lna.spice, and the model's decks do not include it, so a
+slip in that netlist moves the transistors and not the model.
 
 The bench then runs the model and the whole front end on transistors in the circuit of the
 S-parameter bench (board supply with its package, reference, 50 ohm port, mixer replica),
