@@ -92,7 +92,11 @@ are in doc/runs/, each naming the bench and corner that made it.
      - medium
      - The model is fitted from block runs and compared with the whole front end, and the bench
        prints the magnitude.
-     - Release 1.0 (model bench). Listed in signoff/pending.
+     - tcltests of the gain error (20.0 and 20.8 dB in both orders give 0.8 dB). The model
+       bench at tt, slow and fast gives 0.040, 0.062 and 0.014 dB (doc/runs/model_agreement.md).
+       Planted fault ``tank_capacitor_size`` (tests/faults/tank_capacitor_size.patch) draws the
+       tank capacitor at 28.3 um in place of 23.8 um and must fail spec:model_agreement in every
+       ``signoff run``. By hand at tt the model bench read 6.31 dB with it.
    * - R10
      - The card adds a fringe of about 0.2 fF (NMOS) and 0.1 fF (PMOS) for each single-finger
        device, about 48 fF over 105 islands on each clamp.
