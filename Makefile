@@ -20,7 +20,7 @@ typical:
 	@for bench in $(BENCHES); do cat $(BUILD)/signoff/gimclamp.sim.$$bench/spec/table.md; done
 
 # CI
-test: tcltest layout signoff pending
+test: tcltest model layout signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
