@@ -91,6 +91,17 @@ not rerun those two benches here.
 | -2 kV | 27 | 1.622 | 1.62 | 0.00 |
 | -2 kV | 85 | 1.683 | 1.68 | 0.00 |
 
+At the slow (-20 C) and fast (85 C) corners the model figures come from the same model bench
+runs, and the extracted figures from the crossings runs of esd_pos and esd_neg at those
+corners (`tclsh scripts/crossings.tcl -benches esd_pos`, and esd_neg, doc/runs/crossings.md).
+
+| zap | corner | model (V) | extracted core (V) | difference (V) |
+|---|---|---|---|---|
+| +2 kV | slow, -20 C | 3.370 | 3.386 | -0.016 |
+| +2 kV | fast, 85 C | 3.556 | 3.550 | 0.006 |
+| -2 kV | slow, -20 C | 1.557 | 1.557 | 0.000 |
+| -2 kV | fast, 85 C | 1.683 | 1.683 | 0.000 |
+
 The positive peak depends on the drawn rail clamp as much as on the model. The model's clamp
 I-V is written beside the extracted clamps' I-V in each run folder (clamp_iv_model.txt and
 clamp_iv_extracted.txt, current in A and pad voltage in V through the pad wiring). At 1.33 A
