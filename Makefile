@@ -56,12 +56,11 @@ crossings:
 	tclsh scripts/crossings.tcl
 
 # PLOTS
-# rf_corners.png needs a whole signoff run first, the layout plots make layout.
+# The plots run their own benches on the extracted core, so make layout comes first.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 plots:
-	scripts/plots.sh
-	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/gds doc/plots
+	PYTHON_EXE=$(PYTHON_EXE) scripts/plots.sh
 
 clean:
 	rm -rf $(BUILD)
