@@ -73,7 +73,8 @@ set grid
 set style data lines
 set xlabel "time (ns)"
 set ylabel "voltage (V)"
-set xrange [0:1000]
+set logscale x
+set xrange [0.1:5000]
 set key top right
 set title "+2 kV"
 plot "$data/esd_pos.txt" using 1:2 title "RFIN pad", "" using 1:3 title "VDD"
