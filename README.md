@@ -52,33 +52,42 @@ The forward drop under a zap and the pad capacitance then follow the drawn devic
 | VSS | ground | substrate and return of every stress |
 
 The powered benches assume a package of 1 nH and 0.3 ohm on the VDD bond and 0.5 nH and 0.1 ohm
-on the VSS bond. A VSS bond of 2 nH or more is not stable (doc/runs/v1_package_sweep.md).
+on the VSS bond. A VSS bond of 2 nH or more is not stable (run record "V1: stability on the
+package model").
 
 ## Results
 
-Every figure is at tt and extracted: the drawn blocks from their Magic extraction, with the
-bias block and the coils from their netlists. It comes from the `signoff run` of
-signoff/gimclamp.toml in this release, or from the `signoff sim` run of the named bench at tt
-where the run column says so. doc/datasheet.md has the corners.
+Every figure below is from the extracted core: the five drawn blocks from their Magic
+extraction, with the bias block and the coils from their netlists. It is at tt unless the
+figure says otherwise, and comes from the bench named beside it, run as follows:
 
-| figure | limit | value | run |
-|---|---|---|---|
-| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 16.39 dB | sparam |
-| noise figure, worst in band | at most 4.0 dB | 1.49 dB | noise |
-| S11, worst in band | at most -10 dB | -15.25 dB | sparam |
-| stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | sparam |
-| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.68 dB | `signoff sim ... tran --corner tt` |
-| supply power at 1.2 V | at most 7.5 mW | 5.34 mW | `signoff sim ... tran --corner tt` |
-| pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.5 fF with the drawn drain junction) | clampcap |
-| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.45 V, 3.66 V | `signoff sim ... esd_pos --corner tt` |
-| pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.62 V, 1.68 V | `signoff sim ... esd_neg --corner tt` |
-| VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.84 V, 0.84 V | `signoff sim ... esd_pos --corner tt` |
-| waffle saving against stripe (stretch) | at least 20% | -22.1%, missed | clampcap |
+- sparam and noise: `signoff sim signoff/gimclamp.toml sparam noise -j 2 --samples 0`
+- tran: `signoff sim signoff/gimclamp.toml tran -j 2 --samples 0`, which now ends at tt too
+- clampcap and ramp: `signoff sim signoff/gimclamp.toml clampcap ramp -j 1 --samples 0`
+- esd_pos and esd_neg: `signoff sim signoff/gimclamp.toml esd_pos esd_neg --corner tt -j 2
+  --samples 0`, once with `--at temp=27` and once with `--at temp=85`
 
-At the fast corner the rail clamp leaks 7.64 uA 10 us after a 1 us ramp (limit 100 uA, ramp
-bench). The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
+The datasheet has the corners.
+
+| figure | limit | value | netlist | run |
+|---|---|---|---|---|
+| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 16.39 dB | extracted | sparam |
+| noise figure, worst in band | at most 4.0 dB | 1.49 dB | extracted | noise |
+| S11, worst in band | at most -10 dB | -15.25 dB | extracted | sparam |
+| stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | extracted | sparam |
+| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.68 dB | extracted | tran |
+| supply power at 1.2 V | at most 7.5 mW | 5.34 mW | extracted | tran |
+| pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.5 fF with the drawn drain junction) | extracted | clampcap |
+| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.45 V, 3.66 V | extracted | esd_pos |
+| pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.62 V, 1.68 V | extracted | esd_neg |
+| VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.84 V, 0.84 V | extracted | esd_pos |
+| rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 7.64 uA | extracted | ramp |
+| waffle saving against stripe (stretch) | at least 20% | -22.1%, missed | extracted | clampcap |
+
+The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
 waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The model rows
-wait for the Verilog-A model of Release 1.0. Every open item is listed in signoff/pending.
+(model_agreement and the model IIP3) have no figure until the Verilog-A model's bench runs.
+Every open item is listed in signoff/pending.
 
 ## Use
 
@@ -88,20 +97,26 @@ extraction and every bench. Only a last line of `SIGNOFF PASS` from `signoff run
 sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open items in
 signoff/pending, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
-On a fresh machine:
-
 ```
-bash .ci/run     # installs what is missing, then runs make test
 make             # runs every bench of the front end at typical and prints its table
+make test        # CI's command: the Tcl tests, make layout, signoff run on every configuration
 ```
 
-`make test` is the test command. It runs the Tcl measurement tests, draws the core
-(`make layout`, GDS under build/gds), runs `signoff run` on every configuration in signoff/
-(one of kind analog for each drawn block, then signoff/gimclamp.toml with the whole front end)
-and prints the open items. `make r1` repeats the clamp split run of the design review and
-`make crossings` the runs at the crossings of supply, temperature and passives, both outside CI.
-`make plots` draws doc/plots/rf_corners.png from the last `signoff run` (it needs gnuplot) and a
-PNG of each drawn block from build/gds (scripts/plot_layout.py).
+`make layout` must run once before any `signoff sim`, because the benches simulate the drawn
+blocks from build/gds. On a fresh machine, `bash .ci/run` installs what is missing and then
+runs `make test`. That command runs the Tcl measurement tests, draws the core (GDS under
+build/gds), runs `signoff run` on every configuration in signoff/ (one of kind analog for each
+drawn block, then signoff/gimclamp.toml with the whole front end) and prints the open items.
+
+Outside CI, `make r1` repeats the clamp split run of the design review and `make crossings` the
+runs at the crossings of supply, temperature and passives. `make plots` reruns the sparam,
+noise, ESD and clamp forward benches on the extracted core and draws every PNG in doc/plots.
+It needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), which CI does not install,
+and KLayout's Python module for the layout plots.
+
+The specification's checks for logic (an OpenROAD flow, a reset test, a planted logic fault)
+do not apply, because gimclamp holds no logic. The rail clamp's NAND driver is part of its
+analog trigger and is simulated as transistors.
 
 ## Layout
 
@@ -116,7 +131,7 @@ the sources are joined by narrow Metal1 lines, which keeps the pad's wiring near
 Magic gives each of the four devices round a waffle island half of the island's drain area, so
 the extracted drain junction is twice the drawn one. The clamp rows are judged on that netlist,
 and signoff/pending carries the miss of clamp_capacitance as a 'tool:' row with the figure of
-the drawn geometry (doc/runs/v5_clamp_extraction.md).
+the drawn geometry (run record "V5: extracted pad clamps against the drawn islands").
 
 ## Documents
 
