@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/plot_esd.tcl RUN_DIR DATA_DIR
 # Runs `signoff sim signoff/gimclamp.toml esd_pos esd_neg --corner tt --at temp=85` on the
-# extracted core into RUN_DIR, then runs a copy of each deck that signoff wrote with a wrdata
-# line added, and writes the pad and VDD waveforms to DATA_DIR/esd_pos.txt and esd_neg.txt.
+# extracted core into RUN_DIR, then a copy of each deck that signoff wrote with a wrdata line
+# added, and writes the pad and VDD waveforms to DATA_DIR/esd_pos.txt and esd_neg.txt.
 # Outside CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
