@@ -87,16 +87,15 @@ PLOT
 }
 
 # CLAMP I-V
-# The model bench leaves clamp_iv_model.txt and clamp_iv_extracted.txt (current A, voltage V)
-# in its run folder. The newest pair at tt is drawn when there is one. Its rows are split by the
-# sign of the current and drawn as magnitudes, so either polarity lies beside the clamps.
+# The model bench leaves clamp_iv_model.txt and clamp_iv_extracted.txt (current A, pad voltage V,
+# side p to VDD or n from VSS) in its run folder, and the newest pair at tt is drawn. Both are
+# taken through the pad wiring, so their curves lie right of the clamps' own forward sweeps.
 model_curves() {
-    local table=$1 name=$2 title=$3 style=$4 sign
-    for sign in positive negative; do
-        awk -v sign=$sign '$1 + 0 == $1 && $2 + 0 == $2 && (sign == "positive") == ($1 >= 0) {
-            print ($1 < 0 ? -$1 : $1), ($2 < 0 ? -$2 : $2) }' "$table" > $data/${name}_$sign.txt
-        if [ -s $data/${name}_$sign.txt ]; then
-            curves="$curves, \"$data/${name}_$sign.txt\" using 2:1 title \"$title, $sign current\" $style"
+    local table=$1 name=$2 title=$3 style=$4 side
+    for side in p n; do
+        awk -v side=$side '$1 + 0 == $1 && $2 + 0 == $2 && $3 == side { print $1, $2 }' "$table" > $data/${name}_$side.txt
+        if [ -s $data/${name}_$side.txt ]; then
+            curves="$curves, \"$data/${name}_$side.txt\" using 2:1 title \"$title, clamp_$side with pad wiring\" $style"
         fi
     done
 }
@@ -113,7 +112,7 @@ iv() {
         [ -n "$curves" ] || { echo "plots: $model_table holds no numeric rows" >&2; exit 1; }
         title="$title\\nagainst the model at tt, $model_dir"
         if [ -f "$model_dir/clamp_iv_extracted.txt" ]; then
-            model_curves "$model_dir/clamp_iv_extracted.txt" iv_model_bench_tt "model bench, extracted, tt" 'dashtype 3 lw 2 lc "gray40"'
+            model_curves "$model_dir/clamp_iv_extracted.txt" iv_model_bench_tt "extracted, tt" 'dashtype 3 lw 2 lc "gray40"'
         fi
     else
         title="$title\\nno model curve: no model bench run has written clamp_iv_model.txt"

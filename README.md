@@ -85,9 +85,11 @@ The datasheet has the corners.
 | waffle saving against stripe (stretch) | at least 20% | -22.1%, missed | extracted | clampcap |
 
 The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
-waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The model rows
-(model_agreement and the model IIP3) have no figure until the Verilog-A model's bench runs.
-Every open item is listed in signoff/pending.
+waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The Verilog-A
+model, fitted from block runs at each corner, agrees with the extracted front end within
+0.040, 0.062 and 0.014 dB at tt, slow and fast (limit 0.5 dB), and its IIP3 at tt is
+-10.35 dBm (stretch row, at least -12 dBm), from `signoff sim signoff/gimclamp.toml model
+--corner tt,slow,fast`. Every open item is listed in signoff/pending.
 
 ## Use
 

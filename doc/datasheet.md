@@ -151,14 +151,27 @@ clamps' metal.
 
 ## Model
 
-The Verilog-A model (gain, noise, input admittance, cubic term and clamp I-V, fitted from block
-runs at each corner) is built for Release 1.0. Its bench has not run in this datasheet, so the
-table below holds no figure yet.
+The Verilog-A model (model/gimclamp_front_end.va, compiled by OpenVAF) holds the pad wiring
+and both pad clamps, the input match, the core as its admittance matrix at 2.44 GHz with a
+cubic term and drain noise, the output tank and the supply decap. The model bench fits it at
+each corner from runs of the blocks alone (lna_core with the bias block, both pad clamps, the
+rail clamp, the coil, and kit capacitors and resistors at the design's sizes) and compares it
+with the whole front end on transistors. Figures are from `signoff sim signoff/gimclamp.toml
+model --corner tt,slow,fast -j 2 --samples 0` (record "Model agreement").
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| model gain less transistor gain, magnitude (dB) | at most 0.5 | pending | pending | pending | model against extracted | model bench, not run |
-| model IIP3 at 2.44 GHz (dBm) | stretch, at least -12 at tt | pending | | | model | model bench, not run |
+| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | 0.040 | 0.062 | 0.014 | model against extracted | model bench |
+| model gain at 2.44 GHz (dB) | | 16.74 | 15.65 | 16.13 | model | model bench |
+| transistor gain at 2.44 GHz (dB) | | 16.70 | 15.58 | 16.11 | extracted | model bench |
+| model noise figure, worst in band (dB) | | 1.54 | 1.42 | 1.76 | model | model bench |
+| model S11, worst in band (dB) | | -15.18 | -13.52 | -12.06 | model | model bench |
+| model IIP3 at 2.44 GHz (dBm) | stretch, at least -12 at tt | -10.35 | -9.38 | -8.15 | model | model bench |
+
+The IIP3 is set by the mixer replica's input pair. The model has no compression in M2 or in
+the tank, so its IIP3 is an upper bound for the transistors, and no two-tone run of the
+transistors was made. The model's pad peaks under both zaps agree with the extracted core
+within 16 mV at every corner (record "Model agreement").
 
 ## Drawn blocks
 
@@ -186,8 +199,9 @@ gimclamp holds no logic. The rail clamp's NAND driver is part of its analog trig
 simulated as transistors with the rest of the clamp, and there is no RTL, clock or digital
 state anywhere in the IP. The specification's checks for logic therefore do not apply. There
 is no OpenROAD flow, no Icarus reset test and no planted logic fault, because each of them needs
-a logic design to act on. The planted faults are patches to circuits (rail_clamp_trigger) and
-to the layout (waffle_drain_row).
+a logic design to act on. The planted faults are two patches to circuits (rail_clamp_trigger,
+which must fail esd_positive, and tank_capacitor_size, which the model does not follow, so it
+must fail model_agreement) and one to the layout (waffle_drain_row, caught by LVS of clamp_n).
 
 ## Unmet and open items
 
@@ -195,9 +209,6 @@ Every item below is listed in signoff/pending with its reason.
 
 - clamp_capacitance (tool): signoff's extracted netlist carries Magic's doubled waffle drain
   junction, so the pad reads 292.1 fF against 250 fF. The drawn junction gives 242.5 fF.
-- model_agreement, the model bench and its fault: the Verilog-A model, its agreement row and
-  the planted fault outside the fitted blocks that must move that row are not built yet. The
-  model IIP3 stretch row waits for the same bench.
 - clamp_n_breakdown: clamp_n holds 3.45 V (27 C) and 3.66 V (85 C) from drain to source in a
   positive zap, above the 2.0 V BVDSS, and PSP shows neither breakdown nor snapback. No budget
   brings the peak under 2.0 V, so only silicon can settle it.
@@ -213,11 +224,6 @@ Every item below is listed in signoff/pending with its reason.
   moves from 46.5 to 50.2 over the corners.
 - esd_current_density: no current-density or fusing check was run on the pad clamps' or the
   rail clamp's metal under the 1.33 A zap.
-- crossings_tran_esd: the crossings of supply, temperature and passives were rerun on the
-  extracted core for sparam, noise, clampcap and ramp only. tran and the ESD decks stand as
-  recorded on the Release 0.1 schematic.
-- rail_clamp_trigger fault: with every block extracted, the faulted esd_pos stops with a
-  timestep too small before its end, and a crash is no catch.
 
 ## Runs
 
@@ -230,6 +236,10 @@ Every item below is listed in signoff/pending with its reason.
 | E | `signoff sim signoff/gimclamp.toml sparam --corner slow --samples 30 -j 2` | extracted |
 | F | `signoff sim signoff/gimclamp_clamp_n.toml clamp_n_forward -j 2` and the same for clamp_p | extracted |
 | G | `signoff run` of each block's own configuration (signoff/gimclamp_clamp_n.toml and the rest), `-j 1` | extracted |
+| H | `signoff sim signoff/gimclamp.toml model --corner tt,slow,fast -j 2 --samples 0` | model against extracted |
+
+Run C was made on the esd_pos deck with a 1 Tohm node shunt. The deck now has 1 Gohm, and
+copies of the decks that signoff wrote read 3.4484 and 3.6643 V on it, the same to 1 mV.
 
 Without `--corner`, each run covers the corners that its rows name. `make plots` repeats runs A,
 C (85 C), and F and redraws every plot.
