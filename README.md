@@ -120,6 +120,14 @@ The specification's checks for logic (an OpenROAD flow, a reset test, a planted 
 do not apply, because gimclamp holds no logic. The rail clamp's NAND driver is part of its
 analog trigger and is simulated as transistors.
 
+CI also runs three planted faults, each a patch to a copy under tests/faults:
+
+| fault | slip | must fail |
+|---|---|---|
+| rail_clamp_trigger | trigger resistor and capacitor of the rail clamp swapped, in the schematic and the drawn cell | esd_positive |
+| tank_capacitor_size | tank capacitor drawn 28.3 um square in place of 23.8 um | model_agreement, because the model is fitted from block runs |
+| waffle_drain_row | a drain row of clamp_n drawn without its vias | LVS of clamp_n |
+
 ## Layout
 
 layout/gimclamp_core.tcl draws clamp_n, clamp_p, clamp_n_stripe, rail_clamp and lna_core in
