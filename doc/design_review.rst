@@ -202,7 +202,8 @@ are in doc/runs/, each naming the bench and corner that made it.
      - The schematic follows the drawn island (132 islands, m=528, each device with a quarter
        of the island's drain). The clamp rows stay judged on Magic's netlist, where clampcap
        misses 250 fF, and a 'tool:' row in signoff/pending gives that figure with the 242.5 fF
-       of the drawn geometry.
+       of the drawn geometry. Our own row clamp_capacitance_drawn_junction (bench
+       clampcap_drawn) stands in, with the pad-side junction of each extracted device halved.
      - Extracted device count, W, AD and PD against the drawn islands, and clampcap on the
        extracted clamps (doc/runs/v5_clamp_extraction.md).
    * - V6

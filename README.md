@@ -77,7 +77,7 @@ The datasheet has the corners.
 | stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | extracted | sparam |
 | whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.68 dB | extracted | tran |
 | supply power at 1.2 V | at most 7.5 mW | 5.34 mW | extracted | tran |
-| pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.5 fF with the drawn drain junction) | extracted | clampcap |
+| pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.48 fF with the drawn drain junction, our own stand-in row) | extracted | clampcap, clampcap_drawn |
 | pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.45 V, 3.66 V | extracted | esd_pos |
 | pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.62 V, 1.68 V | extracted | esd_neg |
 | VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.84 V, 0.84 V | extracted | esd_pos |

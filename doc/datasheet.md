@@ -136,7 +136,11 @@ Magic extracts each waffle island as four devices, as drawn, but gives each of t
 island's drain area, so the extracted drain junction is twice the drawn one. The
 clamp_capacitance row is judged on that netlist and missed. With the drain shares of the drawn
 geometry the same deck reads 242.5 fF, inside the limit, and the schematic reads 215.9 fF (run
-record "V5: extracted pad clamps against the drawn islands").
+record "V5: extracted pad clamps against the drawn islands"). Our own row
+clamp_capacitance_drawn_junction stands in for it in every `signoff run`: the bench
+clampcap_drawn takes signoff's extracted netlist, halves the pad-side area and perimeter of each
+clamp device to the drawn quarter island, and runs the clampcap deck on it (242.48 fF at tt,
+`signoff sim signoff/gimclamp.toml clampcap_drawn --corner tt`).
 
 The clamp I-V plot draws the model's clamp curve beside the extracted clamps once the model
 bench has written its table. Its title says when there is none, as in the plot above.
