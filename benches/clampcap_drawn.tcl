@@ -7,18 +7,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set run_dir [file normalize $::env(SIGNOFF_DIR)]
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl textfile.tcl]
 
 if {[catch {
     # NETLIST WITH THE DRAWN JUNCTION

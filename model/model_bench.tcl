@@ -1,6 +1,7 @@
 set root [file normalize [pwd]]
 source [file join $root tcl rfmeas.tcl]
 source [file join $root tcl model_fit.tcl]
+source [file join $root tcl textfile.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} { error "model_bench: $name is not set" }
@@ -15,18 +16,6 @@ set band_high 2.4835e9
 
 # DECKS AND RUNS
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # A project path in an .include line is made absolute, since the decks run in the run folder.
 proc absolute_includes {text} {
@@ -46,7 +35,7 @@ proc write_deck {name text {substitutions {}}} {
     if {[regexp {@[a-z_]+@} $text placeholder]} { error "model_bench: $name keeps the placeholder $placeholder" }
     set lines [split [absolute_includes $text] "\n"]
     set deck [join [list [lindex $lines 0] ".include \"$::header\"" ".include \"$::netlist\"" {*}[lrange $lines 1 end]] "\n"]
-    write_text [file join $::run_dir $name.sp] $deck
+    write_file [file join $::run_dir $name.sp] $deck
 }
 
 proc simulate {name {folder ""}} {
@@ -66,7 +55,7 @@ proc simulate {name {folder ""}} {
 
 proc table {name} { rfmeas::read_table [file join $::run_dir $name] }
 
-proc template {name} { read_text [file join $::root model $name] }
+proc template {name} { read_file [file join $::root model $name] }
 
 proc report {name value} { rfmeas::report $name $value }
 
@@ -196,13 +185,13 @@ proc card {name parameters} {
     }
     return "$text\n"
 }
-write_text [file join $run_dir model_card.inc] [card gimclamp_model $parameters]
-write_text [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
+write_file [file join $run_dir model_card.inc] [card gimclamp_model $parameters]
+write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
 
 # BOARD DECKS
 # The model and the transistors run in the circuit of the S-parameter bench, each with the
 # same .ac run.
-set sparam [read_text [file join $root benches sparam.sp]]
+set sparam [read_file [file join $root benches sparam.sp]]
 if {![regexp {(?s)^(.*?)\n\.control\n} $sparam -> sparam_circuit]} { error "model_bench: benches/sparam.sp has no .control block" }
 set dut_line {xdut rfin rfout iref vdd vss gimclamp_front_end}
 if {[string first $dut_line $sparam_circuit] < 0} { error "model_bench: benches/sparam.sp has no line '$dut_line'" }
@@ -251,7 +240,7 @@ lassign [board_figures front_end] transistor_gain transistor_band_gain transisto
 
 # MODEL NOISE
 # The noise bench's own deck and post script, with the model in place of the front end.
-set noise_deck [read_text [file join $root benches noise.sp]]
+set noise_deck [read_file [file join $root benches noise.sp]]
 if {[string first $dut_line $noise_deck] < 0} { error "model_bench: benches/noise.sp has no line '$dut_line'" }
 set noise_deck [string map [list $dut_line $model_line "\n.control\n" "\n.control\npre_osdi $osdi\n"] $noise_deck]
 regsub -all -line {^\.include\s+spice/\S+\n} $noise_deck {} noise_deck
@@ -308,7 +297,7 @@ foreach {file rows} [list clamp_iv_extracted.txt $extracted_iv] {
     foreach side {p n} {
         foreach row [dict get $rows $side] { append text [format "%.6g %.6g %s\n" {*}$row $side] }
     }
-    write_text [file join $run_dir $file] $text
+    write_file [file join $run_dir $file] $text
 }
 set text "# current_a voltage_v side (p: into the pad to VDD, n: out of the pad from VSS), through the pad wiring\n"
 foreach side {p n} {
@@ -319,7 +308,7 @@ foreach side {p n} {
         }
     }
 }
-write_text [file join $run_dir clamp_iv_model.txt] $text
+write_file [file join $run_dir clamp_iv_model.txt] $text
 
 # ZAPS
 foreach {polarity volts} {positive 2000 negative -2000} {

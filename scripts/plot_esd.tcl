@@ -17,18 +17,7 @@ set data_dir [file normalize $data_dir]
 file mkdir $data_dir
 cd $root
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl textfile.tcl]
 
 # SIGNOFF RUN
 # signoff sim exits non-zero when a row is missed. The decks and figures still stand, so a

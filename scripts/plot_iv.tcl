@@ -18,18 +18,7 @@ set data_dir [file normalize $data_dir]
 file mkdir $data_dir
 cd $root
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tcl textfile.tcl]
 
 set env(PDK) ihp-sg13g2
 foreach clamp {clamp_n clamp_p} {

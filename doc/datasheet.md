@@ -130,7 +130,7 @@ pad peak to 10 mV.
 | rail clamp voltage at 1.33 A (V) | own row, at most 1.6 | 1.38 | 1.49 | 1.32 | extracted | G |
 | lna_core transconductance at 4.8 mA (mS) | own row, at least 30 | 37.1 | 36.8 | 35.1 | extracted | G |
 
-![Forward I-V of clamp_n and clamp_p at tt, slow and fast, extracted, run F](plots/clamp_iv.png)
+![Forward I-V of clamp_n and clamp_p at tt, slow and fast, extracted, run F, with the model at tt, run H](plots/clamp_iv.png)
 
 Magic extracts each waffle island as four devices, as drawn, but gives each of them half of the
 island's drain area, so the extracted drain junction is twice the drawn one. The
@@ -142,8 +142,10 @@ clampcap_drawn takes signoff's extracted netlist, halves the pad-side area and p
 clamp device to the drawn quarter island, and runs the clampcap deck on it (242.48 fF at tt,
 `signoff sim signoff/gimclamp.toml clampcap_drawn --corner tt`).
 
-The clamp I-V plot draws the model's clamp curve beside the extracted clamps once the model
-bench has written its table. Its title says when there is none, as in the plot above.
+The clamp I-V plot also draws the model bench's tables at tt (run H): the model's clamps and the
+extracted clamps, both through the pad wiring, so those curves lie right of the clamps' own
+forward sweeps. At 1.33 A the model and the extracted clamps agree within 4 mV at every corner
+(record "Model agreement").
 
 Note that the simulated pad peaks rest on PSP devices, whose junction has no series resistance
 and no parasitic bipolar, so the peak follows the device count (run record "R1: pad clamp
