@@ -23,10 +23,9 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 * any late rise of VDD from the HBM capacitor's last charge.
 * With every block extracted, the negative zap took over 30 minutes at the front end's
 * reltol of 1e-4, with many rejected steps. At 1e-3 the first 300 ns ran in 47 s instead of
-* over 3.5 minutes and gave the same pad peak to five digits. With the rail clamp held off
-* (the planted trigger fault), the pad runs to about 9.5 V and the step failed at 7.7 ns at
-* 27 C. A 1 Tohm shunt at every node carries it past the peak, but that run still stops at
-* 1.04 us, which stands as an open item.
+* over 3.5 minutes and gave the same pad peak to five digits. The 1 Tohm shunt at every node
+* came with the faulted positive zap. No planted fault runs this deck, so it keeps 1 Tohm
+* where esd_pos now takes 1 Gohm.
 .option reltol=1e-3 rshunt=1e12
 .tran 0.1n 5u 0 0.5n uic
 

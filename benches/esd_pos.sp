@@ -23,10 +23,11 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 * any late rise of VDD from the HBM capacitor's last charge.
 * With every block extracted, the negative zap took over 30 minutes at the front end's reltol
 * of 1e-4, with many rejected steps. At 1e-3 its first 300 ns ran in 47 s instead of over
-* 3.5 minutes with the same pad peak to five digits, and this deck takes the same reltol. With the rail clamp held off on the edge (the
-* planted trigger fault), the clamp snaps on some nanoseconds later, and ngspice stopped there
-* or at the hold timer's release with a timestep too small. A 1 Gohm shunt at every node
-* carries the faulted run through at 27 and 85 C, and moves the clean pad peaks by under 1 mV.
+* 3.5 minutes with the same pad peak to five digits, and this deck takes the same reltol.
+* With the rail clamp held off on the edge (the planted trigger fault), the clamp snaps on
+* some nanoseconds later, and ngspice stopped there or later with a timestep too small. A
+* 1 Gohm shunt at every node carried the faulted run through at 27 and 85 C, and moved the
+* clean pad peaks by under 1 mV.
 .option reltol=1e-3 rshunt=1e9
 .tran 0.1n 5u 0 0.5n uic
 

@@ -221,16 +221,7 @@ write_deck front_end_ac "$sparam_circuit\n[string map {@name@ front_end} $ac_con
 proc board_figures {name} {
     set centre [table ${name}_centre.txt]
     set gain [expr {[rfmeas::db20 [rfmeas::cabs [model_fit::first $centre v(rfout)]]] - 6.0}]
-    set band [table ${name}_band.txt]
-    set frequencies [rfmeas::column $band frequency]
-    set gains {}
-    set reflections {}
-    foreach row [rfmeas::band $frequencies $::band_low $::band_high] {
-        set impedance [rfmeas::port_impedance [lindex [rfmeas::column $band v(rfin)] $row]]
-        lappend reflections [rfmeas::db20 [rfmeas::cabs [rfmeas::gamma $impedance]]]
-        lappend gains [expr {[rfmeas::db20 [rfmeas::cabs [lindex [rfmeas::column $band v(rfout)] $row]]] - 6.0}]
-    }
-    list $gain [rfmeas::worst $gains min] [rfmeas::worst $reflections max]
+    list $gain {*}[rfmeas::band_gain_s11 [table ${name}_band.txt] $::band_low $::band_high]
 }
 
 simulate model_ac

@@ -5,19 +5,7 @@
 # added, and writes the pad and VDD waveforms to DATA_DIR/esd_pos.txt and esd_neg.txt.
 # Outside CI.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts ngspice_run.tcl]
-lassign $argv run_dir data_dir
-if {$run_dir eq "" || $data_dir eq ""} {
-    puts stderr "usage: tclsh scripts/plot_esd.tcl RUN_DIR DATA_DIR"
-    exit 2
-}
-set run_dir [file normalize $run_dir]
-set data_dir [file normalize $data_dir]
-file mkdir $data_dir
-cd $root
-
-source [file join $root tcl textfile.tcl]
+source [file join [file dirname [info script]] plot_setup.tcl]
 
 # SIGNOFF RUN
 # signoff sim exits non-zero when a row is missed. The decks and figures still stand, so a

@@ -6,19 +6,7 @@
 # of 0 to 1.33 A, and writes DATA_DIR/iv_CLAMP_CORNER.txt (current A, forward drop V).
 # Outside CI.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts ngspice_run.tcl]
-lassign $argv run_dir data_dir
-if {$run_dir eq "" || $data_dir eq ""} {
-    puts stderr "usage: tclsh scripts/plot_iv.tcl RUN_DIR DATA_DIR"
-    exit 2
-}
-set run_dir [file normalize $run_dir]
-set data_dir [file normalize $data_dir]
-file mkdir $data_dir
-cd $root
-
-source [file join $root tcl textfile.tcl]
+source [file join [file dirname [info script]] plot_setup.tcl]
 
 set env(PDK) ihp-sg13g2
 foreach clamp {clamp_n clamp_p} {

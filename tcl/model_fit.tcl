@@ -125,9 +125,7 @@ proc model_fit::transfer {vgs id bias} {
 proc model_fit::conductance {admittance} { lindex $admittance 0 }
 
 proc model_fit::capacitance {admittance frequency} {
-    variable pi
-    if {!($frequency > 0.0)} { error "model_fit: capacitance needs a frequency above zero, not $frequency" }
-    expr {[lindex $admittance 1] / (2.0*$pi*$frequency)}
+    rfmeas::cap_from_y11 $frequency $admittance
 }
 
 # Series R and C with the same admittance at one frequency, which passes no DC.

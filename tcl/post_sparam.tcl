@@ -5,19 +5,8 @@ set band_low 2.400e9
 set band_high 2.4835e9
 
 # GAIN AND MATCH
-# Port 1 is a 1 V EMF behind 50 ohm, so v(rfout) is the gain from the EMF.
 set ac [rfmeas::read_table [file join $run_dir ac.txt]]
-set frequencies [rfmeas::column $ac frequency]
-set pad [rfmeas::column $ac v(rfin)]
-set replica [rfmeas::column $ac v(rfout)]
-set gains {}
-set reflections {}
-foreach row [rfmeas::band $frequencies $band_low $band_high] {
-    set v_pad [lindex $pad $row]
-    set impedance [rfmeas::port_impedance $v_pad]
-    lappend reflections [rfmeas::db20 [rfmeas::cabs [rfmeas::gamma $impedance]]]
-    lappend gains [expr {[rfmeas::db20 [rfmeas::cabs [lindex $replica $row]]] - 6.0}]
-}
+lassign [rfmeas::band_gain_s11 $ac $band_low $band_high] gain_db s11_db
 
 # STABILITY
 set sp [rfmeas::read_table [file join $run_dir sp.txt]]
@@ -37,7 +26,7 @@ foreach row [rfmeas::band $sweep 10.0e6 20.0e9] {
     if {[lindex $sweep $row] >= 100.0e6} { lappend rf_mus $mu }
 }
 
-rfmeas::report gain_db [rfmeas::worst $gains min]
-rfmeas::report s11_db [rfmeas::worst $reflections max]
+rfmeas::report gain_db $gain_db
+rfmeas::report s11_db $s11_db
 rfmeas::report mu_min [rfmeas::worst $mus min]
 rfmeas::report mu_rf_min [rfmeas::worst $rf_mus min]

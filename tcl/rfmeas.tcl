@@ -189,6 +189,22 @@ proc rfmeas::worst {values sense} {
     }
 }
 
+# Worst gain and S11 over a band, from an .ac table of v(rfin) and v(rfout) with port 1 a
+# 1 V EMF behind 50 ohm, so v(rfout) is the gain from the EMF. The gain is less 6 dB.
+proc rfmeas::band_gain_s11 {table low high} {
+    set frequencies [column $table frequency]
+    set pad [column $table v(rfin)]
+    set replica [column $table v(rfout)]
+    set gains {}
+    set reflections {}
+    foreach row [band $frequencies $low $high] {
+        set impedance [port_impedance [lindex $pad $row]]
+        lappend reflections [db20 [cabs [gamma $impedance]]]
+        lappend gains [expr {[db20 [cabs [lindex $replica $row]]] - 6.0}]
+    }
+    list [worst $gains min] [worst $reflections max]
+}
+
 # One figure in the form that signoff reads.
 proc rfmeas::report {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {

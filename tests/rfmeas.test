@@ -264,4 +264,31 @@ test db20-2 {zero has no decibels} -body {
     rfmeas::db20 0.0
 } -returnCodes error -match glob -result {*no decibels*}
 
+# GAIN AND S11 OVER THE BAND
+# In band: 100 ohm and 75 ohm at the pad, gains of 4 and 2. Out of band: a worse row that must
+# be left out.
+test band_gain_s11-1 {the least gain and the greatest S11 in band, out-of-band rows ignored} -setup {
+    set folder [scratch_folder]
+    write_file [file join $folder band.txt] [join {
+        " frequency  v(rfin)  v(rfin)  v(rfout)  v(rfout)"
+        " 2.42e9  0.666666666667  0.0  4.0  0.0"
+        " 2.45e9  0.6  0.0  0.0  2.0"
+        " 3.0e9  0.99  0.0  0.1  0.0"
+    } "\n"]\n
+} -body {
+    lassign [rfmeas::band_gain_s11 [rfmeas::read_table [file join $folder band.txt]] 2.4e9 2.4835e9] gain s11
+    list [near $gain [expr {20*log10(2.0) - 6.0}] 1e-9] [near $s11 [expr {20*log10(1.0/3.0)}] 1e-6]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test band_gain_s11-2 {a band with no rows fails} -setup {
+    set folder [scratch_folder]
+    write_file [file join $folder band.txt] " frequency  v(rfin)  v(rfin)  v(rfout)  v(rfout)\n 3.0e9  0.5  0.1  1.0  0.0\n"
+} -body {
+    rfmeas::band_gain_s11 [rfmeas::read_table [file join $folder band.txt]] 2.4e9 2.4835e9
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {rfmeas: *}
+
 cleanupTests
