@@ -1,0 +1,112 @@
+import collections
+import os
+
+import klayout.db as db
+
+# LAYERS
+# GDS layer and datatype of the kit's drawing layers on the zap path.
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+LINE_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1")
+
+# SEGMENTS
+# count pieces in parallel. share is the part of the block's whole zap current that one piece
+# carries where it is most loaded. rfactor is the part of one piece's end-to-end resistance that
+# lies in series with the zap: 1 for a piece that carries its current end to end, 1/3 for a line
+# fed evenly along its length and left at one end. path names the Rparasitic line of the
+# netlist that stands for the segment, or "-".
+Segment = collections.namedtuple(
+    "Segment", "name kind layer width length count share rfactor path")
+
+
+def line(name, layer, width, length, count, share, rfactor=1.0, path="-"):
+    if layer not in LINE_LAYERS:
+        raise ValueError(f"{name}: {layer} is not a metal layer")
+    if width <= 0 or length <= 0 or count < 1 or not 0 < share <= 1:
+        raise ValueError(f"{name}: width {width}, length {length}, count {count}, share {share}")
+    return Segment(name, "line", layer, width, length, count, share, rfactor, path)
+
+
+def cut(name, layer, count, share, rfactor=1.0, path="-"):
+    if layer not in CUT_LAYERS:
+        raise ValueError(f"{name}: {layer} is not a cut layer")
+    if count < 1 or not 0 < share <= 1:
+        raise ValueError(f"{name}: count {count}, share {share}")
+    return Segment(name, "cut", layer, 0.0, 0.0, count, share, rfactor, path)
+
+
+# GDS
+class Gds:
+    """One built block, read flat, with coordinates in um."""
+
+    def __init__(self, path, cell):
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"no GDS at {path}")
+        self.layout = db.Layout()
+        self.layout.read(path)
+        self.top = self.layout.cell(cell)
+        if self.top is None:
+            raise ValueError(f"{path} holds no cell {cell}")
+        self.um = self.layout.dbu
+        if self.region("Metal1").is_empty():
+            raise ValueError(f"{path}: cell {cell} has no Metal1")
+
+    def region(self, layer, box=None):
+        """Merged shapes of a layer, cut to a box (x0, y0, x1, y1) in um where one is given."""
+        number, datatype = LAYERS[layer]
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        region = db.Region(self.top.begin_shapes_rec(index))
+        region.merge()
+        if box is not None:
+            region = region & db.Region(self.dbox(box))
+        return region
+
+    def dbox(self, box):
+        x0, y0, x1, y1 = box
+        return db.Box(round(x0 / self.um), round(y0 / self.um), round(x1 / self.um), round(y1 / self.um))
+
+    def boxes(self, layer, box=None):
+        """Bounding boxes of the merged polygons of a layer, in um."""
+        result = []
+        for polygon in self.region(layer, box).each():
+            bbox = polygon.bbox()
+            result.append((bbox.left * self.um, bbox.bottom * self.um, bbox.right * self.um, bbox.top * self.um))
+        return sorted(result)
+
+    def cuts(self, layer, box=None):
+        """Number of separate cuts of a cut layer, inside a box in um where one is given."""
+        return self.region(layer, box).count()
+
+    def area(self, layer, box=None):
+        return self.region(layer, box).area() * self.um * self.um
+
+    def pins(self):
+        """Port labels of the top cell: name to (layer, x, y) in um."""
+        result = {}
+        for layer, (number, datatype) in LAYERS.items():
+            for text_type in (25, 2):
+                index = self.layout.find_layer(number, text_type)
+                if index is None:
+                    continue
+                for shape in self.top.each_shape(index):
+                    if shape.is_text():
+                        text = shape.text
+                        result[text.string] = (layer, text.x * self.um, text.y * self.um)
+        return result
