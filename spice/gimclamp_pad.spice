@@ -8,10 +8,11 @@ xcpad PAD VSS cparasitic c=10f
 * PAD CLAMPS
 * Contact and spreading resistance of the drain islands, about 20 ohm an island, 0.15 ohm
 * over 132 islands. The drawn clamps extract without resistance, so it stays here.
-xrcontact_p PAD drain_p Rparasitic r=0.15
-xrcontact_n PAD drain_n Rparasitic r=0.15
-xclamp_p drain_p VDD gimclamp_clamp_p
-xclamp_n drain_n vss_clamp gimclamp_clamp_n
-xrvss_clamp vss_clamp VSS Rparasitic r=0.1
+xrdrain_p PAD drain_p Rparasitic r=0.15
+xclamp_p drain_p source_p gimclamp_clamp_p
+xrsource_p source_p VDD Rparasitic r=0.1
+xrdrain_n PAD drain_n Rparasitic r=0.15
+xclamp_n drain_n source_n gimclamp_clamp_n
+xrsource_n source_n VSS Rparasitic r=0.1
 
 .ends gimclamp_pad
