@@ -31,6 +31,18 @@ proc rail_via3 {x0 y0 x1 y1} {
     rect via3 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
 }
 
+# Metal3 to TopMetal1 band with full via arrays. TopMetal1 stops at y_top to keep its wide
+# spacing from the next band.
+proc rail_band {x0 y0 x1 y1 y_top} {
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer $x0 $y0 $x1 $y1
+    }
+    rect via3 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect via4 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect metal6 $x0 $y0 $x1 $y_top
+    rect via5 [expr {$x0 + 0.7}] [expr {$y0 + 0.7}] [expr {$x1 - 0.7}] [expr {$y_top - 0.7}]
+}
+
 # Metal4 riser from a strap or pad at y_from to a Metal3 track at y_track, with Via3 at both ends.
 proc rail_riser {x y_from y_track} {
     set x1 [expr {$x + 0.5}]
@@ -87,16 +99,20 @@ proc draw_rail_clamp {} {
     set vdd_track 34.1
 
     # CLAMP NMOS
-    # 200 fingers of 10 um, sources on a Metal3 and Metal4 band below, drains above.
-    rail_mos sg13_lv_nmos clamp 0 0 10 200
-    rail_strap 0 0 200 1 1.0 5.0
-    rail_strap 0 0 200 0 6.2 10.2
-    foreach layer {metal3 metal4} {
-        rect $layer -1.0 -5.0 110.0 5.0
-        rect $layer -1.0 6.2 107.0 16.0
-    }
-    rect via3 0.0 -4.8 103.0 4.8
-    rect via3 0.0 6.4 103.0 15.8
+    # 400 fingers of 10 um, sources on the VSS band below, drains on the VDD band above.
+    set clamp_fingers 400
+    set clamp_right [rail_ring_right 0 $clamp_fingers]
+    rail_mos sg13_lv_nmos clamp 0 0 10 $clamp_fingers
+    rail_strap 0 0 $clamp_fingers 1 1.0 5.0
+    rail_strap 0 0 $clamp_fingers 0 6.2 10.2
+
+    # Both bands rise to TopMetal1 along the whole row, so the zap current crosses each level
+    # where it enters and no band carries it lengthwise. The VSS band runs on past the row's end
+    # to take the VSS riser.
+    set vdd_end [expr {$clamp_right + 1.0}]
+    set vss_end [expr {$clamp_right + 6.0}]
+    rail_band -1.0 -5.0 $vss_end 5.0 4.5
+    rail_band -1.0 6.2 $vdd_end 16.0 16.0
 
     # Substrate tap under the VSS band. The substrate and the rings of every NMOS reach VSS
     # through it.
@@ -108,12 +124,12 @@ proc draw_rail_clamp {} {
 
     # Clamp gate up to the gate track. Each riser covers two of the strap's finger tabs, which
     # lie at 0.155 + 0.51 j, to leave no notch beside them.
-    foreach finger {19 39 58} {
+    for {set finger 19} {$finger < $clamp_fingers} {incr finger 40} {
         set x [expr {0.155 + 0.51 * $finger}]
         rect metal2 $x 10.9 [expr {$x + 0.71}] [expr {$gate_track + 0.25}]
         rect via2 $x [expr {$gate_track - 0.2}] [expr {$x + 0.71}] [expr {$gate_track + 0.2}]
     }
-    rect metal3 1.0 [expr {$gate_track - 0.3}] 40.0 [expr {$gate_track + 0.3}]
+    rect metal3 1.0 [expr {$gate_track - 0.3}] [expr {$clamp_right - 1.0}] [expr {$gate_track + 0.3}]
 
     # DRIVER ROW
     # name generator x finger_width fingers drain source gate; up or down gives the track's side.
@@ -215,16 +231,15 @@ proc draw_rail_clamp {} {
     rect metal3 105.0 [expr {$vdd_track - 0.3}] 116.0 [expr {$vdd_track + 0.3}]
     rail_riser 105.5 15.5 $vdd_track
 
-    # VSS track to the VSS band through Metal5
-    rect metal5 108.0 -4.5 109.5 [expr {$vss_track + 1.0}]
-    rect metal4 108.0 -4.5 109.5 -2.5
-    rect via4 108.2 -4.3 109.3 -2.7
-    rect metal4 108.0 [expr {$vss_track - 1.0}] 109.5 [expr {$vss_track + 1.0}]
-    rect via4 108.2 [expr {$vss_track - 0.8}] 109.3 [expr {$vss_track + 0.8}]
-    rail_via3 108.0 [expr {$vss_track - 0.3}] 109.5 [expr {$vss_track + 0.3}]
+    # VSS track to the VSS band past the end of the VDD band
+    set riser_x [expr {$vss_end - 3.0}]
+    set riser_right [expr {$riser_x + 1.5}]
+    rect metal5 $riser_x -4.5 $riser_right [expr {$vss_track + 1.0}]
+    rect metal4 $riser_x [expr {$vss_track - 1.0}] $riser_right [expr {$vss_track + 1.0}]
+    rect via4 [expr {$riser_x + 0.2}] [expr {$vss_track - 0.8}] [expr {$riser_right - 0.2}] [expr {$vss_track + 0.8}]
+    rail_via3 $riser_x [expr {$vss_track - 0.3}] $riser_right [expr {$vss_track + 0.3}]
 
     # PORTS
-    pin VDD metal4 -1.0 6.2 107.0 16.0
-    pin VSS metal4 -1.0 -5.0 110.0 5.0
+    pin VDD metal6 -1.0 6.2 $vdd_end 16.0
+    pin VSS metal6 -1.0 -5.0 $vss_end 4.5
 }
-

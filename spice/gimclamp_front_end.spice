@@ -6,10 +6,14 @@
 xpad RFIN pad VDD VSS gimclamp_pad
 
 * RAIL CLAMP
-* VDD bus from the pad clamp to the rail clamp, and its return on VSS
-xrvdd_bus VDD vdd_rail Rparasitic r=0.25
-xrvss_bus vss_rail VSS Rparasitic r=0.3
+* The VDD and VSS buses between the pad clamps and the rail clamp belong to the level above and
+* are not drawn, so their values are estimates. The clamp's own drain and source paths, from its
+* TopMetal1 bands to the fingers, are worked from the drawn cell with the kit's typical values.
+xrvdd_bus VDD vdd_bus Rparasitic r=0.25
+xrrail_drain vdd_bus vdd_rail Rparasitic r=0.0162     ; mohm: Cont 2.9, Via1 1.9, Via2 4.5, Via3 1.0, Via4 1.0, TopVia1 0.9, Metal1 0.9, Metal2 2.2, bands 0.9
 xrail vdd_rail vss_rail gimclamp_rail_clamp
+xrrail_source vss_rail vss_bus Rparasitic r=0.0162    ; mohm: Cont 2.9, Via1 1.9, Via2 4.5, Via3 1.0, Via4 1.0, TopVia1 1.0, Metal1 0.9, Metal2 2.2, bands 0.8
+xrvss_bus vss_bus VSS Rparasitic r=0.3
 
 * LNA AND BIAS
 xlna pad RFOUT vbias vcas VDD VSS gimclamp_lna
