@@ -1,0 +1,144 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root tcl esd_metal.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc segment_record {name kind layer width length count share {rfactor 1} {path -}} {
+    dict create block b name $name kind $kind layer $layer width $width length $length \
+        count $count share $share rfactor $rfactor path $path
+}
+
+# HBM WAVEFORM
+test esd_metal-1 {2 kV puts 0.2 mJ into 1500 ohm and peaks at 1.33 A} -body {
+    list [near [esd_metal::hbm_i2t 2000] 1.33333e-7 1e-5] [near [esd_metal::hbm_peak 2000] 1.33333 1e-5] \
+        [near [esd_metal::hbm_i2t 4000] 5.33333e-7 1e-5] [near [esd_metal::hbm_peak -2000] 1.33333 1e-5]
+} -result {1 1 1 1}
+
+# LINE RISE
+# Metal2, 10.8 um by 0.49 um, the whole 2 kV zap: alpha rho integral(J^2) / cv is
+# 3.53e-3 * 4.312e-8 * 1.3333e-7 / (2.43e6 * (5.292e-12)^2) = 0.29821, so the rise is
+# (exp(0.29821) - 1) / 3.53e-3 = 98.43 K.
+test esd_metal-2 {a known Metal2 line} -body {
+    near [esd_metal::line_rise Metal2 10.8 50 1.0 [esd_metal::hbm_i2t 2000]] 98.43 2e-3
+} -result 1
+
+# Half the current at twice the width, a quarter of the current density each time.
+test esd_metal-3 {the rise follows share over width squared} -body {
+    set i2t [esd_metal::hbm_i2t 2000]
+    set full [esd_metal::line_rise Metal3 10.8 5 1.0 $i2t]
+    list [near [esd_metal::line_rise Metal3 5.4 5 0.5 $i2t] $full 1e-9] \
+        [expr {[esd_metal::line_rise Metal3 21.6 5 1.0 $i2t] < $full / 3.5}] \
+        [expr {[esd_metal::line_rise Metal3 5.4 5 1.0 $i2t] > 4.0 * $full}]
+} -result {1 1 1}
+
+# TopMetal1, 2.42 um by 2.0 um: 3.53e-3 * 3.6e-8 * 1.3333e-7 / (2.43e6 * (4.84e-12)^2) = 0.29743.
+test esd_metal-4 {a known TopMetal1 bar} -body {
+    near [esd_metal::line_rise TopMetal1 2.42 10 1.0 [esd_metal::hbm_i2t 2000]] [expr {(exp(0.29743) - 1)/3.53e-3}] 2e-3
+} -result 1
+
+# CUT RISE
+# A contact at 10 mA: 1.7 mW * 0.68 um / (8 * 174 * 0.0256 um^2) = 32.43 K.
+test esd_metal-5 {a known contact} -body {
+    near [esd_metal::cut_rise Cont 0.0075 1.33333] 32.43 2e-3
+} -result 1
+
+# DC FACTOR
+test esd_metal-6 {narrow and wide lines and a via against the DC limit} -body {
+    list [near [esd_metal::dc_factor [segment_record a line Metal1 0.3 1 1 1.0] 2000] [expr {1.33333/0.36e-3}] 1e-5] \
+        [near [esd_metal::dc_factor [segment_record b line Metal2 5.0 1 1 0.5] 2000] [expr {0.666667/10e-3}] 1e-5] \
+        [near [esd_metal::dc_factor [segment_record c cut Via1 0 0 10 0.01] 2000] [expr {0.0133333/0.4e-3}] 1e-5]
+} -result {1 1 1}
+
+# WORST OF SEVERAL
+test esd_metal-7 {the worst segment is found in either order} -body {
+    set narrow [segment_record narrow line Metal1 0.5 10 4 0.25]
+    set wide [segment_record wide line Metal1 5.0 10 1 1.0]
+    set first [lindex [esd_metal::worst [list $narrow $wide] esd_metal::rise 2000] 0]
+    set second [lindex [esd_metal::worst [list $wide $narrow] esd_metal::rise 2000] 0]
+    list [dict get $first name] [dict get $second name]
+} -result {narrow narrow}
+
+test esd_metal-8 {a cut can be the worst in either order} -body {
+    set line [segment_record bar line TopMetal1 20 10 1 1.0]
+    set contact [segment_record contact cut Cont 0 0 100 0.01]
+    set first [lindex [esd_metal::worst [list $line $contact] esd_metal::rise 2000] 0]
+    set second [lindex [esd_metal::worst [list $contact $line] esd_metal::rise 2000] 0]
+    list [dict get $first name] [dict get $second name]
+} -result {contact contact}
+
+# PATH RESISTANCE
+# 132 islands of one contact (17 ohm) and four Via1 (9/4 ohm), and two Metal5 rows of
+# 0.088 * 20 / 1 ohm fed along their length (a third in series).
+test esd_metal-9 {a drain path adds up its segments} -body {
+    set segments [list \
+        [segment_record contact cut Cont 0 0 132 0.0076 1 xrdrain_n] \
+        [segment_record via1 cut Via1 0 0 528 0.0019 1 xrdrain_n] \
+        [segment_record row line Metal5 1.0 20 2 0.5 [expr {1/3.0}] xrdrain_n] \
+        [segment_record ring line Metal1 2.0 8 1 1.0 1 xrsource_n]]
+    set sums [esd_metal::paths $segments]
+    list [near [dict get $sums xrdrain_n] [expr {17/132.0 + 9/528.0 + 0.088*20/3.0/2}] 1e-9] \
+        [near [dict get $sums xrsource_n] 0.44 1e-9] \
+        [near [dict get [esd_metal::paths $segments max] xrsource_n] 0.54 1e-9]
+} -result {1 1 1}
+
+# NETLIST VALUES
+test esd_metal-10 {an Rparasitic value is read with its unit} -body {
+    set text "xrpad RFIN PAD Rparasitic r=0.25\nxrdrain_n PAD drain_n Rparasitic r=310m ; drawn\n"
+    list [esd_metal::netlist_value $text xrpad] [esd_metal::netlist_value $text xrdrain_n]
+} -result {0.25 0.31}
+
+test esd_metal-11 {a path missing from the netlist fails} -body {
+    esd_metal::netlist_value "xrpad RFIN PAD Rparasitic r=0.25\n" xrdrain_p
+} -returnCodes error -result {esd_metal: 0 Rparasitic lines named xrdrain_p}
+
+test esd_metal-12 {a netlist value that is no number fails} -body {
+    esd_metal::netlist_value "xrpad RFIN PAD Rparasitic r={rpad}\n" xrpad
+} -returnCodes error -result {esd_metal: xrpad has r={rpad}}
+
+# SEGMENT RECORDS
+test esd_metal-13 {a walker's line is read} -body {
+    set segments [esd_metal::read_segments "segment clamp_n contact cut Cont 0.0000 0.0000 132 0.00757576 1 xrdrain_n\n"]
+    dict get [lindex $segments 0] count
+} -result 132
+
+test esd_metal-14 {a garbled walker output fails} -body {
+    esd_metal::read_segments "segment clamp_n contact cut Cont 0.0000 0.0000 132 0.0075\nTraceback (most recent call last):"
+} -returnCodes error -match glob -result {esd_metal: line 1 is not a segment*}
+
+test esd_metal-15 {an empty walker output fails} -body {
+    esd_metal::read_segments "\n\n"
+} -returnCodes error -result {esd_metal: no segment read}
+
+test esd_metal-16 {a share above one fails} -body {
+    esd_metal::read_segments "segment b ring line Metal1 2.0 8.0 1 1.5 1 -"
+} -returnCodes error -match glob -result {esd_metal: line 1 has share 1.5*}
+
+test esd_metal-17 {an unknown layer fails} -body {
+    esd_metal::line_rise Metal9 1.0 1.0 1.0 1e-7
+} -returnCodes error -result {esd_metal: no thickness for layer Metal9}
+
+# GDS
+# The walkers read the GDS with KLayout's Python module, which must refuse a missing or garbled file.
+proc run_walker {gds_dir} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    catch {exec $python [file join $::root scripts esd_metal.py] $gds_dir clamp_n 2>@1} output options
+    list [dict get $options -code] $output
+}
+
+test esd_metal-18 {a missing GDS fails} -body {
+    lassign [run_walker [file join [makeDirectory empty_gds]]] code output
+    list $code [string match "*no GDS at*" $output]
+} -result {1 1}
+
+test esd_metal-19 {a garbled GDS fails} -body {
+    set folder [makeDirectory garbled_gds]
+    file copy -force [file join $root tests cases garbled.txt] [file join $folder gimclamp_clamp_n.gds]
+    lassign [run_walker $folder] code output
+    list $code [string match "esd_metal: *" $output]
+} -result {1 1}
+
+cleanupTests
