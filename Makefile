@@ -3,12 +3,13 @@ SHELL := /bin/bash
 CONFIG  := signoff/gimclamp.toml
 BENCHES := sparam noise tran clampcap esd_pos esd_neg ramp
 BUILD   := build
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -60,9 +61,12 @@ r1:
 crossings:
 	tclsh scripts/crossings.tcl
 
+# Pad peaks with the drawn zap paths at the kit's high-end values; needs make layout.
+x2:
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/x2_max_resistance.tcl
+
 # PLOTS
 # The plots run their own benches on the extracted core, so make layout comes first.
-PYTHON_EXE ?= /opt/eda/bin/python3
 
 plots:
 	PYTHON_EXE=$(PYTHON_EXE) scripts/plots.sh
