@@ -24,7 +24,8 @@ xmntrigger gate trigger stack VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmnhold stack hold_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * CLAMP
-* 2000 um takes 1.33 A at 1.38 V (tt) and 1.49 V (slow), inside the 1.6 V budget
+* 4000 um takes 1.33 A at 1.05 V (tt) and 1.12 V (slow) as drawn. The margin under the 1.6 V
+* budget is kept for the pad clamps' drawn path resistance.
 xmclamp VDD gate VSS VSS sg13_lv_nmos w=4000u l=0.13u ng=400   ; 10 um fingers
 
 .ends gimclamp_rail_clamp
