@@ -138,8 +138,9 @@ def walk_side(gds, row, bands, path, side):
         line(f"{side}_metal1_columns", "Metal1", metal1_width, via1_pitch, count,
              column_share, path=path),
         cut(f"{side}_via1", "Via1", sum(via1), column_share / min(via1), path=path),
-        # Referred to the whole column current, a line fed evenly and left at one end adds
-        # carried^2 / 3 of its resistance.
+        # Below the strap Metal2 is fed evenly by Via1, and in the strap it is drained evenly by
+        # Via2. Referred to the whole column current, each piece adds carried^2 / 3 of its
+        # resistance.
         line(f"{side}_metal2_to_strap", "Metal2", metal2_width, outside, count,
              column_share * carried, carried * carried / 3.0, path=path),
         line(f"{side}_metal2_in_strap", "Metal2", metal2_width, strap_y1 - strap_y0,
@@ -161,8 +162,9 @@ def walk_side(gds, row, bands, path, side):
         if spread < 0.9 * band_length:
             raise ValueError(f"rail_clamp: {side} {via} covers {spread:.1f} of {band_length:.1f} um")
         cut_pitch = max(pitch(cuts, 0), pitch(cuts, 1))
+        # Metal3 is the strap, already counted. The plates above are crossed upward, and current
+        # runs sideways on them for one cut pitch at most.
         if metal != "Metal3":
-            # The plate is crossed upward. Current runs sideways for one cut pitch at most.
             segments.append(line(f"{side}_{metal.lower()}_band", metal, band_length, cut_pitch, 1, 1.0, path=path))
         segments.append(cut(f"{side}_{via.lower()}", via, len(cuts), 1.0 / len(cuts), path=path))
 
