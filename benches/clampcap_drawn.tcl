@@ -2,7 +2,7 @@ set root [file normalize [pwd]]
 source [file join $root tcl drawn_junction.tcl]
 source [file join $root tcl model_fit.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PYTHON_EXE} {
     if {![info exists ::env($name)]} { puts stderr "clampcap_drawn: $name is not set"; exit 1 }
 }
 set run_dir [file normalize $::env(SIGNOFF_DIR)]
@@ -10,11 +10,24 @@ set run_dir [file normalize $::env(SIGNOFF_DIR)]
 source [file join $root tcl textfile.tcl]
 
 if {[catch {
+    # DRAWN ISLANDS
+    # Measured on the GDS that signoff extracted for this run.
+    set cells {gimclamp_clamp_n gimclamp_clamp_p}
+    set drawn [drawn_junction::measure $::env(PYTHON_EXE) [file join $root scripts drawn_island.py] \
+                   [file join $root build gds] $cells]
+
     # NETLIST WITH THE DRAWN JUNCTION
-    lassign [drawn_junction::halve_pad_side [read_file $::env(SIGNOFF_NETLIST)] \
-                 {gimclamp_clamp_n gimclamp_clamp_p}] netlist counts
+    lassign [drawn_junction::scale_pad_side [read_file $::env(SIGNOFF_NETLIST)] $drawn] netlist report
     write_file [file join $run_dir cells_drawn_junction.spice] $netlist
-    foreach {cell count} $counts { puts "$cell: $count devices with the pad-side junction halved" }
+    foreach cell $cells {
+        set figures [dict get $drawn $cell]
+        dict with report $cell {}
+        puts [format "%s: %d devices, pad-side junction set to the drawn %.4g um2 and %.4g um a device (%d islands)" \
+                  $cell $devices [dict get $figures ad_um2] [dict get $figures pd_um] [dict get $figures islands]]
+        set block [string map {gimclamp_ ""} $cell]
+        puts "${block}_junction_area_scale = [format %.4f $area_scale]"
+        puts "${block}_junction_perimeter_scale = [format %.4f $perimeter_scale]"
+    }
 
     # DECK
     # The clampcap deck as it stands, after the corner's header and the rewritten cells.
