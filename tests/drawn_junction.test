@@ -138,15 +138,19 @@ test drawn_junction-16 {a cell without a drain island fails} -body {
     measure_case gimclamp_clamp_n 0.44 open
 } -returnCodes error -result {drawn_junction: island measurement failed: drawn_island: gimclamp_clamp_n: no drain island inside a poly ring}
 
-test drawn_junction-17 {a cell that is not in its GDS fails} -body {
+test drawn_junction-17 {islands that differ fail} -body {
+    measure_case gimclamp_clamp_n 0.44 uneven
+} -returnCodes error -match glob -result {drawn_junction: island measurement failed: drawn_island: gimclamp_clamp_n: drain islands differ*}
+
+test drawn_junction-18 {a cell that is not in its GDS fails} -body {
     measure_case gimclamp_clamp_p 0.44
 } -returnCodes error -match glob -result {drawn_junction: island measurement failed: drawn_island: *gimclamp_clamp_p.gds holds no cell gimclamp_clamp_p}
 
-test drawn_junction-18 {a missing GDS fails} -body {
+test drawn_junction-19 {a missing GDS fails} -body {
     drawn_junction::measure $::env(PYTHON_EXE) $junction_script [file join $junction_scratch missing] gimclamp_clamp_n
 } -returnCodes error -match glob -result {drawn_junction: island measurement failed: drawn_island: no GDS at *}
 
-test drawn_junction-19 {a garbled GDS fails} -body {
+test drawn_junction-20 {a garbled GDS fails} -body {
     file mkdir $junction_scratch
     file copy -force [file join $junction_case_folder garbled.txt] [file join $junction_scratch gimclamp_clamp_n.gds]
     set status [catch {drawn_junction::measure $::env(PYTHON_EXE) $junction_script $junction_scratch gimclamp_clamp_n} message]

@@ -4,14 +4,14 @@ import klayout.db as db
 
 # Draws a small waffle as layout/waffle.tcl does, 3 columns by 2 rows, with the hole of each
 # poly ring given in um, into GDS_DIR/gimclamp_clamp_n.gds. With "open", the ring sides are
-# left out, so no strip crosses a gate.
+# left out, so no strip crosses a gate, and with "uneven" the first island is widened.
 COLUMNS = 3
 ROWS = 2
 LENGTH = 0.5
 STRIP = 0.30
 
 
-def main(gds_dir, hole, rings):
+def main(gds_dir, hole, option):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("gimclamp_clamp_n")
@@ -38,6 +38,8 @@ def main(gds_dir, hole, rings):
         active += box(-reach, y - STRIP / 2, x_last + reach, y + STRIP / 2)
     for x in xs:
         active += box(x - STRIP / 2, -reach, x + STRIP / 2, y_last + reach)
+    if option == "uneven":
+        active += box(-half + 0.02, -half + 0.02, half - 0.02, half - 0.02)
 
     # POLY PLATE AND RINGS
     gate = box(-outer, -outer, x_last + outer, y_last + outer)
@@ -45,7 +47,7 @@ def main(gds_dir, hole, rings):
         gate -= box(-frame, y - half, x_last + frame, y + half)
     for x in xs:
         gate -= box(x - half, -frame, x + half, y_last + frame)
-    for x in xs if rings else []:
+    for x in xs if option != "open" else []:
         for y in ys:
             gate += box(x + half, y - half, x + half + LENGTH, y + half)
             gate += box(x - half - LENGTH, y - half, x - half, y + half)
@@ -59,4 +61,4 @@ def main(gds_dir, hole, rings):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], float(sys.argv[2]), sys.argv[3:] != ["open"])
+    main(sys.argv[1], float(sys.argv[2]), sys.argv[3] if len(sys.argv) > 3 else "")
