@@ -60,6 +60,9 @@ r1:
 crossings:
 	tclsh scripts/crossings.tcl
 
+x8:
+	tclsh scripts/x8_waffle_saving.tcl
+
 # PLOTS
 # The plots run their own benches on the extracted core, so make layout comes first.
 PYTHON_EXE ?= /opt/eda/bin/python3

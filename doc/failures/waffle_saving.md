@@ -1,18 +1,27 @@
 # Waffle clamp larger than the stripe clamp
 
-In Release 0.1 clampcap printed waffle_saving_pct = -14.9 at tt: the 105-island waffle clamp_n
-was 116.8 fF and the stripe of equal width 101.7 fF. The kit's NMOS card sets its outer gate
-fringe per finger (cfrw = 2e-16/ng times the finger width), so every single-finger device adds
-its own fringe. A scratch run of one device with ng=105 and the waffle's junction geometry gave
-85.4 fF, 16% below the stripe, so the junction saving is there and the card's fringe takes it
-back.
+In Release 0.1 clampcap printed waffle_saving_pct = -14.9 at tt on the schematic: the
+105-island waffle clamp_n was 116.8 fF and the stripe of equal width 101.7 fF. The kit's NMOS
+card sets its outer gate fringe per finger (cfrw = 2e-16/ng times the finger width), so a
+schematic stripe written as one ng=20 line carries a twentieth of the fringe that the waffle's
+single-finger devices carry. On the schematic of today's 528 devices the saving is -25.5%.
 
-The drawn waffle made this worse. Each island now extracts as four devices of W = 0.30 um, 528
-single-finger devices in all, and the schematic follows it. At tt the saving is -25.5% on the
-schematic and -22.1% on the extracted clamps, and -0.7% with Magic's doubled drain junction set
-back to the drawn island (the V5 record and the R10/R11 record).
+That argument holds only on the schematic. Magic extracts the drawn stripe as 20 single-finger
+devices too, so on the extracted clamps both carry the same fringe. There the saving is -22.1%
+at tt, and the X8 record splits the waffle's excess of 29.9 fF over the stripe:
 
-No fix in the design. Fewer, larger islands would cut the fringe but raise the forward drop
-(R1), and folding the islands into one multi-finger instance would not be what the layout
-extracts. The stretch row stays printed as missed. Run:
-`signoff sim signoff/gimclamp.toml clampcap --corner tt`.
+| part | waffle less stripe (fF) |
+|---|---|
+| Magic's doubled drain junction | +29.0 |
+| clamp wiring | +5.9 |
+| drain junction, area and STI edge, as drawn | -5.7 |
+| devices without them (overlap and gate-edge junction of narrow fingers) | +0.7 |
+
+With the drawn junction the waffle is 0.7% above the stripe. The waffle's junction saving is
+real (18.7% of the stripe's junction) but small against the devices' overlap and the wiring.
+
+No fix in the design. The kit's rules Cnt.c, Gat.d and Cnt.f fix the active strip at 0.30 um
+and the ring hole at 0.44 um, so the drawn island is already the smallest legal one. Even a
+waffle with no drain area or STI edge at all would save only 17.5% against the extracted
+stripe. Fewer, larger islands would raise the forward drop (R1). The stretch row stays printed
+as missed. Run: `make x8` after `make layout`.
