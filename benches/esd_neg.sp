@@ -18,14 +18,13 @@ rreplica_bias rfout 0 50k
 xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
-.save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source)
-* The rail clamp holds for microseconds, so the run goes on well past its release to catch
-* any late rise of VDD from the HBM capacitor's last charge.
-* With every block extracted, the negative zap took over 30 minutes at the front end's
-* reltol of 1e-4, with many rejected steps. At 1e-3 the first 300 ns ran in 47 s instead of
-* over 3.5 minutes and gave the same pad peak to five digits. The 1 Tohm shunt at every node
-* came with the faulted positive zap. No planted fault runs this deck, so it keeps 1 Tohm
-* where esd_pos now takes 1 Gohm.
+.save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n)
++ v(xdut.xpad.drain_p) v(xdut.xpad.source_p)
+* The run goes on well past the rail clamp's release to catch any late rise of VDD from the
+* HBM capacitor's last charge.
+* reltol is 1e-3 because the extracted front end took over four times as long at 1e-4 for the
+* same pad peak to five digits. The floating nodes take their DC path from a 1 Tohm shunt, and no
+* planted fault runs this deck.
 .option reltol=1e-3 rshunt=1e12
 .tran 0.1n 5u 0 0.5n uic
 
@@ -33,4 +32,6 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))')
 .meas tran vdd_peak_v max v(vdd)
 .meas tran vdd_late_peak_v max v(vdd) from=300n   ; two HBM time constants after the edge
+.meas tran vclamp_n_peak_v max par('abs(v(xdut.xpad.drain_n)-v(xdut.xpad.source_n))')
+.meas tran vclamp_p_peak_v max par('abs(v(xdut.xpad.drain_p)-v(xdut.xpad.source_p))')
 .end

@@ -18,16 +18,15 @@ rreplica_bias rfout 0 50k
 xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
-.save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source)
-* The rail clamp holds for microseconds, so the run goes on well past its release to catch
-* any late rise of VDD from the HBM capacitor's last charge.
-* With every block extracted, the negative zap took over 30 minutes at the front end's reltol
-* of 1e-4, with many rejected steps. At 1e-3 its first 300 ns ran in 47 s instead of over
-* 3.5 minutes with the same pad peak to five digits, and this deck takes the same reltol.
-* With the rail clamp held off on the edge (the planted trigger fault), the clamp snaps on
-* some nanoseconds later, and ngspice stopped there or later with a timestep too small. A
-* 1 Gohm shunt at every node carried the faulted run through at 27 and 85 C, and moved the
-* clean pad peaks by under 1 mV.
+.save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n)
++ v(xdut.xpad.drain_p) v(xdut.xpad.source_p)
+* The run goes on well past the rail clamp's release to catch any late rise of VDD from the
+* HBM capacitor's last charge.
+* reltol is 1e-3 because the extracted front end took over four times as long at 1e-4 for the
+* same pad peak to five digits.
+* A 1 Gohm shunt at every node carries the planted trigger fault through the rail clamp's late
+* turn-on, where ngspice otherwise stops with a timestep too small. It moves the clean pad peaks
+* by under 1 mV.
 .option reltol=1e-3 rshunt=1e9
 .tran 0.1n 5u 0 0.5n uic
 
@@ -35,4 +34,6 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))')
 .meas tran vdd_peak_v max v(vdd)
 .meas tran vdd_late_peak_v max v(vdd) from=300n   ; two HBM time constants after the edge
+.meas tran vclamp_n_peak_v max par('abs(v(xdut.xpad.drain_n)-v(xdut.xpad.source_n))')
+.meas tran vclamp_p_peak_v max par('abs(v(xdut.xpad.drain_p)-v(xdut.xpad.source_p))')
 .end
