@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/x8_waffle_saving.tcl ?-out DIR?
-# Splits the waffle saving of clamp_n against the stripe clamp on the extracted clamps at tt.
-# signoff runs clampcap once, and its deck and extracted cells are rerun with the clamps
-# changed step by step. Runs outside CI after make layout and prints a markdown table.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts ngspice_run.tcl]

@@ -7,8 +7,7 @@ namespace eval drawn_junction {
 }
 
 # DRAWN ISLANDS
-# Reads the lines of scripts/drawn_island.py, one a cell with key=value figures, and returns a
-# dict of cell to figures. Every named cell must be there with every figure.
+# scripts/drawn_island.py prints a line of key=value figures for each cell.
 proc drawn_junction::read_islands {text cells} {
     variable figures
     set result {}
@@ -47,11 +46,8 @@ proc drawn_junction::measure {python script gds_dir cells} {
 
 # PAD JUNCTION OF THE WAFFLE CLAMPS
 # Magic gives each of the four devices round a waffle drain island half of the island's drain
-# area and perimeter, twice the drawn quarter. In each cell of drawn, every device has exactly
-# one terminal on PAD, and that terminal's area and perimeter are set to the drawn share of
-# one device. The extracted shares of a cell must agree among themselves, and the cell must
-# hold one device for each drawn gate. Returns the netlist and, for each cell, its device
-# count and the scales from the extracted to the drawn share.
+# area and perimeter, twice the drawn quarter. Each device's terminal on PAD gets the drawn
+# share instead, and the scale from the extracted share is reported for each cell.
 proc drawn_junction::scale_pad_side {netlist drawn} {
     variable tolerance
     set cells [dict keys $drawn]

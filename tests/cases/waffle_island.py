@@ -2,15 +2,14 @@ import sys
 
 import klayout.db as db
 
-# Draws a small waffle as layout/waffle.tcl does, 3 columns by 2 rows, with the hole of each
-# poly ring given in um, into GDS_DIR/gimclamp_clamp_n.gds. With "open", the ring sides are
-# left out, so no strip crosses a gate, and with "uneven" the first island is widened.
 COLUMNS = 3
 ROWS = 2
 LENGTH = 0.5
 STRIP = 0.30
 
 
+# A 3 by 2 waffle drawn as layout/waffle.tcl draws it, with the ring hole in um. "open" leaves
+# out the ring sides, and "uneven" widens the first island.
 def main(gds_dir, hole, option):
     layout = db.Layout()
     layout.dbu = 0.001
