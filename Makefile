@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG  := signoff/gimclamp.toml
 BENCHES := sparam noise tran clampcap esd_pos esd_neg ramp
 BUILD   := build
-PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
