@@ -1,4 +1,4 @@
-# CLAMP_N
+# WAFFLE HELPERS
 
 # Coordinates are rounded to the 5 nm grid before Magic sees them.
 proc waffle_box {action layer x0 y0 x1 y1} {
@@ -29,18 +29,29 @@ proc index_list {first count} {
     return $values
 }
 
-# Waffle of drain islands. Each island is a crossing of two 0.30 um active strips inside a
-# poly ring with a 0.44 um hole, so every ring side is a plain gate over one strip and the
-# ring corners lie over field. The rings merge into one poly plate over the field, contacted
-# only in a frame round the array. Each drain climbs a via stack to a Metal5 row, and the rows
-# meet on a Metal5 spine under a TopMetal1 bar.
+# Four sides of a frame between an inner and an outer rectangle, both given as x0 y0 x1 y1.
+proc frame_sides {inner outer} {
+    lassign $inner ix0 iy0 ix1 iy1
+    lassign $outer ox0 oy0 ox1 oy1
+    list [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1] \
+         [list $ox0 $iy0 $ix0 $iy1] [list $ix1 $iy0 $ox1 $iy1]
+}
+
+# WAFFLE GEOMETRY
+
+# Each drain island is a crossing of two 0.30 um active strips inside a poly ring with a
+# 0.44 um hole, so every ring side is a plain gate over one strip and the ring corners lie
+# over field. The rings merge into one poly plate over the field, contacted only in a frame
+# round the array.
 proc waffle_geometry {length columns rows source_line} {
     set pitch [expr {0.44 + 2*$length + 0.38}]
     set reach [expr {0.56 + $length}]        ;# island centre to strip end
     set frame [expr {$reach + 0.07}]         ;# inner edge of the poly frame
+    set frame_outer [expr {$frame + 0.40}]
     dict create length $length columns $columns rows $rows pitch $pitch reach $reach \
-        frame $frame frame_outer [expr {$frame + 0.40}] \
-        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] source_line $source_line \
+        frame $frame frame_outer $frame_outer \
+        tap_inner [expr {$frame + 0.70}] tap_outer [expr {$frame + 1.30}] \
+        ring_outer [expr {$frame_outer + 2.60}] source_line $source_line \
         x_last [expr {($columns - 1)*$pitch}] y_last [expr {($rows - 1)*$pitch}]
 }
 
@@ -115,19 +126,15 @@ proc waffle_active {geometry diffusion contact} {
     }
 }
 
-# Substrate or well tap ring outside the poly frame, under the source mesh.
+# Substrate or well tap ring outside the poly frame, under the source ring.
 proc waffle_tap_ring {geometry diffusion contact} {
     dict with geometry {}
     set inner $tap_inner
     set outer $tap_outer
-    set x0 [expr {-$outer}]
-    set y0 [expr {-$outer}]
-    set x1 [expr {$x_last + $outer}]
-    set y1 [expr {$y_last + $outer}]
-    waffle_box paint $diffusion $x0 $y0 $x1 [expr {-$inner}]
-    waffle_box paint $diffusion $x0 [expr {$y_last + $inner}] $x1 $y1
-    waffle_box paint $diffusion $x0 $y0 [expr {-$inner}] $y1
-    waffle_box paint $diffusion [expr {$x_last + $inner}] $y0 $x1 $y1
+    foreach side [frame_sides [list [expr {-$inner}] [expr {-$inner}] [expr {$x_last + $inner}] [expr {$y_last + $inner}]] \
+                              [list [expr {-$outer}] [expr {-$outer}] [expr {$x_last + $outer}] [expr {$y_last + $outer}]]] {
+        waffle_box paint $diffusion {*}$side
+    }
 
     set middle [expr {($inner + $outer)/2}]
     set count_x [expr {int(($x_last + 2*$middle)/0.5)}]
@@ -144,26 +151,21 @@ proc waffle_tap_ring {geometry diffusion contact} {
         paint_square $contact [expr {-$middle}] $y 0.16
         paint_square $contact [expr {$x_last + $middle}] $y 0.16
     }
-    list $x0 $y0 $x1 $y1
 }
 
-# Source lines through every row and column of source contacts, midway between drains, and a
-# Metal1 ring over the poly frame and the tap. Narrow lines keep the drain stacks far from
-# source metal, which sets most of the clamp's wiring capacitance.
-proc waffle_source_mesh {geometry} {
-    dict with geometry {}
-    set x0 [expr {-$tap_outer}]
-    set y0 [expr {-$tap_outer}]
-    set x1 [expr {$x_last + $tap_outer}]
-    set y1 [expr {$y_last + $tap_outer}]
+# SOURCE MESH AND RING
 
-    # the ring takes in the outermost source lines, so no notch is left beside it
+# Source lines run through every row and column of source contacts, midway between drains,
+# into a Metal1 ring that takes in the outermost lines. The ring climbs to Metal5 through a
+# via field along every side, and its Metal5 is the block's rail pin.
+proc waffle_source {geometry rail} {
+    dict with geometry {}
     set half [expr {$source_line/2}]
     set inner [expr {$pitch/2 - $half}]
-    waffle_box paint metal1 $x0 $y0 $x1 [expr {-$inner}]
-    waffle_box paint metal1 $x0 [expr {$y_last + $inner}] $x1 $y1
-    waffle_box paint metal1 $x0 $y0 [expr {-$inner}] $y1
-    waffle_box paint metal1 [expr {$x_last + $inner}] $y0 $x1 $y1
+    set outer [list [expr {-$ring_outer}] [expr {-$ring_outer}] [expr {$x_last + $ring_outer}] [expr {$y_last + $ring_outer}]]
+    foreach side [frame_sides [list [expr {-$inner}] [expr {-$inner}] [expr {$x_last + $inner}] [expr {$y_last + $inner}]] $outer] {
+        waffle_box paint metal1 {*}$side
+    }
 
     foreach column [index_list 0 [expr {$columns - 1}]] {
         set x [expr {($column + 0.5)*$pitch}]
@@ -173,95 +175,115 @@ proc waffle_source_mesh {geometry} {
         set y [expr {($row + 0.5)*$pitch}]
         waffle_box paint metal1 [expr {-$inner}] [expr {$y - $half}] [expr {$x_last + $inner}] [expr {$y + $half}]
     }
+
+    # upper ring, clear of the drain stacks
+    set sides [frame_sides [list [expr {-$frame_outer}] [expr {-$frame_outer}] [expr {$x_last + $frame_outer}] [expr {$y_last + $frame_outer}]] $outer]
+    foreach side $sides {
+        foreach metal {metal2 metal3 metal4 metal5} { waffle_box paint $metal {*}$side }
+    }
+
+    # via fields, kept apart at the corners so that each side is one regular array
+    set edge [expr {$frame_outer + 0.05}]
+    set far [expr {$ring_outer - 0.05}]
+    set gap [expr {$edge - 0.30}]
+    set fields [list \
+        [list [expr {-$far}] [expr {-$far}] [expr {$x_last + $far}] [expr {-$edge}]] \
+        [list [expr {-$far}] [expr {$y_last + $edge}] [expr {$x_last + $far}] [expr {$y_last + $far}]] \
+        [list [expr {-$far}] [expr {-$gap}] [expr {-$edge}] [expr {$y_last + $gap}]] \
+        [list [expr {$x_last + $edge}] [expr {-$gap}] [expr {$x_last + $far}] [expr {$y_last + $gap}]]]
+    foreach field $fields {
+        foreach via {via1 via2 via3 via4} { waffle_box paint $via {*}$field }
+    }
+
+    waffle_pin $rail metal5 {*}[lindex $sides 0]
 }
 
-# Drain contact, a stack of Via1 to Via4 at the island centre, and a Metal5 row for every
-# row of islands.
+# DRAIN STACKS AND PAD PLATE
+
+# Each drain takes one contact and one Via1 inside the 0.44 um hole, then a 2 x 2 array at
+# Via2 to Via4 and one TopVia1 into the pad plate over the array. A Metal1 pad wide enough
+# for a second Via1 would lie over the gate ring and near the source lines, which added
+# 26 fF to clamp_n and 42 fF to clamp_p in trial extractions. The upper pads are longer in x
+# to give the vias their endcap enclosure.
 proc waffle_drains {geometry contact} {
     dict with geometry {}
     foreach row [index_list 0 $rows] {
         set y [expr {$row*$pitch}]
         foreach column [index_list 0 $columns] {
             set x [expr {$column*$pitch}]
-            paint_square metal1 $x $y 0.32
             paint_square $contact $x $y 0.16
-            foreach via {via1 via2 via3 via4} metal {metal2 metal3 metal4} {
-                paint_square $via $x $y 0.20
-                if {$metal ne ""} { waffle_box paint $metal [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] }
+            paint_square metal1 $x $y 0.32
+            paint_square via1 $x $y 0.20
+            foreach metal {metal2 metal3 metal4 metal5} {
+                waffle_box paint $metal [expr {$x - 0.36}] [expr {$y - 0.32}] [expr {$x + 0.36}] [expr {$y + 0.32}]
             }
+            foreach via {via2 via3 via4} { paint_square $via $x $y 0.61 }
+            paint_square via5 $x $y 0.62
         }
-        waffle_box paint metal5 -0.30 [expr {$y - 0.30}] [expr {$x_last + $frame_outer + 2.0}] [expr {$y + 0.30}]
+    }
+    waffle_pin PAD metal6 -0.70 -0.70 [expr {$x_last + 0.70}] [expr {$y_last + 0.70}]
+}
+
+# Both pad clamps are drawn here from their own options.
+proc draw_waffle {options} {
+    dict with options {}
+    set geometry [waffle_geometry $length $columns $rows $source_line]
+    waffle_poly $geometry
+    waffle_active $geometry $diffusion $contact
+    waffle_tap_ring $geometry $tap $tap_contact
+    waffle_source $geometry $rail
+    waffle_drains $geometry $contact
+    if {$well ne ""} {
+        set edge [expr {[dict get $geometry tap_outer] + 0.40}]
+        waffle_box paint $well [expr {-$edge}] [expr {-$edge}] \
+            [expr {[dict get $geometry x_last] + $edge}] [expr {[dict get $geometry y_last] + $edge}]
     }
 }
 
-# Metal5 spine past the frame, TopVia1 along it, and the TopMetal1 bar that carries the pad.
-proc waffle_pad_bar {geometry} {
-    dict with geometry {}
-    set x0 [expr {$x_last + $frame_outer}]
-    set x1 [expr {$x0 + 2.0}]
-    set y0 [expr {-$frame_outer}]
-    set y1 [expr {$y_last + $frame_outer}]
-    waffle_box paint metal5 $x0 $y0 $x1 $y1
-    waffle_box paint via5 [expr {$x0 + 0.69}] [expr {$y0 + 0.69}] [expr {$x1 - 0.69}] [expr {$y1 - 0.69}]
-    waffle_box paint metal6 $x0 $y0 $x1 $y1
-    list $x0 $y0 $x1 $y1
-}
+# CLAMP_N
 
 proc draw_clamp_n {} {
-    set geometry [waffle_geometry 0.5 11 12 0.30]
-    waffle_poly $geometry
-    waffle_active $geometry ndiff ndc
-    set tap [waffle_tap_ring $geometry psd psc]
-    waffle_source_mesh $geometry
-    waffle_drains $geometry ndc
-    set bar [waffle_pad_bar $geometry]
-
-    waffle_pin PAD metal6 {*}$bar
-    lassign $tap x0 y0 x1 y1
-    waffle_pin VSS metal1 $x0 $y0 [expr {$x0 + 0.6}] $y1
+    draw_waffle {
+        length 0.5 columns 10 rows 10 source_line 0.44
+        diffusion ndiff contact ndc tap psd tap_contact psc well "" rail VSS
+    }
 }
 
 # CLAMP_P
 
 proc draw_clamp_p {} {
-    # Source lines of 0.30 um would add about 8 fF to the pad at this pitch.
-    set geometry [waffle_geometry 0.13 11 12 0.16]
-    waffle_poly $geometry
-    waffle_active $geometry pdiff pdc
-    set tap [waffle_tap_ring $geometry nsd nsc]
-    waffle_source_mesh $geometry
-    waffle_drains $geometry pdc
-    set bar [waffle_pad_bar $geometry]
-
-    lassign $tap x0 y0 x1 y1
-    waffle_box paint nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
-    waffle_pin PAD metal6 {*}$bar
-    waffle_pin VDD metal1 $x0 $y0 [expr {$x0 + 0.6}] $y1
+    draw_waffle {
+        length 0.36 columns 11 rows 12 source_line 0.38
+        diffusion pdiff contact pdc tap nsd tap_contact nsc well nwell rail VDD
+    }
 }
 
 # CLAMP_N_STRIPE
 
-# Twenty fingers of 7.92 um at L = 0.5 um with both outer columns on the source. The drains
-# climb stacked via columns to Metal5 and a TopMetal1 bar as in the waffles, so the two clamps
-# compare with the same pad wiring.
+# Twenty fingers at L = 0.5 um with the width of clamp_n (400 x 0.30 um), both outer columns
+# on the source. The drains climb stacked via columns to Metal5 strips with TopVia1 along
+# them into a TopMetal1 plate, as in the waffles, so the two clamps compare with the same
+# pad wiring.
 proc draw_clamp_n_stripe {} {
     set fingers 20
-    set width 7.92
+    set width 6.0
     set length 0.5
     set inner_column 0.38
     set outer_column 0.34
     set x_end [expr {2*$outer_column + $fingers*$length + ($fingers - 1)*$inner_column}]
+    set strap [expr {$width + 0.30}]      ;# lower edge of the gate strap
+    set tap [expr {$width + 1.08}]        ;# lower edge of the upper tap bar
 
     # gates and their strap
     set x $outer_column
     set gate_x {}
     foreach finger [index_list 0 $fingers] {
         lappend gate_x $x
-        waffle_box paint poly $x -0.18 [expr {$x + $length}] 8.62
+        waffle_box paint poly $x -0.18 [expr {$x + $length}] [expr {$strap + 0.40}]
         set x [expr {$x + $length + $inner_column}]
     }
-    waffle_box paint poly $outer_column 8.22 [expr {$x_end - $outer_column}] 8.62
-    foreach x $gate_x { paint_square pc [expr {$x + $length/2}] 8.42 0.16 }
+    waffle_box paint poly $outer_column $strap [expr {$x_end - $outer_column}] [expr {$strap + 0.40}]
+    foreach x $gate_x { paint_square pc [expr {$x + $length/2}] [expr {$strap + 0.20}] 0.16 }
     waffle_box paint ndiff 0 0 $x_end $width
 
     # source and drain columns
@@ -289,32 +311,30 @@ proc draw_clamp_n_stripe {} {
                 waffle_box paint $metal [expr {$centre - 0.15}] 0.05 [expr {$centre + 0.15}] [expr {$width - 0.05}]
             }
         }
-        waffle_box paint metal5 [expr {$centre - 0.15}] 0.05 [expr {$centre + 0.15}] 11.8
+        waffle_box paint metal5 [expr {$centre - 0.32}] 0.05 [expr {$centre + 0.32}] [expr {$width - 0.05}]
+        waffle_box paint via5 [expr {$centre - 0.31}] 0.06 [expr {$centre + 0.31}] [expr {$width - 0.06}]
     }
 
     # substrate tap ring, with the source bar below and the gate strap above
     set x0 -1.2
     set x1 [expr {$x_end + 1.2}]
-    foreach side [list [list $x0 -1.4 $x1 -0.8] [list $x0 9.0 $x1 9.6] \
-                      [list $x0 -1.4 -0.6 9.6] [list [expr {$x_end + 0.6}] -1.4 $x1 9.6]] {
+    set y1 [expr {$tap + 0.60}]
+    foreach side [list [list $x0 -1.4 $x1 -0.8] [list $x0 $tap $x1 $y1] \
+                      [list $x0 -1.4 -0.6 $y1] [list [expr {$x_end + 0.6}] -1.4 $x1 $y1]] {
         waffle_box paint psd {*}$side
         waffle_box paint metal1 {*}$side
     }
     for {set x [expr {$x0 + 0.3}]} {$x < $x1 - 0.2} {set x [expr {$x + 0.5}]} {
         paint_square psc $x -1.1 0.16
-        paint_square psc $x 9.3 0.16
+        paint_square psc $x [expr {$tap + 0.30}] 0.16
     }
-    for {set y -0.6} {$y < 9.0} {set y [expr {$y + 0.5}]} {
+    for {set y -0.6} {$y < $tap} {set y [expr {$y + 0.5}]} {
         paint_square psc -0.9 $y 0.16
         paint_square psc [expr {$x_end + 0.9}] $y 0.16
     }
     waffle_box paint metal1 $x0 -1.4 $x1 -0.30
-    waffle_box paint metal1 $x0 8.22 $x1 9.6
+    waffle_box paint metal1 $x0 $strap $x1 $y1
 
-    # pad bar
-    waffle_box paint metal5 0 9.8 $x_end 11.8
-    waffle_box paint via5 0.69 10.49 [expr {$x_end - 0.69}] 11.11
-    waffle_pin PAD metal6 0 9.8 $x_end 11.8
-    waffle_pin VSS metal1 $x0 -1.4 [expr {$x0 + 0.6}] 9.6
+    waffle_pin PAD metal6 0 -0.36 $x_end [expr {$width + 0.36}]
+    waffle_pin VSS metal1 $x0 -1.4 $x1 -0.30
 }
-
