@@ -244,7 +244,7 @@ proc draw_waffle {options} {
 
 proc draw_clamp_n {} {
     draw_waffle {
-        length 0.5 columns 10 rows 10 source_line 0.44
+        length 0.5 columns 10 rows 10 source_line 0.52
         diffusion ndiff contact ndc tap psd tap_contact psc well "" rail VSS
     }
 }
@@ -253,7 +253,7 @@ proc draw_clamp_n {} {
 
 proc draw_clamp_p {} {
     draw_waffle {
-        length 0.36 columns 11 rows 12 source_line 0.38
+        length 0.36 columns 11 rows 12 source_line 0.48
         diffusion pdiff contact pdc tap nsd tap_contact nsc well nwell rail VDD
     }
 }

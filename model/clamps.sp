@@ -3,26 +3,26 @@ gimclamp pad clamps, forward I-V through the pad wiring, and the clamps' admitta
 * Current into the pad as in a positive zap reaches VDD through clamp_p; current drawn out
 * as in a negative zap comes from VSS through clamp_n.
 xrpad_p rfin_p pad_p Rparasitic r=0.25
-xrcontact_p pad_p drain_p Rparasitic r=0.15
+xrcontact_p pad_p drain_p Rparasitic r=0.273
 xclamp_p drain_p 0 gimclamp_clamp_p
 ipositive 0 rfin_p dc 0
 
 xrpad_n rfin_n pad_n Rparasitic r=0.25
-xrcontact_n pad_n drain_n Rparasitic r=0.15
+xrcontact_n pad_n drain_n Rparasitic r=0.358
 xclamp_n drain_n vss_clamp gimclamp_clamp_n
-xrvss_clamp vss_clamp 0 Rparasitic r=0.1
+xrvss_clamp vss_clamp 0 Rparasitic r=0.145
 inegative rfin_n 0 dc 0
 
 * IDLE ADMITTANCE
 * Pad at 0 V and VDD at the corner's supply, as in the powered front end.
 vdd_idle vdd_idle 0 {vdd}
 vy_p y_p 0 dc 0 ac 1
-xrcontact_yp y_p yd_p Rparasitic r=0.15
+xrcontact_yp y_p yd_p Rparasitic r=0.273
 xclamp_yp yd_p vdd_idle gimclamp_clamp_p
 vy_n y_n 0 dc 0 ac 1
-xrcontact_yn y_n yd_n Rparasitic r=0.15
+xrcontact_yn y_n yd_n Rparasitic r=0.358
 xclamp_yn yd_n yvss gimclamp_clamp_n
-xrvss_yn yvss 0 Rparasitic r=0.1
+xrvss_yn yvss 0 Rparasitic r=0.145
 
 * GATE CLAMPS
 * The kit devices that hold M1's gate in the LNA, at its size, gate at 0 V.

@@ -1,18 +1,26 @@
 .subckt gimclamp_pad RFIN PAD VDD VSS
 
 * PAD WIRING
-* Top metal from the bond pad to the clamps. The pad's own metal is not part of the IP.
+* Estimates of the level above: top metal from the bond pad to the clamps' plates and the
+* pad's own metal are not drawn in this IP.
 xrpad RFIN PAD Rparasitic r=0.25
 xcpad PAD VSS cparasitic c=10f
 
 * PAD CLAMPS
-* Contact and spreading resistance of the drain islands, about 20 ohm an island, 0.15 ohm
-* over 132 islands. The drawn clamps extract without resistance, so it stays here.
-xrdrain_p PAD drain_p Rparasitic r=0.15
+* Extraction is capacitance only, so each zap path is worked here from the drawn counts with
+* the kit's typical values: contact 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, Metal1 0.110,
+* Metal2 to Metal5 0.088 and TopMetal1 0.018 ohm/sq.
+
+* clamp_p drain: 17 + 9 + 3 x 9/4 + 2.2 = 34.95 ohm an island, /132 = 0.2648, pads 0.0017, plate 0.018 x 18.34/16.80 / 3 = 0.0065
+xrdrain_p PAD drain_p Rparasitic r=0.273
 xclamp_p drain_p source_p gimclamp_clamp_p
-xrsource_p source_p VDD Rparasitic r=0.1
-xrdrain_n PAD drain_n Rparasitic r=0.15
+* clamp_p source: 287 contacts 0.0616, Metal1 mesh 0.0112, ring Metal1 0.0036, 890 cuts at each of Via1 to Via4 4 x 0.0106, ring Metal2 to Metal5 4 x 0.0019
+xrsource_p source_p VDD Rparasitic r=0.126
+
+* clamp_n drain: 34.95 ohm an island as in clamp_p, /100 = 0.3495, pads 0.0023, plate 0.018 / 3 = 0.0060
+xrdrain_n PAD drain_n Rparasitic r=0.358
 xclamp_n drain_n source_n gimclamp_clamp_n
-xrsource_n source_n VSS Rparasitic r=0.1
+* clamp_n source: 220 contacts 0.0808, Metal1 mesh 0.0122, ring Metal1 0.0034, 910 cuts at each of Via1 to Via4 4 x 0.0103, ring Metal2 to Metal5 4 x 0.0019
+xrsource_n source_n VSS Rparasitic r=0.145
 
 .ends gimclamp_pad
