@@ -122,7 +122,7 @@ def plate_segment(gds, islands, path):
 
 
 # SOURCE MESH
-def mesh_lines(gds, xs, ys, pitch):
+def mesh_lines(gds, xs, ys):
     """Centres, width and the ring's inner edges of the Metal1 source mesh."""
     band = 0.005
     pieces = gds.boxes("Metal1", (xs[0] - 50, ys[0] - band, xs[-1] + 50, ys[0] + band))
@@ -285,23 +285,24 @@ def ring_segments(gds, inner, side_shares, islands, path):
 
     # The upper rings pass the current on through stacked fields, so half the field's depth
     # stands for their run. Each must be one closed ring round the mesh.
-    hole = gds.region("Metal1").bbox()
+    bounds = gds.region("Metal1").bbox()
     for metal in UPPER_METALS:
         ring = gds.region(metal) - gds.region(metal, (inner[0], inner[2], inner[1], inner[3]))
         polygons = list(ring.each())
         if len(polygons) != 1 or polygons[0].holes() != 1:
             raise WalkError(f"the {metal} source ring is not one closed ring")
-        if not polygons[0].bbox().inside(hole) and polygons[0].bbox() != hole:
+        if not polygons[0].bbox().inside(bounds):
             raise WalkError(f"the {metal} source ring lies outside the Metal1 ring")
         segments.append(line(f"source_ring_{metal}", metal, width, depth / 2, 4, worst, rfactor, path))
     return segments
 
 
-def check_pins(gds, rail):
+def check_pins(gds, rail, inner):
     pins = gds.pins()
     if pins.get("PAD", (None,))[0] != "TopMetal1":
         raise WalkError("PAD is not a pin on the TopMetal1 plate")
-    if pins.get(rail, (None,))[0] != "Metal5":
+    layer, x, y = pins.get(rail, (None, 0.0, 0.0))
+    if layer != "Metal5" or inner[0] < x < inner[1] and inner[2] < y < inner[3]:
         raise WalkError(f"{rail} is not a pin on the Metal5 ring")
 
 
@@ -309,7 +310,6 @@ def walk(gds, block):
     if block not in PATHS:
         raise WalkError(f"no waffle walk for block {block}")
     drain_path, source_path, rail = PATHS[block]
-    check_pins(gds, rail)
 
     # DRAIN PATH
     xs, ys, pitch = island_grid(gds)
@@ -318,7 +318,8 @@ def walk(gds, block):
     segments.append(plate_segment(gds, islands, drain_path))
 
     # SOURCE PATH
-    line_x, line_y, width, inner = mesh_lines(gds, xs, ys, pitch)
+    line_x, line_y, width, inner = mesh_lines(gds, xs, ys)
+    check_pins(gds, rail, inner)
     mesh, ends = source_contacts(gds, xs, ys, inner)
     devices = 4 * len(islands)
     if 2 * len(mesh) + len(ends) != devices:
