@@ -184,7 +184,7 @@ proc waffle_source {geometry rail} {
 
     # via fields, kept apart at the corners so that each side is one regular array
     set edge [expr {$frame_outer + 0.05}]
-    set far [expr {$ring_outer - 0.05}]
+    set far [expr {$ring_outer - 0.05}]       ;# five rows of vias a side
     set gap [expr {$edge - 0.30}]
     set fields [list \
         [list [expr {-$far}] [expr {-$far}] [expr {$x_last + $far}] [expr {-$edge}]] \
@@ -224,15 +224,16 @@ proc waffle_drains {geometry contact} {
     waffle_pin PAD metal6 -0.70 -0.70 [expr {$x_last + 0.70}] [expr {$y_last + 0.70}]
 }
 
-# Both pad clamps are drawn here from their own options.
 proc draw_waffle {options} {
     dict with options {}
     set geometry [waffle_geometry $length $columns $rows $source_line]
+
     waffle_poly $geometry
     waffle_active $geometry $diffusion $contact
     waffle_tap_ring $geometry $tap $tap_contact
     waffle_source $geometry $rail
     waffle_drains $geometry $contact
+
     if {$well ne ""} {
         set edge [expr {[dict get $geometry tap_outer] + 0.40}]
         waffle_box paint $well [expr {-$edge}] [expr {-$edge}] \

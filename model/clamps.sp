@@ -10,7 +10,7 @@ ipositive 0 rfin_p dc 0
 xrpad_n rfin_n pad_n Rparasitic r=0.25
 xrcontact_n pad_n drain_n Rparasitic r=0.358
 xclamp_n drain_n vss_clamp gimclamp_clamp_n
-xrvss_clamp vss_clamp 0 Rparasitic r=0.145
+xrvss_clamp vss_clamp 0 Rparasitic r=0.141
 inegative rfin_n 0 dc 0
 
 * IDLE ADMITTANCE
@@ -22,7 +22,7 @@ xclamp_yp yd_p vdd_idle gimclamp_clamp_p
 vy_n y_n 0 dc 0 ac 1
 xrcontact_yn y_n yd_n Rparasitic r=0.358
 xclamp_yn yd_n yvss gimclamp_clamp_n
-xrvss_yn yvss 0 Rparasitic r=0.145
+xrvss_yn yvss 0 Rparasitic r=0.141
 
 * GATE CLAMPS
 * The kit devices that hold M1's gate in the LNA, at its size, gate at 0 V.

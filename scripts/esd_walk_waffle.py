@@ -210,9 +210,9 @@ def solve_mesh(line_x, line_y, width, inner, mesh, share):
         edges.append((node(points[-1]), ring, (inner[1] - points[-1][0]) / width))
         edges += [(node(a), node(b), (b[0] - a[0]) / width) for a, b in zip(points, points[1:])]
 
-    size_n = len(nodes)
-    matrix = numpy.zeros((size_n, size_n))
-    source = numpy.zeros(size_n)
+    count = len(nodes)
+    matrix = numpy.zeros((count, count))
+    source = numpy.zeros(count)
     for a, b, squares in edges:
         if squares <= 0:
             raise WalkError("a source line piece of no length")
@@ -236,20 +236,21 @@ def solve_mesh(line_x, line_y, width, inner, mesh, share):
 
 
 # SOURCE RING
+# A cut in a corner of the ring goes to the side it lies further beyond, so the corners are
+# split on their diagonals.
 def ring_fields(gds, layer, inner, islands):
     """Cuts of a via layer outside the mesh, by side: bottom, top, left, right."""
     sides = {"bottom": [], "top": [], "left": [], "right": []}
     for x, y in cut_centres(gds, layer):
-        if y < inner[2]:
-            sides["bottom"].append((x, y))
-        elif y > inner[3]:
-            sides["top"].append((x, y))
-        elif x < inner[0]:
-            sides["left"].append((x, y))
-        elif x > inner[1]:
-            sides["right"].append((x, y))
-        elif not any(abs(x - a) < 0.5 and abs(y - b) < 0.5 for a, b in islands):
-            raise WalkError(f"a {layer} cut at ({x:.3f}, {y:.3f}) is inside the mesh and on no drain")
+        beyond_x = max(inner[0] - x, x - inner[1])
+        beyond_y = max(inner[2] - y, y - inner[3])
+        if beyond_x <= 0 and beyond_y <= 0:
+            if not any(abs(x - a) < 0.5 and abs(y - b) < 0.5 for a, b in islands):
+                raise WalkError(f"a {layer} cut at ({x:.3f}, {y:.3f}) is inside the mesh and on no drain")
+        elif beyond_y >= beyond_x:
+            sides["bottom" if y < inner[2] else "top"].append((x, y))
+        else:
+            sides["left" if x < inner[0] else "right"].append((x, y))
     for side, points in sides.items():
         if not points:
             raise WalkError(f"no {layer} along the {side} side of the source ring")

@@ -43,7 +43,8 @@ with TopVia1 along every drain column into its own plate.
 - Capacitance: `signoff sim signoff/gimclamp.toml clampcap_drawn --corner tt --samples 0 -j 1`
   and the same with clampcap, after `make layout`.
 - Pad peaks: `signoff sim signoff/gimclamp.toml esd_pos --corner tt --samples 0 -j 1 --at
-  temp=85`, esd_neg likewise, and both again at temp=27.
+  temp=85`, esd_neg likewise, and both again at temp=27. The same at 85 C in a scratch copy
+  with other path values, as stated below.
 - Zap path metal: `$PYTHON_EXE scripts/esd_metal.py build/gds clamp_n clamp_p` read through the
   esd_metal bench (benches/esd_metal.tcl with its block list cut to the two pad clamps,
   because this branch has no walker of the rail clamp).
@@ -53,14 +54,15 @@ Every figure below is from the extracted clamps or from the drawn GDS, at tt unl
 ## Path resistance
 
 Each path is summed by the walker from the drawn counts with the kit's typical and high-end
-values. The pad subcircuit carries the typical sums, and model/clamps.sp follows it.
+values. The pad subcircuit carries the typical sums, and model/clamps.sp takes the same drain
+values and the source value of clamp_n, the only source path it holds.
 
 | path | drawn, typical (mohm) | drawn, high-end (mohm) | netlist (mohm) |
 |---|---|---|---|
 | xrdrain_p | 273.1 | 471.8 | 273 |
-| xrsource_p | 126.1 | 200.5 | 126 |
+| xrsource_p | 122.6 | 194.6 | 123 |
 | xrdrain_n | 357.8 | 619.7 | 358 |
-| xrsource_n | 145.4 | 224.6 | 145 |
+| xrsource_n | 140.8 | 217.3 | 141 |
 
 The drain paths are led by the single contact and Via1 an island (26 ohm of the 34.95 ohm
 stack). Before the redraw the netlist held 150 mohm a drain and 100 mohm a source.
@@ -95,14 +97,26 @@ benches read 242.5 and 292.1 fF. Magic extracts 37.5 fF of wiring from PAD to VS
 
 | run | temp (C) | vpad_peak_v (V) | vgs_m1_peak_v (V) | vdd_late_peak_v (V) |
 |---|---|---|---|---|
-| esd_pos | 27 | 3.748 | 2.372 | 0.837 |
-| esd_pos | 85 | 4.025 | 2.519 | 0.843 |
-| esd_neg | 27 | 1.937 | 1.036 | 0.048 |
-| esd_neg | 85 | 2.059 | 0.979 | 0.047 |
+| esd_pos | 27 | 3.744 | 2.371 | 0.837 |
+| esd_pos | 85 | 4.021 | 2.518 | 0.843 |
+| esd_neg | 27 | 1.932 | 1.036 | 0.047 |
+| esd_neg | 85 | 2.054 | 0.978 | 0.047 |
 
-Both peaks hold our 4.5 V target at 85 C with the drawn resistances. The positive peak rose
-from 3.66 V, mostly from the drain path of clamp_p, and the negative one from 1.68 V with
-clamp_n's fewer islands and longer path. The rail clamp was still at 2000 um in these runs.
+Both peaks hold our 4.5 V target at 85 C with the drawn resistances. We split the rise from
+the old figures (3.66 V and 1.68 V at 85 C) with more runs at 85 C in a scratch copy of
+this branch, which changed only the four path values in spice/gimclamp_pad.spice:
+
+| path values | esd_pos vpad_peak_v (V) | esd_neg vpad_peak_v (V) |
+|---|---|---|
+| old values (150 mohm a drain, 100 mohm a source) | 3.810 | 1.692 |
+| drawn, typical (as committed) | 4.021 | 2.054 |
+| drawn, kit's high-end (472, 195, 620 and 217 mohm) | 4.413 | 2.544 |
+
+With the old path values the new clamps read 0.15 V more than the old ones on the positive
+zap, where the only change to clamp_p's devices is the longer channel, and 0.01 V more on the
+negative zap with clamp_n's 100 islands. The drawn path resistances add 0.21 V and 0.36 V.
+Even at the kit's high-end values both peaks stay under 4.5 V. The rail clamp was still at
+2000 um in these runs.
 
 The block benches, with no path resistance, give forward drops at 1.33 A of 0.97 to 1.07 V
 for clamp_n and 0.99 to 1.06 V for clamp_p over tt, slow and fast (limit 1.4 V).
