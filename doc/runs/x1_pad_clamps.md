@@ -120,3 +120,11 @@ Even at the kit's high-end values both peaks stay under 4.5 V. The rail clamp wa
 
 The block benches, with no path resistance, give forward drops at 1.33 A of 0.97 to 1.07 V
 for clamp_n and 0.99 to 1.06 V for clamp_p over tt, slow and fast (limit 1.4 V).
+
+## Front end at tt
+
+The new clamps move the small-signal figures very little. `signoff sim signoff/gimclamp.toml
+sparam noise --corner tt --samples 0 -j 2` gives a gain of 16.39 dB, S11 of -15.17 dB, a noise
+figure of 1.49 dB and a least mu of 1.002 on the extracted core. `signoff sim
+signoff/gimclamp.toml model --corner tt --samples 0 -j 2` gives a model agreement of 0.041 dB.
+The other corners were not run on this branch.
