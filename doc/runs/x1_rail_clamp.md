@@ -83,19 +83,23 @@ schematics.
 | esd_pos, 27 C | vdd_late_peak_v | 0.747 V | our target 1.32 V |
 | ramp, fast | i_clamp_ua | 15.05 uA | at most 100 uA |
 | ramp, fast | i_surge_ma | 0.146 mA | |
+| rail_clamp_step, fast | i_step_peak_ua | 67.4 uA | |
+| rail_clamp_step, fast | i_step_settled_ua, 10 us after the step | 15.9 uA | at most 100 uA |
 | rail_clamp_zap, tt | v_clamp_v | 1.049 V | at most 1.6 V |
 | rail_clamp_zap, slow | v_clamp_v | 1.124 V | at most 1.6 V |
 | rail_clamp_zap, fast | v_clamp_v | 0.988 V | at most 1.6 V |
 
 With the 2000 um clamp and the same pad subcircuit, esd_pos at 85 C read 3.809 V, so the wider
 clamp with its drawn paths (32 mohm more in series) lowers the pad peak by 0.27 V. The leakage
-doubled with the clamp's width and is still far under the limit.
+doubled with the clamp's width and is still far under the limit, and after a 100 mV step on
+VDD at the fast corner the clamp's current peaks at 67.4 uA and settles to its leakage.
 
 Commands:
 
 - `signoff sim signoff/gimclamp.toml esd_pos --corner tt --samples 0 -j 1 --at temp=85`, and
   the same with `--at temp=27`
 - `signoff sim signoff/gimclamp.toml ramp --corner fast --samples 0 -j 1`
+- `signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_step --corner fast --samples 0 -j 1`
 - `signoff run signoff/gimclamp_rail_clamp.toml -j 2`, which gave SIGNOFF PASS with DRC clean,
   LVS matched and rail_clamp_voltage met at every corner
 - the 2000 um comparison ran the first command in a copy of the project with the previous
