@@ -115,12 +115,14 @@ proc draw_rail_clamp {} {
     rail_band -1.0 6.2 $vdd_end 16.0 16.0
 
     # Substrate tap under the VSS band. The substrate and the rings of every NMOS reach VSS
-    # through it.
-    box 40.0um -3.5um 60.0um -2.5um
+    # through it. It runs the length of the row because a negative zap from VDD to VSS crosses
+    # the clamp's drain junction and leaves through this tap.
+    set tap_right [expr {$clamp_right - 1.0}]
+    box 1.0um -3.5um ${tap_right}um -2.5um
     paint psubdiff
-    rect psc 40.2 -3.3 59.8 -2.7
-    rect via1 40.2 -3.3 59.8 -2.7
-    rect via2 40.2 -3.3 59.8 -2.7
+    rect psc 1.2 -3.3 [expr {$tap_right - 0.2}] -2.7
+    rect via1 1.2 -3.3 [expr {$tap_right - 0.2}] -2.7
+    rect via2 1.2 -3.3 [expr {$tap_right - 0.2}] -2.7
 
     # Clamp gate up to the gate track. Each riser covers two of the strap's finger tabs, which
     # lie at 0.155 + 0.51 j, to leave no notch beside them.
