@@ -8,6 +8,13 @@ where it enters, no band carries it lengthwise, and the level above can join a p
 along its length. The VSS track reaches its band through a Metal5 riser past the end of the VDD
 band, because Metal5 is now part of the VDD band.
 
+The substrate tap under the VSS band now runs the length of the row (1192 contacts, 494 Via1
+and 494 Via2). A negative zap from VDD to VSS crosses the clamp's drain junction, and the tap
+is where that current reaches VSS metal. Had the whole 1.33 A taken that path, the old 20 um
+tap (116 contacts, 48 Via1 and 48 Via2) would have carried 28 mA a via, over 120 K of
+quasi-static rise by the bench's rule, against 2.7 mA a via now. The netlist takes the body as
+ideal VSS, and the walker leaves the tap out.
+
 The trigger, hold timer and NAND driver are unchanged from the record of the rail clamp hold
 (V3). We kept the 40 um trigger PMOS of the NAND because the larger gate still follows VDD
 within the zap's edge (see Gate drive below).
@@ -37,8 +44,9 @@ strap edge, which puts about 0.11 of its own resistance in series. The bands are
 upward, so each counts one cut pitch across the full band length. The level above is assumed to
 join each TopMetal1 pin along one long edge.
 
-The path resistances, from the esd_metal bench's procedures with the rail clamp alone
-(`tclsh` on a copy of benches/esd_metal.tcl with `set blocks {rail_clamp}`):
+We ran `signoff sim signoff/gimclamp.toml esd_metal --corner tt -j 1`. The bench walked all
+three blocks and printed its figures, but signoff did not take them as measured, because the
+command never reads $SIGNOFF_NETLIST. The figures below are the bench's own output from that run.
 
 | path | drawn, typical | drawn, high-end | netlist |
 |---|---|---|---|
@@ -52,12 +60,11 @@ xrvss_bus 0.3 ohm) are still estimates for the undrawn level above.
 | figure | value | target |
 |---|---|---|
 | worst rise at 2 kV, drain or source Metal1 column | 5.4 K | at most 100 K |
-| worst rise at 4 kV, same segment | 22.1 K | none |
-| worst factor over the kit's DC limit at 2 kV, same segment | 18.5 | none |
+| worst rise at 4 kV, same segment | 22.1 K | |
+| worst factor over the kit's DC limit at 2 kV, same segment | 18.5 | |
 
-The Metal2 columns come next at 2.0 K, and every other segment rises less than 0.3 K at 2 kV. The whole bench (`signoff sim
-signoff/gimclamp.toml esd_metal --corner tt`) could not run on this branch, because it walks the
-pad clamps too and their walker is not here yet.
+The Metal2 columns come next at 2.0 K, and every other segment rises less than 0.3 K at 2 kV.
+The Metal1 figure is pessimistic, since it puts the whole column current on Metal1.
 
 ## Gate drive
 
@@ -70,40 +77,42 @@ read a pad peak of 3.5207 V at 40 um and 3.5209 V at 80 um, so the driver stays 
 
 ## Runs
 
-All runs are at tt unless the table says otherwise, with the rail clamp extracted from its drawn
-cell. The pad clamps and the LNA core are extracted too, and the bias block and coils are
-schematics.
+All runs are at tt unless the table says otherwise. The rail clamp, the pad clamps and the LNA
+core are extracted from their drawn cells, and the bias block and coils are schematics.
 
 | run | figure | value | limit or target |
 |---|---|---|---|
-| esd_pos, 85 C | vpad_peak_v | 3.542 V | at most 5.0 V |
+| esd_pos, 85 C | vpad_peak_v | 3.755 V | at most 5.0 V |
 | esd_pos, 85 C | vdd_peak_v | 1.828 V | |
 | esd_pos, 85 C | vdd_late_peak_v | 0.745 V | our target 1.32 V |
-| esd_pos, 27 C | vpad_peak_v | 3.324 V | at most 5.0 V |
+| esd_pos, 27 C | vpad_peak_v | 3.500 V | at most 5.0 V |
 | esd_pos, 27 C | vdd_late_peak_v | 0.747 V | our target 1.32 V |
+| esd_vdd_vss_pos, 85 C | vpin_peak_v | 1.875 V | at most 5.0 V |
+| esd_vdd_vss_neg, 85 C | vpin_peak_v | 1.695 V | at most 5.0 V |
 | ramp, fast | i_clamp_ua | 15.05 uA | at most 100 uA |
 | ramp, fast | i_surge_ma | 0.146 mA | |
-| rail_clamp_step, fast | i_step_peak_ua | 67.4 uA | |
+| rail_clamp_step, fast | i_step_peak_ua | 67.7 uA | |
 | rail_clamp_step, fast | i_step_settled_ua, 10 us after the step | 15.9 uA | at most 100 uA |
 | rail_clamp_zap, tt | v_clamp_v | 1.049 V | at most 1.6 V |
 | rail_clamp_zap, slow | v_clamp_v | 1.124 V | at most 1.6 V |
 | rail_clamp_zap, fast | v_clamp_v | 0.988 V | at most 1.6 V |
 
-With the 2000 um clamp and the same pad subcircuit, esd_pos at 85 C read 3.809 V, so the wider
-clamp with its drawn paths (32 mohm more in series) lowers the pad peak by 0.27 V. The leakage
-doubled with the clamp's width and is still far under the limit, and after a 100 mV step on
-VDD at the fast corner the clamp's current peaks at 67.4 uA and settles to its leakage.
+With the 2000 um clamp, the record of the redrawn pad clamps gives 4.021 V at 85 C and 3.744 V
+at 27 C for esd_pos with the same pad subcircuit. The wider clamp with its drawn paths (32 mohm
+more in series) lowers the pad peak by 0.27 and 0.24 V.
+
+The leakage doubled with the clamp's width and is still far under the limit. After a 100 mV
+step on VDD at the fast corner the clamp's current peaks at 67.7 uA and settles to its leakage.
 
 Commands:
 
-- `signoff sim signoff/gimclamp.toml esd_pos --corner tt --samples 0 -j 1 --at temp=85`, and
-  the same with `--at temp=27`
+- `signoff sim signoff/gimclamp.toml esd_pos --corner tt --samples 0 -j 2 --at temp=27,85`
+- `signoff sim signoff/gimclamp.toml esd_vdd_vss_pos esd_vdd_vss_neg --corner tt --samples 0
+  -j 2 --at temp=85`
 - `signoff sim signoff/gimclamp.toml ramp --corner fast --samples 0 -j 1`
 - `signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_step --corner fast --samples 0 -j 1`
 - `signoff run signoff/gimclamp_rail_clamp.toml -j 2`, which gave SIGNOFF PASS with DRC clean,
   LVS matched and rail_clamp_voltage met at every corner
-- the 2000 um comparison ran the first command in a copy of the project with the previous
-  rail clamp drawing and netlists
 
 ## Planted trigger fault
 
@@ -112,11 +121,13 @@ trigger resistor and capacitor in the schematic and the drawn cell. We applied i
 the project, ran `make layout` there, and ran `signoff sim signoff/gimclamp.toml esd_pos
 --corner tt --samples 0 -j 2 --at temp=27,85`.
 
-| temp | vpad_peak_v | note |
+| temp | vpad_peak_v | at |
 |---|---|---|
-| 27 C | 9.069 V | caught, above 5.0 V |
-| 85 C | none | ngspice stopped at 8.65 ns with a timestep too small at the HBM source's node series |
+| 27 C | 9.162 V | 3.70 ns |
+| 85 C | 8.920 V | 3.97 ns |
 
-The pad has already peaked when the clamp snaps on, some nanoseconds into the zap. The faulted
-deck at 85 C, run by hand to 600 ns with the deck's reltol of 1e-3 changed to 1e-4, read
-8.792 V at 3.96 ns.
+Both are above the 5.0 V limit, so esd_positive catches the fault. Before the pad clamps' drawn
+path resistances were merged, the same run at 85 C stopped at 8.65 ns with a timestep too small
+at the HBM source's node series, where the clamp snaps on. With the deck's reltol of 1e-3 set
+to 1e-4 in a copy, it ran through to 600 ns and read 8.792 V. The faulted run at 85 C is therefore close
+to the edge of what ngspice carries through.
