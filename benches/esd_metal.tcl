@@ -17,8 +17,31 @@ proc python_exe {} {
 
 if {[catch {
     # SEGMENTS
+    # numpy's solver runs on one thread, like every other run of the bench.
+    set ::env(OPENBLAS_NUM_THREADS) 1
+    set ::env(OMP_NUM_THREADS) 1
     set text [exec [python_exe] [file join $root scripts esd_metal.py] [file join $root build gds] {*}$blocks 2>@1]
     set segments [esd_metal::read_segments $text]
+
+    # EXTRACTED DEVICES
+    # The walk shares the zap over the drawn drain islands, so the extracted clamps must have
+    # four devices round each of them.
+    if {![info exists ::env(SIGNOFF_NETLIST)]} { error "SIGNOFF_NETLIST is not set" }
+    set extracted [read_file $::env(SIGNOFF_NETLIST)]
+    foreach block {clamp_n clamp_p} {
+        set islands {}
+        foreach segment $segments {
+            if {[dict get $segment block] eq $block && [dict get $segment name] eq "drain_contacts"} {
+                lappend islands [dict get $segment count]
+            }
+        }
+        if {[llength $islands] != 1} { error "$block has no drain_contacts segment" }
+        set devices [esd_metal::subckt_devices $extracted gimclamp_$block]
+        if {$devices != 4 * [lindex $islands 0]} {
+            error "$block: $devices extracted devices round [lindex $islands 0] drawn drain islands"
+        }
+        puts "$block: $devices extracted devices round [lindex $islands 0] drawn drain islands"
+    }
 
     # RISE AND DC FACTOR
     set worst_all 0.0
@@ -56,7 +79,7 @@ if {[catch {
         set difference [expr {100.0 * abs($value - $sum) / $sum}]
         puts [format "%s: drawn %.1f mohm (%.1f mohm with the kit's high-end values), netlist %.1f mohm, %.1f%% apart" \
                   $path [expr {1e3*$sum}] [expr {1e3*[dict get $drawn_max $path]}] [expr {1e3*$value}] $difference]
-        puts [format "r_%s_mohm = %.1f" [string trimleft $path x] [expr {1e3*$sum}]]
+        puts [format "r_%s_mohm = %.1f" [regsub {^xr} $path ""] [expr {1e3*$sum}]]
         set error_pct [expr {max($error_pct, $difference)}]
     }
     puts [format "path_error_pct = %.2f" $error_pct]

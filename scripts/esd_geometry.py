@@ -63,6 +63,7 @@ class Gds:
         if self.top is None:
             raise ValueError(f"{path} holds no cell {cell}")
         self.um = self.layout.dbu
+        self.merged = {}
         if self.region("Metal1").is_empty():
             raise ValueError(f"{path}: cell {cell} has no Metal1")
 
@@ -72,11 +73,19 @@ class Gds:
         index = self.layout.find_layer(number, datatype)
         if index is None:
             return db.Region()
-        region = db.Region(self.top.begin_shapes_rec(index))
+        if box is None:
+            if layer not in self.merged:
+                region = db.Region(self.top.begin_shapes_rec(index))
+                region.merge()
+                self.merged[layer] = region
+            return self.merged[layer].dup()
+
+        # Only the shapes that touch the box, through the layout's spatial index. Merging
+        # them and cutting to the box gives what the whole merged layer gives inside it.
+        window = self.dbox(box)
+        region = db.Region(self.top.begin_shapes_rec_touching(index, window))
         region.merge()
-        if box is not None:
-            region = region & db.Region(self.dbox(box))
-        return region
+        return region & db.Region(window)
 
     def dbox(self, box):
         x0, y0, x1, y1 = box

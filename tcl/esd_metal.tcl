@@ -200,3 +200,22 @@ proc esd_metal::netlist_value {text name} {
     set scale [dict get {"" 1.0 m 1e-3 u 1e-6 k 1e3} [string tolower $unit]]
     expr {$number * $scale}
 }
+
+# Number of kit MOS devices in one subcircuit of a SPICE netlist.
+proc esd_metal::subckt_devices {text cell} {
+    set inside 0
+    set found 0
+    set devices 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            if {$inside} { incr found }
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*x\S*\s.*\ssg13_lv_[np]mos\s} $line]} {
+            incr devices
+        }
+    }
+    if {$found != 1} { error "esd_metal: $found subcircuits named $cell in the netlist" }
+    return $devices
+}

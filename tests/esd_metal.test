@@ -121,6 +121,16 @@ test esd_metal-17 {an unknown layer fails} -body {
     esd_metal::line_rise Metal9 1.0 1.0 1.0 1e-7
 } -returnCodes error -result {esd_metal: no thickness for layer Metal9}
 
+# EXTRACTED DEVICES
+test esd_metal-20 {devices are counted in the named subcircuit only} -body {
+    set text ".subckt gimclamp_clamp_n PAD VSS\nX0 PAD VSS VSS VSS sg13_lv_nmos w=0.3u\nX1 VSS VSS PAD VSS sg13_lv_nmos w=0.3u\n.ends\n.subckt other A B\nX2 A B B B sg13_lv_pmos w=1u\n.ends"
+    list [esd_metal::subckt_devices $text gimclamp_clamp_n] [esd_metal::subckt_devices $text other]
+} -result {2 1}
+
+test esd_metal-21 {a subcircuit missing from the netlist fails} -body {
+    esd_metal::subckt_devices ".subckt other A B\n.ends" gimclamp_clamp_p
+} -returnCodes error -result {esd_metal: 0 subcircuits named gimclamp_clamp_p in the netlist}
+
 # GDS
 # The walkers read the GDS with KLayout's Python module, which must refuse a missing or garbled file.
 proc run_walker {gds_dir} {
