@@ -7,21 +7,24 @@ schematic stripe written as one ng=20 line carries a twentieth of the fringe tha
 single-finger devices carry. On the schematic of today's 528 devices the saving is -25.5%.
 
 That argument holds only on the schematic. Magic extracts the drawn stripe as 20 single-finger
-devices too, so on the extracted clamps both carry the same fringe. There the saving is -22.1%
-at tt, and the X8 record splits the waffle's excess of 29.9 fF over the stripe:
+devices too, so on the extracted clamps both carry the same fringe. With the clamps redrawn
+for the zap the saving is -35.3% at tt on signoff's netlist, and the X8 record splits the
+waffle's excess of 36.6 fF over the stripe:
 
 | part | waffle less stripe (fF) |
 |---|---|
-| Magic's doubled drain junction | +29.0 |
-| clamp wiring | +5.9 |
-| drain junction, area and STI edge, as drawn | -5.7 |
-| devices without them (overlap and gate-edge junction of narrow fingers) | +0.7 |
+| Magic's doubled drain junction | +22.0 |
+| clamp wiring, with the source ring and via fields rated for the zap | +18.4 |
+| drain junction, area and STI edge, as drawn | -4.3 |
+| devices without them (overlap and gate-edge junction of narrow fingers) | +0.5 |
 
-With the drawn junction the waffle is 0.7% above the stripe. The waffle's junction saving is
-real (18.7% of the stripe's junction) but small against the devices' overlap and the wiring.
+With the drawn junction the waffle is 14.1% above the stripe. The waffle's junction saving is
+real (18.9% of the stripe's junction) but small against the devices' overlap and the wiring.
+On the Release 1.0 clamps, whose Metal1 source ring was not rated for the zap, the same split
+gave -22.1% and -0.7% with the drawn junction.
 
 No fix in the design. The kit's rules Cnt.c, Gat.d and Cnt.f fix the active strip at 0.30 um
 and the ring hole at 0.44 um, so the drawn island is already the smallest legal one. Even a
-waffle with no drain area or STI edge at all would save only 17.5% against the extracted
-stripe. Fewer, larger islands would raise the forward drop (R1). The stretch row stays printed
-as missed. Run: `make x8` after `make layout`.
+waffle with no drain area or STI edge at all would save only 3.9% against the extracted
+stripe. Fewer, larger islands would raise the forward drop (R1), and the zap needs the wiring.
+The stretch row stays printed as missed. Run: `make x8` after `make layout`.
