@@ -212,3 +212,115 @@ are in doc/runs/, each naming the bench and corner that made it.
      - Each pad clamp is one hand-written kit line with m=528. The generator is gone.
      - The m=528 line and 528 separate lines agree to four digits in clampcap and both pad
        peaks (doc/runs/r1_split.md).
+
+Review of Releases 0.2 and 1.0
+------------------------------
+
+A review measured the landed core with KLayout on the built GDS, the extracted netlists, copies
+of the benches on the extracted core at tt, and the kit's process specification and layout
+rules. Release 1.1 fixes X1, X2 and X6 to X8. X3 to X5 belong to Release 1.2 and stay open in
+signoff/pending until then. A review of the plan for Releases 1.1 and 1.2 added Y4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - Each pad clamp handed its whole zap to the level above through a 1.6 um Metal1 ring with
+       no via up, and inside it through Metal1 source lines of 0.16 and 0.30 um, 0.6 um Metal5
+       drain rows and one TopVia1 column. At 1.33 A these carried 34 to 415 times the kit's DC
+       limits, the Metal5 rows rose about 270 K and the ring's corners would melt. The rail
+       clamp's straps were fed at one end.
+     - high
+     - Both pad clamps are drawn by one waffle procedure. Each drain island climbs through one
+       contact and one Via1, 2 x 2 vias at Via2 to Via4 and one TopVia1 into a TopMetal1 plate,
+       which is the PAD pin. The sources join a Metal1 mesh of 0.52 um (clamp_n) and 0.48 um
+       (clamp_p) lines that ends on all four sides in a ring climbing to Metal5 through via
+       fields, and the Metal5 ring is the VSS or VDD pin. clamp_n went from 132 to 100 islands
+       to pay for the wiring's capacitance. The rail clamp NMOS is 4000 um, and its drain and
+       source straps climb through via arrays along the whole row into TopMetal1 bands, which
+       are its pins.
+     - Bench esd_metal in every ``signoff run`` walks each block's drawn zap path from the GDS
+       and prints the worst rise at 2 and 4 kV and the factor over the DC limit. Own row
+       esd_metal_rise, at most 100 K: 58.7 K (clamp_n source lines), 54.5 K on clamp_p, 5.4 K
+       on the rail clamp. At 4 kV the pad clamps' source lines reach 318 and 289 K, which is
+       printed and not a requirement. Records "X1: pad clamps redrawn for the zap" and "X1:
+       rail clamp redrawn for the zap".
+   * - X2
+     - The pad subcircuit carried 0.15 ohm of drain path a clamp where the drawing gave about
+       0.6 ohm, so the +2 kV pad peak at tt, 85 C read 3.66 V instead of 4.32 V. Extraction is
+       capacitance only, so no bench saw it.
+     - high
+     - Every zap path of the pad subcircuit and the rail clamp's two straps are the kit's
+       Rparasitic with the drawn sum worked beside the line: drains 358 and 273 mohm, sources
+       141 and 123 mohm (clamp_n, clamp_p), rail clamp straps 16 mohm each. The bond pad's
+       wiring and the buses between blocks are not drawn and stay estimates.
+     - esd_pos and esd_neg at 27 and 85 C in every ``signoff run`` carry the drawn values:
+       3.50 and 3.75 V positive, 1.93 and 2.05 V negative. Own row esd_path_resistance holds
+       the netlist within 10% of the drawing. Recorded run ``make x2`` with the kit's high-end
+       values reads 4.18 V and 2.54 V at 85 C (doc/runs/x2_max_resistance.md).
+   * - X3
+     - With 1 nH on the VSS bond, sparam at tt gives mu_min 0.987 at 0.68 to 0.75 GHz, and
+       2 nH makes |S11| exceed 1. The README and datasheet said every row held to 1 nH.
+     - high
+     - Open until Release 1.2, which gives Ls its own ground return and damps the supply
+       network for the package. The README and datasheet now claim only the stated package
+       (0.5 nH on VSS).
+     - Rerun on Release 1.1: ``signoff sim signoff/gimclamp.toml sparam --corner tt
+       --samples 0 -j 1 --at lbond_vss=1n`` gave mu_min 0.9867. Listed as vss_bond_stability.
+   * - X4
+     - The model's cubic term is fitted at the core's g3 zero and drops the quadratic term, so
+       the LNA alone reads +15.7 dBm of IIP3 in the model against -5.9 dBm on the transistors.
+       No transistor two-tone run exists.
+     - medium
+     - Open until Release 1.2.
+     - Listed as model_distortion.
+   * - X5
+     - ``make`` fails on a fresh clone without build/gds and stops at the first missed row.
+     - medium
+     - Open until Release 1.2.
+     - Listed as make_main_job.
+   * - X6
+     - clampcap_drawn halved every pad-side ad and pd by a fixed 0.5, so a changed island or
+       a changed Magic would give a wrong stand-in without warning.
+     - medium
+     - scripts/drawn_island.py measures the drawn drain islands of both waffles on the built
+       GDS in the same run, and clampcap_drawn sets every pad-side ad and pd of the extracted
+       clamps to that share and prints the scale. It fails when it can't measure.
+     - clampcap_drawn in every ``signoff run`` (scale 0.5000 on both clamps, 241.02 fF).
+       tcltests in tests/drawn_junction.test, among them a planted extraction at three times
+       the drawn share that the correction follows, and missing or garbled GDS.
+   * - X7
+     - clamp_p had L = 0.13 um where the kit's layout rules (section 6.8) recommend at least
+       0.36 um for I/O MOS, and held 1.7 to 1.9 V in a negative zap against a BVDSSP as small
+       as 2.2 V.
+     - low
+     - clamp_p has L = 0.36 um, which added 0.15 V to the positive pad peak. In the new
+       -2 kV RFIN-to-VDD zap it holds 3.56 V from drain to source at 85 C, which PSP can't
+       show as breakdown, so it is listed like clamp_n.
+     - clamp_p_forward in signoff/gimclamp_clamp_p.toml, esd_pos and the zap-mode benches at
+       the new length. Listed as clamp_p_breakdown and clamp_n_breakdown.
+   * - X8
+     - The waffle saving was explained by the card's per-finger fringe, which holds only on the
+       schematic, because the stripe also extracts as single fingers.
+     - low
+     - None in the design. The drawn island is the smallest legal one (Cnt.c, Gat.d and Cnt.f
+       fix a 0.30 um strip and a 0.44 um hole). The pending row and the failure note carry the
+       measured split. On the redrawn clamps the waffle is 36.6 fF above the stripe: Magic's
+       doubled junction +22.0 fF, wiring +18.4 fF, drawn junction -4.3 fF, devices +0.5 fF.
+     - Recorded run ``make x8`` (doc/runs/x8_waffle_saving.md). The stretch row stays printed
+       as missed: -35.3% extracted, -14.1% with the drawn junction.
+   * - Y4
+     - Drawn path resistances typed by hand would drift from the drawing when widths change,
+       with no bench to see it.
+     - medium
+     - esd_metal prints each path's drawn resistance and fails the own row
+       esd_path_resistance when the netlist differs by more than 10%.
+     - Planted fault ``half_drain_vias`` (tests/faults/half_drain_vias.patch) draws the drain
+       stacks with two vias a level, which LVS passes. The drawn drain paths then read 19%
+       above the netlist, and esd_path_resistance must fail in every ``signoff run``.
