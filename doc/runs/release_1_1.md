@@ -27,9 +27,9 @@ error and an LVS match.
 | noise figure, worst in band (dB) | 1.48 | 1.34 | 1.73 |
 | mu, 10 MHz to 20 GHz | 1.002 | 1.002 | 1.002 |
 | transient gain at -40 dBm (dB) | 16.66 | 15.48 | 16.13 |
-| supply power (mW) | 5.34 | | 6.32 |
+| supply power (mW) | 5.34 | 4.38 | 6.32 |
 | model gain error (dB) | 0.041 | 0.062 | 0.017 |
-| model IIP3 (dBm) | -10.32 | | -8.13 |
+| model IIP3 (dBm) | -10.32 | -9.35 | -8.13 |
 | clamp capacitance, signoff's netlist (fF) | 283.65 | | |
 | clamp capacitance, drawn junction (fF) | 241.02 | | |
 | waffle saving (%) | -35.3, -14.1 with the drawn junction | | |
