@@ -25,9 +25,10 @@ are in doc/runs/, each naming the bench and corner that made it.
        one device, about 1.35 V for 105). A waffle extracted as one device would look unsafe,
        and one split finely would look better than silicon.
      - high
-     - The schematic has the drawn device count, four devices of W = 0.30 um for each of the 132
-       drain islands (m=528 on one kit line), with contact and spreading resistance of 0.15 ohm a
-       clamp as the kit's Rparasitic.
+     - The schematic has the drawn device count, four devices of W = 0.30 um for each drain
+       island on one kit line with m. Since Release 1.1 clamp_n has 100 islands (m=400) and
+       clamp_p 132 (m=528), with each clamp's drain and source path resistance worked from the
+       drawing (X2) as the kit's Rparasitic.
      - Recorded run ``make r1``: esd_pos, esd_neg and clampcap at 1, 10, 132, 264 and 528
        devices of the same width and area (doc/runs/r1_split.md). Both drawn pad clamps extract
        as 528 devices of W = 0.30 um (doc/runs/v5_clamp_extraction.md).
@@ -182,7 +183,8 @@ are in doc/runs/, each naming the bench and corner that made it.
        bcs) near 1.37 us.
      - medium
      - A 50 ns trigger sets a 2 us hold timer (5.4 pF and 420 kohm of rppd) with no feedback to
-       the trigger, so nothing can latch. A NAND of trigger and hold drives the 2000 um NMOS.
+       the trigger, so nothing can latch. A NAND of trigger and hold drives the NMOS (2000 um, and
+       4000 um since Release 1.1).
      - esd_pos and esd_neg run 5 us and print vdd_late_peak_v (from 300 ns) at 27 and 85 C in
        every ``signoff run``, against our 1.32 V target. Recorded with the passives at wcs and
        bcs, a 100 mV supply step at fast (8.07 uA after 10 us) and a 20 ns power-up
@@ -199,17 +201,19 @@ are in doc/runs/, each naming the bench and corner that made it.
        of W = 0.30 um, not one of 1.52 um, and Magic gives each of them half of the island's
        drain area, twice the drawn junction.
      - medium
-     - The schematic follows the drawn island (132 islands, m=528, each device with a quarter
+     - The schematic follows the drawn island (132 islands then, m=528, each device with a quarter
        of the island's drain). The clamp rows stay judged on Magic's netlist, where clampcap
        misses 250 fF, and a 'tool:' row in signoff/pending gives that figure with the 242.5 fF
        of the drawn geometry. Our own row clamp_capacitance_drawn_junction (bench
-       clampcap_drawn) stands in, with the pad-side junction of each extracted device halved.
+       clampcap_drawn) stands in, with the pad-side junction of each extracted device set to
+       the drawn share, measured on the built GDS since Release 1.1 (X6).
      - Extracted device count, W, AD and PD against the drawn islands, and clampcap on the
        extracted clamps (doc/runs/v5_clamp_extraction.md).
    * - V6
      - None. A clamp written as 105 generated lines can be one kit line with m.
      - low
-     - Each pad clamp is one hand-written kit line with m=528. The generator is gone.
+     - Each pad clamp is one hand-written kit line with m (528 then, 400 on clamp_n since
+       Release 1.1). The generator is gone.
      - The m=528 line and 528 separate lines agree to four digits in clampcap and both pad
        peaks (doc/runs/r1_split.md).
 

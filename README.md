@@ -7,11 +7,21 @@ capacitors, and the coils are lumped models. It runs from 1.0 to 1.32 V and from
 2.400 to 2.4835 GHz.
 
 The pad clamps are drawn as waffles, where a gate ring surrounds each drain island, so the same
-conducting width carries less drain area than a stripe. Each clamp has 132 islands, each the
-crossing of two 0.30 um active strips inside a square poly ring whose corners lie over field
-oxide, as the kit's rules require. Every ring side is one device of W = 0.30 um, so a clamp is
-528 devices, and the schematic is one kit line with m=528 and the island's own junction shares.
-The forward drop under a zap and the pad capacitance then follow the drawn device count.
+conducting width carries less drain area than a stripe. Each island is the crossing of two
+0.30 um active strips inside a square poly ring whose corners lie over field oxide, as the
+kit's rules require. Every ring side is one device of W = 0.30 um. clamp_n has 100 islands
+(400 devices, L = 0.5 um) and clamp_p 132 islands (528 devices, L = 0.36 um), and each
+schematic is one kit line with m and the island's own junction shares. The forward drop under
+a zap and the pad capacitance then follow the drawn device count.
+
+Every segment of the zap path is drawn for the 2 kV zap. Each drain island climbs through one
+contact and one Via1, 2 x 2 vias at Via2 to Via4 and one TopVia1 into a TopMetal1 plate over
+the clamp, which is its PAD pin. The sources join a Metal1 mesh that ends on all four sides in
+a ring climbing to Metal5, and that ring is the clamp's VSS or VDD pin. The rail clamp's
+4000 um NMOS reaches TopMetal1 bands along its whole row. Extraction is capacitance only, so
+the resistance of each drawn path is worked from its counts with the kit's values and sits in
+the netlist as the kit's Rparasitic, and the bench esd_metal checks both the metal's heating
+and those values against the built GDS.
 
 ## Block diagram
 
@@ -30,16 +40,16 @@ The forward drop under a zap and the pad capacitance then follow the drawn devic
 
 | block | file | drawn | contents |
 |---|---|---|---|
-| clamp_n | spice/gimclamp_clamp_n.spice | yes | waffle NMOS, 132 islands, 528 devices of 0.30 um, L 0.5 um, pad to VSS |
-| clamp_p | spice/gimclamp_clamp_p.spice | yes | waffle PMOS, 132 islands, 528 devices of 0.30 um, L 0.13 um, pad to VDD |
+| clamp_n | spice/gimclamp_clamp_n.spice | yes | waffle NMOS, 100 islands, 400 devices of 0.30 um, L 0.5 um, pad to VSS |
+| clamp_p | spice/gimclamp_clamp_p.spice | yes | waffle PMOS, 132 islands, 528 devices of 0.30 um, L 0.36 um, pad to VDD |
 | clamp_n_stripe | spice/gimclamp_clamp_n_stripe.spice | yes | stripe NMOS of equal width, for comparison only |
-| rail_clamp | spice/gimclamp_rail_clamp.spice | yes | 50 ns rppd and cap_cmim trigger, 2 us hold timer, NAND driver, 2000 um NMOS |
+| rail_clamp | spice/gimclamp_rail_clamp.spice | yes | 50 ns rppd and cap_cmim trigger, 2 us hold timer, NAND driver, 4000 um NMOS |
 | lna_core | spice/gimclamp_lna_core.spice | yes | M1 input device and M2 cascode, both in the kit's RF mode (rfmode=1) |
 | bias | spice/gimclamp_bias.spice | no | a unit of M2 over a unit of M1, fed by IREF, with an RF bypass |
 | coil | spice/gimclamp_coil.spice | model | lumped coil with a noisy series loss set for Q at 2.44 GHz |
-| pad | spice/gimclamp_pad.spice | level above | pad wiring, contact resistance and both pad clamps, shared by the front end and clampcap |
+| pad | spice/gimclamp_pad.spice | level above | pad wiring, each clamp's drawn drain and source path resistance and both pad clamps, shared by the front end and clampcap |
 | lna | spice/gimclamp_lna.spice | level above | Cin, Lg, gate clamps, Rb, core, Ls, cascode gate feed, tank with Rq, Cc, Rout, decap |
-| front_end | spice/gimclamp_front_end.spice | top | pad, rail clamp, LNA and bias, with the wiring between blocks as Rparasitic and cparasitic |
+| front_end | spice/gimclamp_front_end.spice | top | pad, rail clamp with its drawn strap resistance, LNA and bias, with the wiring between blocks as Rparasitic and cparasitic |
 
 ## Ports
 
@@ -52,50 +62,69 @@ The forward drop under a zap and the pad capacitance then follow the drawn devic
 | VSS | ground | substrate and return of every stress |
 
 The powered benches assume a package of 1 nH and 0.3 ohm on the VDD bond and 0.5 nH and 0.1 ohm
-on the VSS bond. A VSS bond of 2 nH or more is not stable (run record "V1: stability on the
-package model").
+on the VSS bond, and every figure below holds at that package only. With 1 nH on the VSS bond
+the stability row is missed (mu 0.987 at tt), and 2 nH makes the input unstable. A single bond
+wire to a QFN lead is 1 to 2 nH, so this stays open for the next release (vss_bond_stability in
+signoff/pending).
 
 ## Results
 
 Every figure below is from the extracted core: the five drawn blocks from their Magic
-extraction, with the bias block and the coils from their netlists. It is at tt unless the
-figure says otherwise, and comes from the bench named beside it, run as follows:
+extraction, with the bias block and the coils from their netlists and every zap path's
+resistance worked from the drawing. It is at tt unless the figure says otherwise, and comes
+from `signoff run signoff/gimclamp.toml -j 5` on commit c465b36 (run record "Release 1.1
+runs"). The datasheet has the corners.
 
-- sparam and noise: `signoff sim signoff/gimclamp.toml sparam noise -j 2 --samples 0`
-- tran: `signoff sim signoff/gimclamp.toml tran -j 2 --samples 0`, which now ends at tt too
-- clampcap and ramp: `signoff sim signoff/gimclamp.toml clampcap ramp -j 1 --samples 0`
-- esd_pos and esd_neg: `signoff sim signoff/gimclamp.toml esd_pos esd_neg --corner tt -j 2
-  --samples 0`, once with `--at temp=27` and once with `--at temp=85`
+| figure | limit | value |
+|---|---|---|
+| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 16.37 dB |
+| gain over 30 mismatch samples at slow | at least 10 dB | 14.40 to 14.96 dB |
+| noise figure, worst in band | at most 4.0 dB | 1.48 dB |
+| S11, worst in band | at most -10 dB | -15.16 dB |
+| stability mu, 10 MHz to 20 GHz, stated package | at least 1 | 1.002 |
+| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.66 dB |
+| supply power at 1.2 V | at most 7.5 mW | 5.34 mW |
+| pad clamp capacitance at 2.44 GHz | at most 250 fF | 283.7 fF on signoff's netlist, missed ('tool:' row); 241.0 fF with the drawn drain junction, our stand-in row |
+| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.50 V, 3.75 V |
+| pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.93 V, 2.05 V |
+| VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.75 V, 0.75 V |
+| rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 15.05 uA |
+| worst zap path rise at 2 kV, any segment of clamp_n, clamp_p and rail_clamp | our row, at most 100 K | 58.7 K |
+| zap path resistance in the netlist against the drawing | our row, within 10% | 0.31% |
+| model gain against the transistors, worst corner | at most 0.5 dB | 0.062 dB |
+| waffle saving against stripe (stretch) | at least 20% | -35.3%, missed (-14.1% with the drawn junction) |
+| model IIP3 (stretch) | at least -12 dBm | -10.32 dBm |
 
-The datasheet has the corners.
+A qualification zaps every pin against each supply, so four more benches stress the unpowered
+chip beyond the specification's RFIN against VSS. Each has our own row of at most 5.0 V on the
+stressed pin, at tt and 85 C.
 
-| figure | limit | value | netlist | run |
+| zap, 2 kV HBM | stressed pin peak | M1 gate-source | across clamp_n | across clamp_p |
 |---|---|---|---|---|
-| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 16.39 dB | extracted | sparam |
-| noise figure, worst in band | at most 4.0 dB | 1.49 dB | extracted | noise |
-| S11, worst in band | at most -10 dB | -15.25 dB | extracted | sparam |
-| stability mu, 10 MHz to 20 GHz | at least 1 | 1.002 | extracted | sparam |
-| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.68 dB | extracted | tran |
-| supply power at 1.2 V | at most 7.5 mW | 5.34 mW | extracted | tran |
-| pad clamp capacitance at 2.44 GHz | at most 250 fF | 292.1 fF, missed (242.48 fF with the drawn drain junction, our own stand-in row) | extracted | clampcap, clampcap_drawn |
-| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.45 V, 3.66 V | extracted | esd_pos |
-| pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.62 V, 1.68 V | extracted | esd_neg |
-| VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.84 V, 0.84 V | extracted | esd_pos |
-| rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 7.64 uA | extracted | ramp |
-| waffle saving against stripe (stretch) | at least 20% | -22.1%, missed | extracted | clampcap |
+| RFIN positive against VSS, VDD floating (esd_pos) | 3.75 V | 2.28 V | 3.39 V | 0.99 V |
+| RFIN negative against VSS, VDD floating (esd_neg) | 2.05 V | 0.98 V | 0.97 V | 1.69 V |
+| RFIN positive against VDD, VSS floating (esd_rfin_vdd_pos) | 1.93 V | 1.00 V | 1.55 V | 0.99 V |
+| RFIN negative against VDD, VSS floating (esd_rfin_vdd_neg) | 3.93 V | 0.98 V | 0.97 V | 3.56 V |
+| VDD positive against VSS, RFIN floating (esd_vdd_vss_pos) | 1.87 V | 0.23 V | 0.26 V | 1.69 V |
+| VDD negative against VSS, RFIN floating (esd_vdd_vss_neg) | 1.70 V | 0.82 V | 0.82 V | 0.85 V |
 
 The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
-waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. The Verilog-A
-model, fitted from block runs at each corner, agrees with the extracted front end within
-0.040, 0.062 and 0.014 dB at tt, slow and fast (limit 0.5 dB), and its IIP3 at tt is
--10.35 dBm (stretch row, at least -12 dBm), from `signoff sim signoff/gimclamp.toml model
---corner tt,slow,fast`. Every open item is listed in signoff/pending.
+waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. Our stand-in,
+clampcap_drawn, measures the drawn islands on the built GDS in the same run and sets every
+pad-side junction of the extracted clamps to that share. In a positive zap clamp_n holds
+3.39 V from drain to source, and in the negative zap against VDD clamp_p holds 3.56 V, both
+above the process's breakdown figures for short devices. PSP shows neither breakdown nor
+snapback, so only silicon can settle these two, and both are listed. With the kit's high-end
+contact, via and sheet values on every drawn path the pad peaks at 85 C are 4.18 V and 2.54 V
+(`make x2`, run record "X2: pad peaks with the drawn paths at the kit's high-end values").
+Every open item is listed in signoff/pending.
 
 ## Use
 
-The project needs ngspice 45, tclsh 8.6 with tcltest, GNU make, Magic, KLayout, the IHP SG13G2
-kit under PDK_ROOT and `signoff`, the sign-off command of the chip machine, which runs DRC, LVS,
-extraction and every bench. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+The project needs ngspice 45, tclsh 8.6 with tcltest, GNU make, Magic, KLayout with its Python
+module (PYTHON_EXE, /opt/eda/bin/python3 by default), OpenVAF, the IHP SG13G2 kit under PDK_ROOT
+and `signoff`, the sign-off command of the chip machine, which runs DRC, LVS, extraction and
+every bench. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open items in
 signoff/pending, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
@@ -110,8 +139,9 @@ runs `make test`. That command runs the Tcl measurement tests, draws the core (G
 build/gds), runs `signoff run` on every configuration in signoff/ (one of kind analog for each
 drawn block, then signoff/gimclamp.toml with the whole front end) and prints the open items.
 
-Outside CI, `make r1` repeats the clamp split run of the design review and `make crossings` the
-runs at the crossings of supply, temperature and passives. `make plots` reruns the sparam,
+Outside CI, `make r1` repeats the clamp split run of the design review, `make crossings` the
+runs at the crossings of supply, temperature and passives, `make x2` the pad zaps with the
+kit's high-end path values and `make x8` the split of the waffle saving. `make plots` reruns the sparam,
 noise, ESD and clamp forward benches on the extracted core and draws every PNG in doc/plots.
 It needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), which CI does not install,
 and KLayout's Python module for the layout plots.
@@ -120,33 +150,48 @@ The specification's checks for logic (an OpenROAD flow, a reset test, a planted 
 do not apply, because gimclamp holds no logic. The rail clamp's NAND driver is part of its
 analog trigger and is simulated as transistors.
 
-CI also runs three planted faults, each a patch to a copy under tests/faults:
+CI also runs four planted faults, each a patch to a copy under tests/faults:
 
 | fault | slip | must fail |
 |---|---|---|
 | rail_clamp_trigger | trigger resistor and capacitor of the rail clamp swapped, in the schematic and the drawn cell | esd_positive |
 | tank_capacitor_size | tank capacitor drawn 28.3 um square in place of 23.8 um | model_agreement, because the model is fitted from block runs |
 | waffle_drain_row | a drain row of clamp_n drawn without its vias | LVS of clamp_n |
+| half_drain_vias | the waffle drain stacks drawn with two vias a level in place of four, which LVS passes | esd_path_resistance, because the drawn drain paths then differ from the pad subcircuit by 19% |
 
 ## Layout
 
-layout/gimclamp_core.tcl draws clamp_n, clamp_p, clamp_n_stripe, rail_clamp and lna_core in
-Magic from the kit's device generators and plain rectangles, one procedure a block, and
+layout/gimclamp_core.tcl draws the core in Magic from the kit's device generators and plain
+rectangles. It sources one file a part: layout/waffle.tcl (clamp_n and clamp_p by one waffle
+procedure, and the stripe clamp), layout/rail_clamp.tcl and layout/lna_core.tcl.
 scripts/gds_extblock.py adds the EXTBlock layer round each rppd body, which Magic leaves out.
 The kit forbids GatPoly bends over Activ (Gat.f) and contacts on GatPoly over Activ (Cnt.j), so
 the waffle rings turn their corners over field oxide and merge into one poly plate contacted
-round the array. The drains rise through a via stack to Metal5 rows under a TopMetal1 bar, and
-the sources are joined by narrow Metal1 lines, which keeps the pad's wiring near 30 fF a clamp.
+round the array.
+
+The drain island's 0.44 um hole takes one contact, and a Metal1 pad wide enough for a second
+Via1 would lie over the gate ring and near the source lines, which added 26 fF to clamp_n in a
+trial. Each island therefore keeps one contact and one Via1, and these set most of the drain
+path's 358 mohm (clamp_n) and 273 mohm (clamp_p). The level above must join each clamp's plate
+along an edge and its Metal5 ring along its sides, and the rail clamp's TopMetal1 bands along
+their length. The bond pad's wiring and the buses between blocks are not drawn, and their
+resistances stay estimates.
+
+esd_metal (benches/esd_metal.tcl) walks each block's drawn zap path from the built GDS with
+KLayout's Python module (scripts/esd_metal.py and a walker a block). It prints each block's
+worst adiabatic rise of a metal line and quasi-static rise of a cut under the 2 kV waveform,
+the same at 4 kV, and the factor over the kit's DC limit (process specification, section
+2.15). It also sums each path's drawn resistance and compares it with the netlist.
 
 Magic gives each of the four devices round a waffle island half of the island's drain area, so
 the extracted drain junction is twice the drawn one. The clamp rows are judged on that netlist,
 and signoff/pending carries the miss of clamp_capacitance as a 'tool:' row with the figure of
-the drawn geometry (run record "V5: extracted pad clamps against the drawn islands").
+the drawn geometry.
 
 ## Documents
 
 - doc/datasheet.md: figures at each corner with the run that made each.
 - doc/design_review.rst: findings of the design reviews and the test or run that covers each.
-- doc/runs/: recorded runs outside CI.
+- doc/runs/: recorded runs, among them "Release 1.1 runs" behind the figures above.
 - doc/failures/: design failures met, with cause and fix.
 - doc/plots/: main curves and the drawn blocks.

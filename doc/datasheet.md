@@ -4,15 +4,18 @@ gimclamp is the receive input of a 2.4 GHz body-sensor radio on IHP SG13G2. It i
 inductively degenerated cascode LNA whose RF pad is protected for 2 kV HBM. M1 (48 fingers of
 2.5 um) and the cascode M2 (48 fingers of 3.5 um) are both L = 0.13 um devices in the kit's RF
 mode. They run at about 4.4 mA from a 1:48 mirror of a 100 uA reference, and M2's gate sits on
-its own bypassed node (vcas). Two waffle clamps of 132 drain islands, each island four devices
-of W = 0.30 um, hold the pad to VSS and VDD. A rail clamp with a 50 ns trigger and a 2 us hold
-timer returns a positive zap from VDD to VSS through a 2000 um NMOS. Every device is an sg13_lv
+its own bypassed node (vcas). Two waffle clamps hold the pad to VSS and VDD, clamp_n with 100
+drain islands at L = 0.5 um and clamp_p with 132 at L = 0.36 um, each island four devices of
+W = 0.30 um. A rail clamp with a 50 ns trigger and a 2 us hold timer returns a positive zap from
+VDD to VSS through a 4000 um NMOS. Every segment of the zap path is drawn for the 2 kV zap. Every device is an sg13_lv
 transistor or one of the kit's resistors and capacitors, and the coils are lumped models.
 
 The core is drawn in Magic by layout/gimclamp_core.tcl: clamp_n, clamp_p, the stripe comparison
 clamp, the rail clamp and lna_core. These blocks pass DRC and LVS and are simulated from their
-extracted netlists (capacitance only, RF transistors finger by finger). The bias block and the
-coils stay netlists, and the wiring between blocks is the kit's Rparasitic and cparasitic.
+extracted netlists (capacitance only, RF transistors finger by finger). The resistance of each
+drawn zap path is worked from its drawn counts with the kit's typical values and sits in the
+netlists as the kit's Rparasitic. The bias block and the coils stay netlists, and the undrawn
+wiring between blocks is the kit's Rparasitic and cparasitic at estimated values.
 
 We mark every figure with the netlist that made it:
 
@@ -20,10 +23,10 @@ We mark every figure with the netlist that made it:
   netlists. signoff's tables word such a run as "met on the schematic", because those two
   blocks are not drawn.
 - schematic: every block from its netlist (`--schematic`).
-- model: the Verilog-A model. Its bench has not run yet, so no model figure is given.
+- model: the Verilog-A model, fitted from block runs at the same corner.
 
 Each figure names its run. The runs of this datasheet are recorded in the run record
-"Datasheet runs of Release 1.0", with their commands and every figure they printed.
+"Release 1.1 runs", with their commands.
 
 ## Ports
 
@@ -46,8 +49,10 @@ Each figure names its run. The runs of this datasheet are recorded in the run re
 | package | VDD bond 1 nH and 0.3 ohm, VSS bond 0.5 nH and 0.1 ohm |
 | corners | tt (1.2 V, 27 C), slow (ss, 1.0 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives) |
 
-A VSS bond of 2 nH or more gives the input a negative resistance near 0.6 GHz, so the package
-must keep the VSS bond at 1 nH or less (run record "V1: stability on the package model").
+Every figure holds at this package only. With 1 nH on the VSS bond the stability row is missed
+(mu 0.987 at tt, `signoff sim signoff/gimclamp.toml sparam --corner tt --samples 0 -j 1 --at
+lbond_vss=1n`), and 2 nH makes |S11| exceed 1 from 0.5 to 0.9 GHz. A single wire to a QFN lead
+is 1 to 2 nH, so this is open (vss_bond_stability).
 
 ## RF performance
 
@@ -56,26 +61,24 @@ replica's gate, less 6 dB. The noise figure refers the source to 290 K at every 
 
 | figure | limit | our target | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain (dB) | at least 10 | 14 | 16.39 | 14.72 | 15.63 | extracted | A |
-| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 14.61 to 14.86 | | extracted | E |
-| M1 drain current, 30 mismatch samples (mA) | none | | | 4.10 to 4.60 | | extracted | E |
-| S11 (dB) | -10 at tt, -8 | | -15.25 | -13.53 | -12.09 | extracted | A |
-| mu, 10 MHz to 20 GHz | at least 1 | | 1.002 | 1.002 | 1.002 | extracted | A |
-| mu, 100 MHz to 20 GHz (mu_rf_min) | none | 1.05 | 1.003 | 1.003 | 1.003 | extracted | A |
-| noise figure (dB) | 4.0 at tt, 5.0 | 2.0 at tt, 2.5 | 1.49 | 1.34 | 1.74 | extracted | A |
-| M1 drain current (mA) | none | | 4.40 | 4.30 | 4.73 | extracted | A |
-| mirror ratio, drawn 1:48 | none | | 47.1 | 46.5 | 50.2 | extracted | A |
+| gain (dB) | at least 10 | 14 | 16.37 | 14.71 | 15.62 | extracted | I |
+| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 14.40 to 14.96 | | extracted | I |
+| S11 (dB) | -10 at tt, -8 | | -15.16 | -13.32 | -12.38 | extracted | I |
+| mu, 10 MHz to 20 GHz | at least 1 | | 1.002 | 1.002 | 1.002 | extracted | I |
+| noise figure (dB) | 4.0 at tt, 5.0 | 2.0 at tt, 2.5 | 1.48 | 1.34 | 1.73 | extracted | I |
+| M1 drain current (mA) | none | | 4.40 | 4.30 | 4.73 | extracted | I |
+| mirror ratio, drawn 1:48 | none | | 47.1 | 46.5 | 50.2 | extracted | I |
+| mu, 100 MHz to 20 GHz (mu_rf_min) | none | 1.05 | 1.003 | 1.003 | 1.003 | extracted | I |
 
-![Gain and S11 at tt, slow and fast, extracted core, run A](plots/rf_corners.png)
+![Gain and S11 at tt, slow and fast, extracted core, run P](plots/rf_corners.png)
 
-![Noise figure at tt, slow and fast, extracted core, run A](plots/nf_corners.png)
+![Noise figure at tt, slow and fast, extracted core, run P](plots/nf_corners.png)
 
-![Stability mu from 10 MHz to 20 GHz at tt, slow and fast, extracted core, run A](plots/mu_corners.png)
+![Stability mu from 10 MHz to 20 GHz at tt, slow and fast, extracted core, run P](plots/mu_corners.png)
 
-mu_rf_min falls at 100 MHz, where the input is a nearly lossless capacitance and port 2 sees Cc
-into the tank, so mu is about 1/|S22| whatever the amplifier does. From 1 to 10 GHz mu stays at
-1.08 or more, and its least value above 1 GHz is 1.04 to 1.05, at the 20 GHz end of the sweep.
-Our target of 1.05 is missed and listed.
+The least mu from 100 MHz (mu_rf_min, our target 1.05) falls at 100 MHz, where the input is a
+nearly lossless capacitance and port 2 sees Cc into the tank, so mu is about 1/|S22| whatever
+the amplifier does. Our target is missed and listed.
 
 The noise figure rests on the gate resistance of the RF card. The kit's card does not divide
 rgo by the finger count, so one 48-finger M1 in the schematic carries 42 ohm and the 48
@@ -90,70 +93,107 @@ then applies a 2.44 GHz tone of -40 dBm available. Power is taken before the ton
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| transient gain at -40 dBm (dB) | at least 10 | 16.68 | 15.50 | 16.15 | extracted | B |
-| supply power (mW) | 7.5 at tt | 5.34 | 4.38 | 6.32 | extracted | B |
-| rail clamp peak current during power-up (mA) | none | 0.026 | 0.032 | 0.060 | extracted | B |
+| transient gain at -40 dBm (dB) | at least 10 | 16.66 | 15.48 | 16.13 | extracted | I |
+| supply power (mW) | 7.5 at tt | 5.34 | 4.38 | 6.32 | extracted | I |
+| rail clamp peak current during power-up (mA) | none | 0.026 | | 0.155 | extracted | I |
 
 The tran deck runs on ngspice's KLU solver. With the default sparse solver the run at tt did
 not end within its 10 minutes on the extracted core.
 
 ## Protection
 
-The ESD benches stress the unpowered pad with 100 pF charged to 2 kV through 1500 ohm and
-8.9 uH (10 ns rise). They have no supply, RF or IREF source, and run 5 us. All figures are at
-tt and extracted.
+The ESD benches stress the unpowered chip with 100 pF charged to 2 kV through 1500 ohm and
+8.9 uH (10 ns rise). They have no supply, RF or IREF source. The specification's zaps (RFIN
+against VSS) run 5 us, and the other modes 3 us, past the rail clamp's 2.2 us hold. All figures
+are at tt and extracted, from run I.
 
-| figure | limit | our target | 27 C | 85 C | run |
+| figure | limit | our target | 27 C | 85 C |
+|---|---|---|---|---|
+| pad peak, +2 kV (V) | at most 5.0 | 4.5 | 3.50 | 3.75 |
+| pad peak, -2 kV (V) | at most 5.0 | 4.5 | 1.93 | 2.05 |
+| M1 gate-source peak, +2 kV (V) | none | 4.0 | 2.15 | 2.28 |
+| M1 gate-source peak, -2 kV (V) | none | 4.0 | 1.04 | 0.98 |
+| clamp_n drain-source peak, +2 kV (V) | none | | 3.20 | 3.39 |
+| VDD peak, +2 kV (V) | none | | 1.68 | 1.83 |
+| VDD from 300 ns on, +2 kV (V) | none | 1.32 | 0.75 | 0.75 |
+
+| zap at 85 C, 2 kV | own row | stressed pin (V) | M1 gate-source (V) | clamp_n (V) | clamp_p (V) |
 |---|---|---|---|---|---|
-| pad peak, +2 kV (V) | at most 5.0 | | 3.45 | 3.66 | C |
-| pad peak, -2 kV (V) | at most 5.0 | | 1.62 | 1.68 | C |
-| M1 gate-source peak, +2 kV (V) | none | 4.0 | 2.29 | 2.42 | C |
-| M1 gate-source peak, -2 kV (V) | none | 4.0 | 1.02 | 0.97 | C |
-| VDD peak, +2 kV (V) | none | | 1.93 | 2.10 | C |
-| VDD from 300 ns on, +2 kV (V) | none | 1.32 | 0.84 | 0.84 | C |
+| RFIN positive against VDD, VSS floating | at most 5.0 | 1.93 | 1.00 | 1.55 | 0.99 |
+| RFIN negative against VDD, VSS floating | at most 5.0 | 3.93 | 0.98 | 0.97 | 3.56 |
+| VDD positive against VSS, RFIN floating | at most 5.0 | 1.87 | 0.23 | 0.26 | 1.69 |
+| VDD negative against VSS, RFIN floating | at most 5.0 | 1.70 | 0.82 | 0.82 | 0.85 |
 
-![Pad and VDD under +2 kV and -2 kV HBM at tt and 85 C, extracted core, run C with deck copies](plots/esd_zaps.png)
+![Pad and VDD under +2 kV and -2 kV HBM at tt and 85 C, extracted core, run P with deck copies](plots/esd_zaps.png)
 
-The waveforms are drawn by scripts/plot_esd.tcl, which runs copies of the two decks that signoff
-wrote for run C at 85 C with a wrdata line added, and checks that each copy repeats signoff's
-pad peak to 10 mV.
+The waveforms are drawn by scripts/plot_esd.tcl, which runs copies of the two decks that
+signoff wrote at 85 C with a wrdata line added, and checks that each copy repeats signoff's pad
+peak to 10 mV.
+
+With every drawn path at the kit's high-end contact, via and sheet values, the pad peaks at
+85 C are 4.18 V and 2.54 V (run K).
+
+### Zap path
+
+| path | drawn, typical (mohm) | drawn, high-end (mohm) |
+|---|---|---|
+| clamp_n drain, PAD to the islands | 358 | 620 |
+| clamp_n source, ring to VSS | 141 | 217 |
+| clamp_p drain | 273 | 472 |
+| clamp_p source, ring to VDD | 123 | 195 |
+| rail clamp drain band | 16 | 29 |
+| rail clamp source band | 16 | 29 |
+
+| block | worst segment | rise at 2 kV (K) | rise at 4 kV (K) | factor over the DC limit at 2 kV |
+|---|---|---|---|---|
+| clamp_n | Metal1 source lines, 0.52 um | 58.7 | 318 | 81 |
+| clamp_p | Metal1 source lines, 0.48 um | 54.5 | 289 | 79 |
+| rail_clamp | Metal1 finger columns | 5.4 | 22 | 19 |
+
+These come from esd_metal in run I. A metal line's rise is adiabatic, with its resistivity
+rising at the kit's 3.53e-3/K. A contact or via sheds its heat into the metal above and below
+within a few ns, so its rise is taken as quasi-static at the peak current. Our target is 100 K
+at 2 kV. The kit gives no pulse rating, and its DC limits (process specification, section 2.15)
+are printed as a factor only. At 4 kV the pad clamps' source lines and clamp_n's drain contacts
+exceed 100 K, which is no requirement of this IP.
+
+### Capacitance and clamps
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| pad clamp capacitance at 2.44 GHz (fF) | at most 250 at tt | 292.1 | | | extracted, missed | D |
-| waffle saving against a stripe clamp (%) | stretch, at least 20 at tt | -22.1 | | | extracted, missed | D |
-| stripe clamp alone (fF) | own row, at most 250 | 135.2 | 135.9 | 137.7 | extracted | G |
-| rail clamp current 10 us after a 1 us ramp (uA) | at most 100 at fast | | | 7.64 | extracted | D |
-| rail clamp surge during a 1 us ramp (mA) | none | | | 0.06 | extracted | D |
-| clamp_n forward drop at 1.33 A (V) | own row, at most 1.4 | 1.02 | 1.06 | 0.96 | extracted | F, G |
-| clamp_p forward drop at 1.33 A (V) | own row, at most 1.4 | 1.04 | 1.06 | 0.99 | extracted | F, G |
-| rail clamp voltage at 1.33 A (V) | own row, at most 1.6 | 1.38 | 1.49 | 1.32 | extracted | G |
-| lna_core transconductance at 4.8 mA (mS) | own row, at least 30 | 37.1 | 36.8 | 35.1 | extracted | G |
+| pad clamp capacitance at 2.44 GHz (fF) | at most 250 at tt | 283.7 | | | extracted, missed | I |
+| the same with the drawn drain junction (fF) | our row, at most 250 | 241.0 | | | extracted, drawn junction | I |
+| waffle saving against a stripe clamp (%) | stretch, at least 20 at tt | -35.3 | | | extracted, missed | I |
+| stripe clamp alone (fF) | own row, at most 250 | 103.5 | 104.0 | 105.1 | extracted | J |
+| rail clamp current 10 us after a 1 us ramp (uA) | at most 100 at fast | | | 15.05 | extracted | I |
+| rail clamp surge during a 1 us ramp (mA) | none | | | 0.146 | extracted | I |
+| clamp_n forward drop at 1.33 A (V) | own row, at most 1.4 | 1.03 | 1.07 | 0.97 | extracted | J |
+| clamp_p forward drop at 1.33 A (V) | own row, at most 1.4 | 1.04 | 1.06 | 0.99 | extracted | J |
+| rail clamp voltage at 1.33 A (V) | own row, at most 1.6 | 1.05 | 1.12 | 0.99 | extracted | J |
+| lna_core transconductance at 4.8 mA (mS) | own row, at least 30 | 37.1 | 36.8 | 35.1 | extracted | J |
 
-![Forward I-V of clamp_n and clamp_p at tt, slow and fast, extracted, run F, with the model at tt, run H](plots/clamp_iv.png)
+![Forward I-V of clamp_n and clamp_p at tt, slow and fast, extracted, run P, with the model at tt](plots/clamp_iv.png)
 
 Magic extracts each waffle island as four devices, as drawn, but gives each of them half of the
 island's drain area, so the extracted drain junction is twice the drawn one. The
-clamp_capacitance row is judged on that netlist and missed. With the drain shares of the drawn
-geometry the same deck reads 242.5 fF, inside the limit, and the schematic reads 215.9 fF (run
-record "V5: extracted pad clamps against the drawn islands"). Our own row
+clamp_capacitance row is judged on that netlist and missed. Our own row
 clamp_capacitance_drawn_junction stands in for it in every `signoff run`: the bench
-clampcap_drawn takes signoff's extracted netlist, halves the pad-side area and perimeter of each
-clamp device to the drawn quarter island, and runs the clampcap deck on it (242.48 fF at tt,
-`signoff sim signoff/gimclamp.toml clampcap_drawn --corner tt`).
+clampcap_drawn measures the drawn islands of both waffles on the built GDS, sets every
+pad-side ad and pd of the extracted clamps to that share (a scale of 0.500 on both), and runs
+the clampcap deck on them. The waffle saving is split into its parts in the run record "X8:
+where the waffle saving goes on the extracted clamps" (run L). The wiring rated for the zap
+costs the waffle 18.4 fF against the stripe.
 
-The clamp I-V plot also draws the model bench's tables at tt (run H): the model's clamps and the
+The clamp I-V plot also draws the model bench's tables at tt: the model's clamps and the
 extracted clamps, both through the pad wiring, so those curves lie right of the clamps' own
-forward sweeps. At 1.33 A the model and the extracted clamps agree within 4 mV at every corner
-(record "Model agreement").
+forward sweeps. The model still carries the pad wiring of Release 1.0 (listed as model_fault).
 
 Note that the simulated pad peaks rest on PSP devices, whose junction has no series resistance
 and no parasitic bipolar, so the peak follows the device count (run record "R1: pad clamp
-forward drop against device count"). In a positive zap clamp_n holds the whole pad peak from
-drain to source with its gate off, above the process's BVDSS of 2.0 V for a 0.13 um device.
-clamp_n has L = 0.5 um for that reason, but PSP models neither breakdown nor snapback, so only
-silicon can show that the positive zap is safe. No current-density check was made on the
-clamps' metal.
+forward drop against device count"). In a positive zap clamp_n holds 3.39 V from drain to
+source at 85 C with its gate off, and in the negative zap against VDD clamp_p holds 3.56 V,
+both above the process's breakdown figures for 0.13 um devices. PSP models neither breakdown
+nor snapback, so only silicon can show that these zaps are safe.
 
 ## Model
 
@@ -167,25 +207,27 @@ model --corner tt,slow,fast -j 2 --samples 0` (record "Model agreement").
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | 0.040 | 0.062 | 0.014 | model against extracted | model bench |
-| model gain at 2.44 GHz (dB) | | 16.74 | 15.65 | 16.13 | model | model bench |
-| transistor gain at 2.44 GHz (dB) | | 16.70 | 15.58 | 16.11 | extracted | model bench |
-| model noise figure, worst in band (dB) | | 1.54 | 1.42 | 1.76 | model | model bench |
-| model S11, worst in band (dB) | | -15.18 | -13.52 | -12.06 | model | model bench |
-| model IIP3 at 2.44 GHz (dBm) | stretch, at least -12 at tt | -10.35 | -9.38 | -8.15 | model | model bench |
+| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | 0.041 | 0.062 | 0.017 | model against extracted | I |
+| model gain at 2.44 GHz (dB) | | 16.72 | | 16.11 | model | I |
+| transistor gain at 2.44 GHz (dB) | | 16.68 | | 16.09 | extracted | I |
+| model noise figure, worst in band (dB) | | 1.54 | | 1.75 | model | I |
+| model S11, worst in band (dB) | | -15.11 | | -12.35 | model | I |
+| model IIP3 at 2.44 GHz (dBm) | stretch, at least -12 at tt | -10.32 | -9.35 | -8.13 | model | I |
 
-The IIP3 is set by the mixer replica's input pair. The model has no compression in M2 or in
-the tank, so its IIP3 is an upper bound for the transistors, and no two-tone run of the
-transistors was made. The model's pad peaks under both zaps agree with the extracted core
-within 16 mV at every corner (record "Model agreement").
+The model's third-order term is fitted at the core's g3 zero without the quadratic term, and
+a review found that it does not follow the transistors (the LNA alone reads +15.7 dBm in the
+model against -5.9 dBm on the extracted transistors). No two-tone run of the transistors was
+made, so the IIP3 row is printed and claims nothing for the transistors (listed as
+model_distortion). The model's pad wiring keeps the resistances of Release 1.0, so its +2 kV
+pad peak reads 3.15 V at tt against 3.50 V on the extracted core (listed as model_fault).
 
 ## Drawn blocks
 
-| block | area (um2) | DRC | LVS | own row | verdict of run G |
+| block | area (um2) | DRC | LVS | own row | verdict of run J |
 |---|---|---|---|---|---|
-| clamp_n | 603.3 | clean | match | forward drop at 1.33 A, planted layout fault waffle_drain_row | SIGNOFF PASS |
-| clamp_p | 275.9 | clean | match | forward drop at 1.33 A | SIGNOFF PASS |
-| clamp_n_stripe | 269.4 | clean | match | capacitance alone | SIGNOFF PASS |
+| clamp_n | 607.1 | clean | match | forward drop at 1.33 A, planted layout fault waffle_drain_row | SIGNOFF PASS |
+| clamp_p | 582.6 | clean | match | forward drop at 1.33 A | SIGNOFF PASS |
+| clamp_n_stripe | 186.1 | clean | match | capacitance alone | SIGNOFF PASS |
 | rail_clamp | 33988 | clean | match | voltage at 1.33 A | SIGNOFF PASS |
 | lna_core | 326.9 | clean | match | transconductance at 4.8 mA | SIGNOFF PASS |
 
@@ -207,45 +249,35 @@ state anywhere in the IP. The specification's checks for logic therefore do not 
 is no OpenROAD flow, no Icarus reset test and no planted logic fault, because each of them needs
 a logic design to act on. The planted faults are two patches to circuits (rail_clamp_trigger,
 which must fail esd_positive, and tank_capacitor_size, which the model does not follow, so it
-must fail model_agreement) and one to the layout (waffle_drain_row, caught by LVS of clamp_n).
+must fail model_agreement) and two to the layout (waffle_drain_row, caught by LVS of clamp_n,
+and half_drain_vias, which LVS passes and esd_path_resistance must catch).
 
 ## Unmet and open items
 
 Every item below is listed in signoff/pending with its reason.
 
 - clamp_capacitance (tool): signoff's extracted netlist carries Magic's doubled waffle drain
-  junction, so the pad reads 292.1 fF against 250 fF. The drawn junction gives 242.5 fF.
-- clamp_n_breakdown: clamp_n holds 3.45 V (27 C) and 3.66 V (85 C) from drain to source in a
-  positive zap, above the 2.0 V BVDSS, and PSP shows neither breakdown nor snapback. No budget
-  brings the peak under 2.0 V, so only silicon can settle it.
-- waffle_saving (stretch): -22.1% at tt. The kit's card adds its outer gate fringe to each
-  of the 528 single-finger devices, which outweighs the junction saving.
-- mu_rf_min: our own target of 1.05 is missed at every corner (1.003), for the reason given
-  under RF performance.
-- vss_bond_stability: a VSS bond of 2 nH or more makes the input unstable near 0.6 GHz. Every
-  row holds at the stated package and with VSS bonds up to 1 nH.
+  junction, so the pad reads 283.7 fF against 250 fF. The drawn junction gives 241.0 fF.
+- clamp_n_breakdown and clamp_p_breakdown: clamp_n holds 3.39 V and clamp_p 3.56 V from drain
+  to source at 85 C in the zaps named above, and PSP shows neither breakdown nor snapback.
+- waffle_saving (stretch): -35.3% at tt, -14.1% with the drawn junction.
+- mu_rf_min: our own target of 1.05 is missed (1.003), for the reason given under RF
+  performance.
+- vss_bond_stability: 1 nH on the VSS bond misses the stability row, and 2 nH is unstable.
 - nf_gate_resistance: our noise and gain targets hold on the extracted core only, because the
   schematic's single 48-finger M1 carries 42 ohm of gate resistance.
 - mirror_unit_triode: the bias unit's M2 runs in triode at tt and fast, so the mirror ratio
   moves from 46.5 to 50.2 over the corners.
-- esd_current_density: no current-density or fusing check was run on the pad clamps' or the
-  rail clamp's metal under the 1.33 A zap.
+- model_distortion, model_fault and make_main_job: review findings left for the next release.
 
 ## Runs
 
-| run | command | netlist |
+The commands are in the run record "Release 1.1 runs", on commit c465b36.
+
+| run | what | netlist |
 |---|---|---|
-| A | `signoff sim signoff/gimclamp.toml sparam noise -j 2 --samples 0` | extracted |
-| B | `signoff sim signoff/gimclamp.toml tran -j 2 --samples 0` | extracted |
-| C | `signoff sim signoff/gimclamp.toml esd_pos esd_neg --corner tt --at temp=27` and `--at temp=85`, `-j 2 --samples 0` | extracted |
-| D | `signoff sim signoff/gimclamp.toml clampcap ramp -j 1 --samples 0` | extracted |
-| E | `signoff sim signoff/gimclamp.toml sparam --corner slow --samples 30 -j 2` | extracted |
-| F | `signoff sim signoff/gimclamp_clamp_n.toml clamp_n_forward -j 2` and the same for clamp_p | extracted |
-| G | `signoff run` of each block's own configuration (signoff/gimclamp_clamp_n.toml and the rest), `-j 1` | extracted |
-| H | `signoff sim signoff/gimclamp.toml model --corner tt,slow,fast -j 2 --samples 0` | model against extracted |
-
-Run C was made on the esd_pos deck with a 1 Tohm node shunt. The deck now has 1 Gohm, and
-copies of the decks that signoff wrote read 3.4484 and 3.6643 V on it, the same to 1 mV.
-
-Without `--corner`, each run covers the corners that its rows name. `make plots` repeats runs A,
-C (85 C), and F and redraws every plot.
+| I | `signoff run signoff/gimclamp.toml -j 5`, every row of the front end at its corners | extracted, and the model against it |
+| J | `signoff run` of each drawn block's own configuration, `-j 1` | extracted |
+| K | `make x2`, the pad zaps with the kit's high-end path values | extracted |
+| L | `make x8`, the split of the waffle saving | extracted |
+| P | `make plots` (scripts/plots.sh), which reruns sparam and noise at three corners, esd_pos and esd_neg at 85 C and the clamp forward benches, and draws every plot | extracted |

@@ -63,3 +63,11 @@ Runs: `signoff sim signoff/gimclamp.toml sparam --corner tt,fast -j 2 --samples 
 lbond_vss=0.5n,1n,2n,3n`, the same with `--at lbond_vdd=0.5n,2n,3n`, sparam at slow, and
 noise at tt, slow and fast, all on the extracted core, and tran at tt on the schematic (5.34 mW).
 The figures are in the V1 record of the package sweep.
+
+## The 1 nH claim
+
+The README and the datasheet of Release 1.0 said that every row held with VSS bonds up to 1 nH,
+from the sweep above on the Release 0.2 front end. The front end had changed since, and on
+Release 1.1 sparam with 1 nH on VSS reads mu_min 0.987 at tt. We now claim the stated package
+only, and the record of the sweep says which front end it measured. A claim about the package
+must come from a sweep of the netlist it describes.

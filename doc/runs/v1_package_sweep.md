@@ -1,5 +1,10 @@
 # V1: stability on the package model
 
+Note that the sweeps below were made on the Release 0.2 front end. On Release 1.1 the same
+sparam run with 1 nH on the VSS bond (`signoff sim signoff/gimclamp.toml sparam --corner tt
+--samples 0 -j 1 --at lbond_vss=1n`) gave mu_min 0.987, so the front end as it stands holds
+its rows at the stated package (0.5 nH on VSS) only. This is listed as vss_bond_stability.
+
 The powered benches now reach the chip through a package model in the board include. Both
 rails have a bond wire with its resistance, and the chip's VSS is its own node behind its wire.
 The ports, the board supply and the reference sit on the board's ground (node 0). The mixer
