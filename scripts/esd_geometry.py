@@ -29,12 +29,19 @@ CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1")
 # carries where it is most loaded. rfactor is the part of one piece's end-to-end resistance that
 # lies in series with the zap: 1 for a piece that carries its current end to end, 1/3 for a line
 # fed evenly along its length and left at one end. path names the Rparasitic line of the
-# netlist that stands for the segment, or "-".
+# netlist that stands for the segment, or "-". Names are single words, because the bench reads
+# the records as space-separated fields.
 Segment = collections.namedtuple(
     "Segment", "name kind layer width length count share rfactor path")
 
 
+def check_name(name):
+    if not name or any(character.isspace() for character in name):
+        raise ValueError(f"segment name {name!r} is not one word")
+
+
 def line(name, layer, width, length, count, share, rfactor=1.0, path="-"):
+    check_name(name)
     if layer not in LINE_LAYERS:
         raise ValueError(f"{name}: {layer} is not a metal layer")
     if width <= 0 or length <= 0 or count < 1 or not 0 < share <= 1:
@@ -43,6 +50,7 @@ def line(name, layer, width, length, count, share, rfactor=1.0, path="-"):
 
 
 def cut(name, layer, count, share, rfactor=1.0, path="-"):
+    check_name(name)
     if layer not in CUT_LAYERS:
         raise ValueError(f"{name}: {layer} is not a cut layer")
     if count < 1 or not 0 < share <= 1:
