@@ -2,18 +2,19 @@ set root [file normalize [pwd]]
 source [file join $root tcl drawn_junction.tcl]
 source [file join $root tcl model_fit.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PYTHON_EXE} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} { puts stderr "clampcap_drawn: $name is not set"; exit 1 }
 }
 set run_dir [file normalize $::env(SIGNOFF_DIR)]
 
 source [file join $root tcl textfile.tcl]
+source [file join $root tcl python.tcl]
 
 if {[catch {
     # DRAWN ISLANDS
     # Measured on the GDS that signoff extracted for this run.
     set cells {gimclamp_clamp_n gimclamp_clamp_p}
-    set drawn [drawn_junction::measure $::env(PYTHON_EXE) [file join $root scripts drawn_island.py] \
+    set drawn [drawn_junction::measure [python_exe] [file join $root scripts drawn_island.py] \
                    [file join $root build gds] $cells]
 
     # NETLIST WITH THE DRAWN JUNCTION

@@ -1,19 +1,11 @@
 set root [file normalize [pwd]]
 source [file join $root tcl esd_metal.tcl]
 source [file join $root tcl textfile.tcl]
+source [file join $root tcl python.tcl]
 
 set blocks {clamp_n clamp_p rail_clamp}
 set netlists {spice/gimclamp_pad.spice spice/gimclamp_front_end.spice}
 set tolerance_pct 10.0
-
-# KLayout's Python module reads the GDS. PYTHON_EXE names an interpreter that has it.
-proc python_exe {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
-    foreach candidate {/opt/eda/bin/python3 /opt/eda/bin/python} {
-        if {[file executable $candidate]} { return $candidate }
-    }
-    return python3
-}
 
 if {[catch {
     # SEGMENTS

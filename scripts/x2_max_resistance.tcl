@@ -8,7 +8,8 @@ source [file join $root tcl textfile.tcl]
 set benches {esd_pos esd_neg}
 set temperature 85
 set netlists {spice/gimclamp_pad.spice spice/gimclamp_front_end.spice}
-set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+source [file join $root tcl python.tcl]
+set python [python_exe]
 
 # DRAWN PATHS
 set text [exec $python [file join $root scripts esd_metal.py] [file join $root build gds] clamp_n clamp_p rail_clamp 2>@1]

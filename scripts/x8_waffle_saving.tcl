@@ -11,7 +11,8 @@ foreach {option value} $argv {
         default { puts stderr "x8_waffle_saving: unknown option $option"; exit 2 }
     }
 }
-if {![info exists env(PYTHON_EXE)]} { puts stderr "x8_waffle_saving: PYTHON_EXE is not set"; exit 2 }
+source [file join $root tcl python.tcl]
+if {[catch python_exe message]} { puts stderr "x8_waffle_saving: $message"; exit 2 }
 foreach cell {gimclamp_clamp_n gimclamp_clamp_p gimclamp_clamp_n_stripe} {
     if {![file exists [file join $root build gds $cell.gds]]} {
         puts stderr "x8_waffle_saving: no build/gds/$cell.gds, run make layout first"
@@ -89,7 +90,7 @@ proc remove_pad_junction {netlist cell} {
 
 # VARIANTS
 if {[catch {
-    set drawn [drawn_junction::measure $env(PYTHON_EXE) [file join $root scripts drawn_island.py] \
+    set drawn [drawn_junction::measure [python_exe] [file join $root scripts drawn_island.py] \
                    [file join $root build gds] {gimclamp_clamp_n gimclamp_clamp_p}]
     set cells(extracted) $extracted
     lassign [drawn_junction::scale_pad_side $extracted $drawn] cells(drawn) scales

@@ -4,6 +4,7 @@ set junction_test_folder [file dirname [file normalize [info script]]]
 set junction_case_folder [file join $junction_test_folder cases]
 source [file join $junction_test_folder .. tcl drawn_junction.tcl]
 source [file join $junction_test_folder .. tcl textfile.tcl]
+source [file join $junction_test_folder .. tcl python.tcl]
 
 proc drawn_share {islands devices ad pd} {
     dict create islands $islands devices_per_island $devices ad_um2 $ad pd_um $pd
@@ -104,19 +105,19 @@ test drawn_junction-13 {a figure left out fails} -body {
 } -returnCodes error -result {drawn_junction: no pd_um for gimclamp_clamp_n}
 
 # MEASURED ON A DRAWN WAFFLE
-# The measurement needs KLayout's Python module, so these tests run it through $PYTHON_EXE and
-# fail when it is not set. Their GDS goes to a folder of their own under the system's temp.
+# The measurement needs KLayout's Python module, so these tests run it through the interpreter
+# that python_exe names, and fail when it has none. Their GDS goes to a folder of their own under the system's temp.
 set junction_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] drawn_junction_[pid]]
 set junction_script [file join $junction_test_folder .. scripts drawn_island.py]
 
 proc measure_case {cell args} {
     file delete -force $::junction_scratch
     file mkdir $::junction_scratch
-    exec $::env(PYTHON_EXE) [file join $::junction_case_folder waffle_island.py] $::junction_scratch {*}$args
+    exec [python_exe] [file join $::junction_case_folder waffle_island.py] $::junction_scratch {*}$args
     if {$cell ne "gimclamp_clamp_n"} {
         file rename [file join $::junction_scratch gimclamp_clamp_n.gds] [file join $::junction_scratch $cell.gds]
     }
-    set status [catch {drawn_junction::measure $::env(PYTHON_EXE) $::junction_script $::junction_scratch $cell} result]
+    set status [catch {drawn_junction::measure [python_exe] $::junction_script $::junction_scratch $cell} result]
     file delete -force $::junction_scratch
     if {$status} { error $result }
     dict get $result $cell
@@ -147,13 +148,13 @@ test drawn_junction-18 {a cell that is not in its GDS fails} -body {
 } -returnCodes error -match glob -result {drawn_junction: island measurement failed: drawn_island: *gimclamp_clamp_p.gds holds no cell gimclamp_clamp_p}
 
 test drawn_junction-19 {a missing GDS fails} -body {
-    drawn_junction::measure $::env(PYTHON_EXE) $junction_script [file join $junction_scratch missing] gimclamp_clamp_n
+    drawn_junction::measure [python_exe] $junction_script [file join $junction_scratch missing] gimclamp_clamp_n
 } -returnCodes error -match glob -result {drawn_junction: island measurement failed: drawn_island: no GDS at *}
 
 test drawn_junction-20 {a garbled GDS fails} -body {
     file mkdir $junction_scratch
     file copy -force [file join $junction_case_folder garbled.txt] [file join $junction_scratch gimclamp_clamp_n.gds]
-    set status [catch {drawn_junction::measure $::env(PYTHON_EXE) $junction_script $junction_scratch gimclamp_clamp_n} message]
+    set status [catch {drawn_junction::measure [python_exe] $junction_script $junction_scratch gimclamp_clamp_n} message]
     file delete -force $junction_scratch
     list $status [string match {drawn_junction: island measurement failed: drawn_island: *} $message]
 } -result {1 1}

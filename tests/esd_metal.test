@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root tcl esd_metal.tcl]
+source [file join $root tcl python.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -134,7 +135,7 @@ test esd_metal-21 {a subcircuit missing from the netlist fails} -body {
 # GDS
 # The walkers read the GDS with KLayout's Python module, which must refuse a missing or garbled file.
 proc run_walker {gds_dir} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set python [python_exe]
     catch {exec $python [file join $::root scripts esd_metal.py] $gds_dir clamp_n 2>@1} output options
     list [dict get $options -code] $output
 }
