@@ -2,13 +2,15 @@
 * Assumed bond wires of the package. Both are parameters, so a bench run can sweep them by name.
 .param lbond_vdd = 1n       ; VDD bond wire
 .param rbond_vdd = 0.3      ; its resistance
-.param lbond_vss = 0.5n     ; VSS bond wire
+.param lbond_vss = 1n       ; VSS bond wire
 .param rbond_vss = 0.1      ; its resistance
+.param lbond_vssrf = 0.4n   ; VSSRF, the degeneration's own return
+.param rbond_vssrf = 0.05   ; its resistance
 
 * BOARD SUPPLY
 * Regulator output resistance and on-board decoupling on the board's ground (node 0), then the
 * package. The bench drives BOARD, and VDD and VSS are the chip's own rails.
-.subckt board_supply BOARD VDD VSS
+.subckt board_supply BOARD VDD VSS VSSRF
 rreg BOARD bulk 0.1
 cbulk bulk esr 1u
 resr esr 0 0.02
@@ -16,6 +18,8 @@ lbond_supply bulk supply_wire {lbond_vdd}
 rbond_supply supply_wire VDD {rbond_vdd}
 lbond_ground 0 ground_wire {lbond_vss}
 rbond_ground ground_wire VSS {rbond_vss}
+lbond_return 0 return_wire {lbond_vssrf}
+rbond_return return_wire VSSRF {rbond_vssrf}
 .ends board_supply
 
 * REFERENCE CURRENT

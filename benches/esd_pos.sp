@@ -13,7 +13,7 @@ rhbm series rfin 1500
 
 * DUT
 * IREF floats and RFOUT carries only the replica's gate pair and its bias resistor.
-xdut rfin rfout iref vdd 0 gimclamp_front_end
+xdut rfin rfout iref vdd 0 vssrf gimclamp_front_end
 rreplica_bias rfout 0 50k
 xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10

@@ -13,7 +13,7 @@ rhbm series rfin 1500
 * DUT
 * VDD is the return and VSS floats. The replica's gate pair and its bias resistor sit on the
 * chip's VSS, and IREF floats.
-xdut rfin rfout iref 0 vss gimclamp_front_end
+xdut rfin rfout iref 0 vss vssrf gimclamp_front_end
 rreplica_bias rfout vss 50k
 xreplica_plus vss rfout vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus vss vss vss vss sg13_lv_nmos w=20u l=0.13u ng=10

@@ -6,7 +6,7 @@ gimclamp noise bench
 
 * SUPPLY AND REFERENCE
 vsupply board 0 {vdd}
-xsupply board vdd vss board_supply
+xsupply board vdd vss vssrf board_supply
 xreference iref 0 board_reference
 
 * SOURCE
@@ -17,7 +17,7 @@ vsource emf 0 dc 0 ac 1
 rsource emf rfin 50 temp=-10.15
 
 * DUT
-xdut rfin rfout iref vdd vss gimclamp_front_end
+xdut rfin rfout iref vdd vss vssrf gimclamp_front_end
 xreplica rfout vss board_replica
 
 * SOURCE TEMPERATURE CHECK

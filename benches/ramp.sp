@@ -6,14 +6,14 @@
 
 * SUPPLY AND REFERENCE
 vsupply board 0 pwl(0 0 1u {vdd})
-xsupply board vdd vss board_supply
+xsupply board vdd vss vssrf board_supply
 xreference iref 0 board_reference
 
 * SOURCE
 rsource rfin 0 50
 
 * DUT
-xdut rfin rfout iref vdd vss gimclamp_front_end
+xdut rfin rfout iref vdd vss vssrf gimclamp_front_end
 xreplica rfout vss board_replica
 
 * The VDD bus resistor carries the rail clamp alone, so its own

@@ -6,7 +6,7 @@ gimclamp S-parameter bench
 
 * SUPPLY AND REFERENCE
 vsupply board 0 {vdd}
-xsupply board vdd vss board_supply
+xsupply board vdd vss vssrf board_supply
 xreference iref 0 board_reference
 
 * PORTS
@@ -17,7 +17,7 @@ vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
 ccouple port2 rfout 10n
 
 * DUT
-xdut rfin rfout iref vdd vss gimclamp_front_end
+xdut rfin rfout iref vdd vss vssrf gimclamp_front_end
 xreplica rfout vss board_replica
 
 .control

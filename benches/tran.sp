@@ -17,7 +17,7 @@ gimclamp power-up and tone bench
 
 * SUPPLY AND REFERENCE
 vsupply board 0 pwl(0 0 1u {vdd})
-xsupply board vdd vss board_supply
+xsupply board vdd vss vssrf board_supply
 xreference iref 0 board_reference
 
 * SOURCE
@@ -25,7 +25,7 @@ vsource emf 0 dc 0 sin(0 {tone_emf} 2.44e9 4u)   ; after the rail clamp has rele
 rsource emf rfin 50
 
 * DUT
-xdut rfin rfout iref vdd vss gimclamp_front_end
+xdut rfin rfout iref vdd vss vssrf gimclamp_front_end
 xreplica rfout vss board_replica
 
 .control

@@ -3,11 +3,11 @@ gimclamp coils of the front end at their design values
 vlg lg 0 dc 0 ac 1
 xlg lg 0 gimclamp_coil l=8.2n q=15 cp=40f
 vls ls 0 dc 0 ac 1
-xls ls 0 gimclamp_coil l=0.6n q=10 cp=10f
+xls ls 0 gimclamp_coil l=0.2n q=10 cp=10f
 vld ld 0 dc 0 ac 1
 xld ld 0 gimclamp_coil l=4n q=10 cp=30f
 vdc_ls ls_dc 0 dc 0.1
-xls_dc ls_dc 0 gimclamp_coil l=0.6n q=10 cp=10f
+xls_dc ls_dc 0 gimclamp_coil l=0.2n q=10 cp=10f
 vdc_ld ld_dc 0 dc 0.1
 xld_dc ld_dc 0 gimclamp_coil l=4n q=10 cp=30f
 

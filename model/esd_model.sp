@@ -8,7 +8,7 @@ rhbm series rfin 1500
 
 * DUT
 * The model has no rail clamp, so the drawn one takes VDD to VSS through the front end's buses.
-ndut rfin rfout iref vdd 0 gimclamp_model
+ndut rfin rfout iref vdd 0 vssrf gimclamp_model
 .include "@card@"
 xrvdd_bus vdd vdd_rail Rparasitic r=0.25
 xrvss_bus vss_rail 0 Rparasitic r=0.3

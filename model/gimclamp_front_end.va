@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
-    inout RFIN, RFOUT, IREF, VDD, VSS;
-    electrical RFIN, RFOUT, IREF, VDD, VSS;
+module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
+    inout RFIN, RFOUT, IREF, VDD, VSS, VSSRF;
+    electrical RFIN, RFOUT, IREF, VDD, VSS, VSSRF;
     electrical pad, drain_p, junction_p, drain_n, junction_n, vss_clamp;
     electrical g0, lg_loss, gate, source, ls_loss;
     electrical drain, ld_loss, cascode, coupled, damp, rail;
@@ -155,8 +155,8 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS);
         I(gate, VDD) <+ c_gate_vdd*ddt(V(gate, VDD));
         I(gate, source) <+ cgs_mim*ddt(V(gate, source));
         V(ls_branch) <+ ls*ddt(I(ls_branch));
-        I(ls_loss, VSS) <+ V(ls_loss, VSS)/r_ls + white_noise(kt4/r_ls, "r_ls");
-        I(source, VSS) <+ cp_ls*ddt(V(source, VSS));
+        I(ls_loss, VSSRF) <+ V(ls_loss, VSSRF)/r_ls + white_noise(kt4/r_ls, "r_ls");
+        I(source, VSSRF) <+ cp_ls*ddt(V(source, VSSRF));
         I(gate, VSS) <+ V(gate, VSS)/rb + white_noise(kt4/rb, "rb");
 
         // CORE, SMALL SIGNAL

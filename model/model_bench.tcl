@@ -193,7 +193,7 @@ write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict re
 # same .ac run.
 set sparam [read_file [file join $root benches sparam.sp]]
 if {![regexp {(?s)^(.*?)\n\.control\n} $sparam -> sparam_circuit]} { error "model_bench: benches/sparam.sp has no .control block" }
-set dut_line {xdut rfin rfout iref vdd vss gimclamp_front_end}
+set dut_line {xdut rfin rfout iref vdd vss vssrf gimclamp_front_end}
 if {[string first $dut_line $sparam_circuit] < 0} { error "model_bench: benches/sparam.sp has no line '$dut_line'" }
 set ac_control {
 .control
@@ -211,7 +211,7 @@ wrdata @name@_centre.txt v(rfin) v(rfout)
 .endc
 .end
 }
-set model_line "ndut rfin rfout iref vdd vss gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""
+set model_line "ndut rfin rfout iref vdd vss vssrf gimclamp_model\n.include \"[file join $run_dir model_card.inc]\""
 # The model deck keeps the board and drops the front end's netlists, which it does not use.
 set model_circuit [string map [list $dut_line $model_line] $sparam_circuit]
 regsub -all -line {^\.include\s+spice/\S+\n} $model_circuit {} model_circuit

@@ -3,7 +3,7 @@ gimclamp model two-tone transient on the board
 
 * SUPPLY AND REFERENCE
 vsupply board 0 {vdd}
-xsupply board vdd vss board_supply
+xsupply board vdd vss vssrf board_supply
 xreference iref 0 board_reference
 
 * TWO TONES
@@ -14,7 +14,7 @@ vtone_high emf emf_low dc 0 sin(0 @amplitude@ 2.45e9)
 rsource emf rfin 50
 
 * DUT
-ndut rfin rfout iref vdd vss gimclamp_model
+ndut rfin rfout iref vdd vss vssrf gimclamp_model
 .include "@card@"
 xreplica rfout vss board_replica
 

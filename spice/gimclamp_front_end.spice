@@ -1,6 +1,6 @@
 * gimclamp protected LNA front end, top level
 
-.subckt gimclamp_front_end RFIN RFOUT IREF VDD VSS
+.subckt gimclamp_front_end RFIN RFOUT IREF VDD VSS VSSRF
 
 * PAD AND PAD CLAMPS
 xpad RFIN pad VDD VSS gimclamp_pad
@@ -16,7 +16,7 @@ xrrail_source vss_rail vss_bus Rparasitic r=0.0162    ; mohm: Cont 2.9, Via1 1.9
 xrvss_bus vss_bus VSS Rparasitic r=0.3
 
 * LNA AND BIAS
-xlna pad RFOUT vbias vcas VDD VSS gimclamp_lna
+xlna pad RFOUT vbias vcas VDD VSS VSSRF gimclamp_lna
 xbias IREF vbias vcas VSS gimclamp_bias
 xcvbias vbias VSS cparasitic c=20f
 xcvcas vcas VSS cparasitic c=20f

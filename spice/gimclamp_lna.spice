@@ -1,4 +1,4 @@
-.subckt gimclamp_lna IN OUT VBIAS CASCODE VDD VSS
+.subckt gimclamp_lna IN OUT VBIAS CASCODE VDD VSS VSSRF
 
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both.
@@ -6,7 +6,7 @@ xcin IN g0 cap_cmim w=60.5u l=60.5u                 ; 5.5 pF
 xlg g0 gate gimclamp_coil l=8.2n q=15 cp=40f
 xcgate gate VSS cparasitic c=10f                    ; gate wiring
 xcgs gate source cap_cmim w=14.1u l=14.1u           ; 300 fF, with Cgs sets gm Ls / Ctot near 50 ohm
-xls source VSS gimclamp_coil l=0.6n q=10 cp=10f
+xls source VSSRF gimclamp_coil l=0.2n q=10 cp=10f   ; with the VSSRF bond, the degeneration
 
 * GATE CLAMPS
 * Small devices hold M1's gate after Lg when the pad clamps pass a zap through Cin.
