@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 
 CONFIG  := signoff/gimclamp.toml
-BENCHES := sparam noise tran clampcap esd_pos esd_neg ramp
 BUILD   := build
+JOBS    ?= $(shell nproc)
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK_ROOT ?= /opt/pdk
@@ -12,13 +12,12 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x8 plots clean
 
 # FRONT END AT TYPICAL
+# Every bench of the configuration at tt and the mismatch rows at their own corner. Each table
+# is printed whatever its rows read; only a bench that can't run fails.
 all: typical
 
-typical:
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat $(BUILD)/signoff/gimclamp.sim.$$bench/spec/table.md; done
+typical: layout model
+	tclsh scripts/main_job.tcl -config $(CONFIG) -jobs $(JOBS)
 
 # CI
 test: tcltest model layout signoff pending

@@ -22,11 +22,10 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 + v(xdut.xpad.drain_p) v(xdut.xpad.source_p)
 * The run goes on well past the rail clamp's release to catch any late rise of VDD from the
 * HBM capacitor's last charge.
-* reltol is 1e-3 because the negative zap on the extracted front end took over four times as
-* long at 1e-4 for the same pad peak to five digits, and both zaps share the setting.
-* A 1 Gohm shunt at every node carries the planted trigger fault through the rail clamp's late
-* turn-on, where ngspice otherwise stops with a timestep too small. It moves the clean pad peaks
-* by under 1 mV.
+* reltol is 1e-3 to keep the extracted negative zap, which shares the setting, to a quarter of
+* its time at 1e-4, with the same pad peak.
+* The 1 Gohm shunt at every node carries the planted trigger fault through the rail clamp's late
+* turn-on, where ngspice otherwise stops with a timestep too small.
 .option reltol=1e-3 rshunt=1e9
 .tran 0.1n 5u 0 0.5n uic
 
