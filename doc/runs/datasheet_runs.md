@@ -75,5 +75,6 @@ when the .tran runs from .control, and scripts/plot_esd.tcl checks that each cop
 matches signoff's to 10 mV. The forward I-V curves come from copies of the clamp decks with a
 wrdata line after their DC sweep, checked against signoff's vf_v to 5 mV.
 
-No model bench had run, so clamp_iv.png has no model curve and says so in its title. The
-model_agreement and model IIP3 figures of the datasheet are left pending for the same reason.
+No model bench had run when these runs were made, so this record's clamp_iv.png had no model
+curve. The model's figures of later releases come from the model bench in the runs that those
+releases record ("Release 1.1 runs" and after).
