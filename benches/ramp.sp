@@ -20,6 +20,10 @@ xreplica rfout vss board_replica
 * current is read, with the kit's temperature coefficient already applied.
 .save @r.xdut.xrvdd_bus.r1[i]
 
+* KLU, as in the tran deck: with the extracted blocks the default sparse solver spends most of
+* the run factoring at tt.
+.option klu
+
 .control
 tran 2n 11u
 let i_rail = @r.xdut.xrvdd_bus.r1[i]
