@@ -15,6 +15,16 @@ xrail vdd_rail vss_rail gimclamp_rail_clamp
 xrrail_source vss_rail vss_bus Rparasitic r=0.0162    ; mohm: Cont 2.9, Via1 1.9, Via2 4.5, Via3 1.0, Via4 1.0, TopVia1 1.0, Metal1 0.9, Metal2 2.2, bands 0.8
 xrvss_bus vss_bus VSS Rparasitic r=0.3
 
+* VSSRF CLAMP
+* Ls returns to the board through VSSRF alone, so this clamp is the pin's only zap path to VSS.
+* The straps from the VSSRF bond pad and to the VSS bus belong to the level above and are
+* estimates. The clamp's own paths are worked from the drawn cell with the kit's typical values.
+xrvssrf_bus VSSRF vssrf_clamp Rparasitic r=0.1
+xrvssrf_drain vssrf_clamp vssrf_drain Rparasitic r=0.040
+xvssrf vssrf_drain vssrf_source gimclamp_vssrf_clamp
+xrvssrf_source vssrf_source vssrf_vss Rparasitic r=0.040
+xrvssrf_vss_bus vssrf_vss VSS Rparasitic r=0.1
+
 * LNA AND BIAS
 xlna pad RFOUT vbias vcas VDD VSS VSSRF gimclamp_lna
 xbias IREF vbias vcas VSS gimclamp_bias

@@ -1,0 +1,51 @@
+gimclamp +2 kV HBM-equivalent stress into the unpowered VSSRF pin against VSS
+.include spice/gimclamp_front_end.spice
+.include spice/gimclamp_pad.spice
+.include spice/gimclamp_lna.spice
+
+* HBM NETWORK
+.param hbm_inductance = 8.9u   ; --at hbm_inductance=2u gives a 2 ns edge
+* 100 pF charged to 2 kV, 1500 ohm, and 8.9 uH for a 10.0 ns 10-90% rise into a short.
+chbm charge 0 100p ic=2000
+lhbm charge series {hbm_inductance}
+rhbm series vssrf 1500
+
+* DUT
+* VSS is the return. RFIN, VDD, IREF and RFOUT float, with only the replica's gate pair and its
+* bias resistor on RFOUT.
+xdut rfin rfout iref vdd 0 vssrf gimclamp_front_end
+rreplica_bias rfout 0 50k
+xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+
+* The floating pins need a DC path in ngspice, so every node gets 1 Gohm.
+.option reltol=1e-3 rshunt=1e9
+
+.control
+save v(vssrf) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n) v(xdut.xpad.drain_p) v(xdut.xpad.source_p) v(xdut.vdd_rail) v(xdut.vss_rail) v(xdut.vssrf_drain) v(xdut.vssrf_source)
+
+* The rail clamp holds for about 2.2 us, and by 3 us the HBM capacitor has discharged
+* through 20 time constants, so nothing is left to move the pins after the release.
+tran 0.1n 3u 0 0.5n uic
+
+* PEAKS
+* A failed meas prints zero, so the peaks come from vecmax once the run is known complete.
+let last = length(time) - 1
+if time[last] < 2.999e-6
+  echo "error: transient stopped before 3 us"
+else
+  let vpin_peak_v = vecmax(abs(v(vssrf)))
+  let vgs_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)))
+  let vclamp_n_peak_v = vecmax(abs(v(xdut.xpad.drain_n) - v(xdut.xpad.source_n)))
+  let vclamp_p_peak_v = vecmax(abs(v(xdut.xpad.drain_p) - v(xdut.xpad.source_p)))
+  let vrail_clamp_peak_v = vecmax(abs(v(xdut.vdd_rail) - v(xdut.vss_rail)))
+  let vvssrf_clamp_peak_v = vecmax(abs(v(xdut.vssrf_drain) - v(xdut.vssrf_source)))
+  echo "vpin_peak_v = $&vpin_peak_v"
+  echo "vgs_m1_peak_v = $&vgs_m1_peak_v"
+  echo "vclamp_n_peak_v = $&vclamp_n_peak_v"
+  echo "vclamp_p_peak_v = $&vclamp_p_peak_v"
+  echo "vrail_clamp_peak_v = $&vrail_clamp_peak_v"
+  echo "vvssrf_clamp_peak_v = $&vvssrf_clamp_peak_v"
+end
+.endc
+.end
