@@ -1,7 +1,7 @@
 # SETUP
 # GIMCLAMP_BLOCKS picks blocks (default: all) and GIMCLAMP_GDS the output folder (default build/gds).
 set root [pwd]
-set blocks {clamp_n clamp_p clamp_n_stripe rail_clamp lna_core}
+set blocks {clamp_n clamp_p clamp_n_stripe rail_clamp vssrf_clamp lna_core}
 if {[info exists env(GIMCLAMP_BLOCKS)] && $env(GIMCLAMP_BLOCKS) ne ""} {
     set blocks $env(GIMCLAMP_BLOCKS)
 }
@@ -53,7 +53,7 @@ proc finish_cell {cell} {
 }
 
 # BLOCKS
-foreach part {waffle rail_clamp lna_core} {
+foreach part {waffle rail_clamp vssrf_clamp lna_core} {
     source [file join $root layout $part.tcl]
 }
 
