@@ -3,7 +3,7 @@ source [file join $root tcl esd_metal.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl python.tcl]
 
-set blocks {clamp_n clamp_p rail_clamp}
+set blocks {clamp_n clamp_p rail_clamp vssrf_clamp}
 set netlists {spice/gimclamp_pad.spice spice/gimclamp_front_end.spice}
 set tolerance_pct 10.0
 
@@ -66,12 +66,12 @@ if {[catch {
     if {[dict size $drawn] == 0} { error "no segment names a netlist path" }
     set error_pct 0.0
     foreach path [lsort [dict keys $drawn]] {
-        set value [esd_metal::netlist_value $text $path]
+        set value [esd_metal::netlist_value $text [esd_metal::netlist_name $path]]
         set sum [dict get $drawn $path]
         set difference [expr {100.0 * abs($value - $sum) / $sum}]
         puts [format "%s: drawn %.1f mohm (%.1f mohm with the kit's high-end values), netlist %.1f mohm, %.1f%% apart" \
                   $path [expr {1e3*$sum}] [expr {1e3*[dict get $drawn_max $path]}] [expr {1e3*$value}] $difference]
-        puts [format "r_%s_mohm = %.1f" [regsub {^xr} $path ""] [expr {1e3*$sum}]]
+        puts [format "r_%s_mohm = %.1f" [string map {/ _} [regsub {^xr} $path ""]] [expr {1e3*$sum}]]
         set error_pct [expr {max($error_pct, $difference)}]
     }
     puts [format "path_error_pct = %.2f" $error_pct]

@@ -38,8 +38,8 @@ proc draw_vssrf_clamp {} {
     # Sources on the lower strap, drains on the upper one, of each device's columns.
     foreach {generator name x} [list sg13_lv_nmos negative 0 sg13_lv_pmos positive $pmos_x] {
         rail_mos $generator $name $x 0 $width $fingers
-        rail_strap $x 0 $fingers 1 0.78 1.30
-        rail_strap $x 0 $fingers 0 1.85 2.40
+        rail_strap $x 0 $fingers 1 0.75 1.45
+        rail_strap $x 0 $fingers 0 1.73 2.43
         vssrf_gate_risers $x $fingers
     }
 
@@ -51,16 +51,16 @@ proc draw_vssrf_clamp {} {
     vssrf_tap nsubdiff nsc [expr {$pmos_x + 1.0}] [expr {$pmos_right - 1.0}]
 
     # BANDS
-    # VSS below the row and VSSRF above it. TopMetal1 of the VSS band stops 1.75 um short of the
+    # VSS below the row and VSSRF above it. TopMetal1 of the VSS band stops 1.68 um short of the
     # VSSRF band to keep the TopMetal1 spacing.
     set left -1.0
     set right [expr {$pmos_right + 1.0}]
-    rail_band $left -5.0 $right 1.30 0.1
-    rail_band $left 1.85 $right 9.0 9.0
+    rail_band $left -5.0 $right 1.45 0.05
+    rail_band $left 1.73 $right 9.0 9.0
 
     # PORTS
     # Each pin is its whole TopMetal1 band, so the level above can join it anywhere along either
     # long edge.
-    pin VSSRF metal6 $left 1.85 $right 9.0
-    pin VSS metal6 $left -5.0 $right 0.1
+    pin VSSRF metal6 $left 1.73 $right 9.0
+    pin VSS metal6 $left -5.0 $right 0.05
 }

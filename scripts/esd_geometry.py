@@ -127,3 +127,31 @@ class Gds:
                         text = shape.text
                         result[text.string] = (layer, text.x * self.um, text.y * self.um)
         return result
+
+    def pin_shapes(self):
+        """Pin shapes of the top cell by port name: (layer, box in um) for every pin-purpose
+        shape (datatype 2) that holds the port's label."""
+        labels = []
+        for layer, (number, datatype) in LAYERS.items():
+            for text_type in (25, 2):
+                index = self.layout.find_layer(number, text_type)
+                if index is None:
+                    continue
+                for shape in self.top.each_shape(index):
+                    if shape.is_text():
+                        labels.append((shape.text.string, layer, shape.text.x, shape.text.y))
+        result = {}
+        for name, layer, x, y in labels:
+            index = self.layout.find_layer(LAYERS[layer][0], 2)
+            if index is None:
+                continue
+            for shape in self.top.each_shape(index):
+                if shape.is_text():
+                    continue
+                box = shape.bbox()
+                if box.contains(db.Point(x, y)):
+                    found = (layer, (box.left * self.um, box.bottom * self.um, box.right * self.um, box.top * self.um))
+                    if found not in result.setdefault(name, []):
+                        result[name].append(found)
+        return result
+

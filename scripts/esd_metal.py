@@ -11,6 +11,7 @@ WALKERS = {
     "clamp_n": "esd_walk_waffle",
     "clamp_p": "esd_walk_waffle",
     "rail_clamp": "esd_walk_rail",
+    "vssrf_clamp": "esd_walk_vssrf",
 }
 
 
@@ -24,7 +25,10 @@ def main(arguments):
         cell = f"gimclamp_{block}"
         gds = esd_geometry.Gds(os.path.join(gds_dir, f"{cell}.gds"), cell)
         walker = importlib.import_module(WALKERS[block])
-        segments = walker.walk(gds, block)
+        try:
+            segments = walker.walk(gds, block)
+        except ValueError as error:
+            raise ValueError(f"{block}: {error}") from error
         if not segments:
             raise ValueError(f"{block}: the walker found no segment")
         for segment in segments:

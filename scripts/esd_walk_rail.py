@@ -10,14 +10,14 @@ def walk(gds, block):
     bands = {}
     for net in ("VDD", "VSS"):
         if net not in pins:
-            raise ValueError(f"rail_clamp: no {net} pin")
+            raise ValueError(f"no {net} pin")
         layer, x, y = pins[net]
         if layer != "TopMetal1":
-            raise ValueError(f"rail_clamp: {net} pin on {layer}, not on a TopMetal1 band")
+            raise ValueError(f"{net} pin on {layer}, not on a TopMetal1 band")
         pin_band = containing_box(gds, "TopMetal1", x, y, f"{net} pin")
         band = containing_box(gds, "Metal3", x, y, f"{net} pin")
         if abs(pin_band[0] - band[0]) > 1e-3 or abs(pin_band[2] - band[2]) > 1e-3:
-            raise ValueError(f"rail_clamp: {net} TopMetal1 band and Metal3 band differ in length")
+            raise ValueError(f"{net} TopMetal1 band and Metal3 band differ in length")
         bands[net] = (band, pin_band)
 
     row = clamp_row(gds, bands)
@@ -32,13 +32,13 @@ def containing_box(gds, layer, x, y, what):
     for box in gds.boxes(layer):
         if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
             return box
-    raise ValueError(f"rail_clamp: no {layer} shape under the {what} pin")
+    raise ValueError(f"no {layer} shape under the {what} pin")
 
 
 def only_box(gds, layer, window, what):
     found = gds.boxes(layer, window)
     if len(found) != 1:
-        raise ValueError(f"rail_clamp: {what} is {len(found)} pieces of {layer}, expected one")
+        raise ValueError(f"{what} is {len(found)} pieces of {layer}, expected one")
     return found[0]
 
 
@@ -47,7 +47,7 @@ def pitch(boxes, axis):
     centres = sorted({round((box[axis] + box[axis + 2]) / 2.0, 3) for box in boxes})
     steps = [round(b - a, 3) for a, b in zip(centres, centres[1:])]
     if not steps:
-        raise ValueError("rail_clamp: a cut array of one row has no pitch")
+        raise ValueError("a cut array of one row has no pitch")
     return max(set(steps), key=steps.count)
 
 
@@ -63,10 +63,10 @@ def clamp_row(gds, bands):
         (box.left * gds.um, box.bottom * gds.um, box.right * gds.um, box.top * gds.um)
         for box in (polygon.bbox() for polygon in gates.each()))
     if len(fingers) < 2:
-        raise ValueError(f"rail_clamp: {len(fingers)} clamp fingers under the bands")
+        raise ValueError(f"{len(fingers)} clamp fingers under the bands")
     finger_y = (fingers[0][1], fingers[0][3])
     if any((box[1], box[3]) != finger_y for box in fingers):
-        raise ValueError("rail_clamp: clamp fingers of unequal width")
+        raise ValueError("clamp fingers of unequal width")
     finger_pitch = fingers[1][0] - fingers[0][0]
 
     # Metal1 columns lie half a finger pitch outside the first and last gate at most
@@ -76,7 +76,7 @@ def clamp_row(gds, bands):
                if box[2] - box[0] < finger_pitch and box[3] - box[1] > finger_width / 2
                and gds.cuts("Cont", box) > 0]
     if len(columns) != len(fingers) + 1:
-        raise ValueError(f"rail_clamp: {len(columns)} contacted Metal1 columns for {len(fingers)} fingers")
+        raise ValueError(f"{len(columns)} contacted Metal1 columns for {len(fingers)} fingers")
     return {"fingers": len(fingers), "finger_pitch": finger_pitch, "window": window, "columns": columns}
 
 
@@ -97,7 +97,7 @@ def walk_side(gds, row, bands, path, side):
         if straps:
             columns.append((metal1, straps))
     if len(columns) < fingers // 2:
-        raise ValueError(f"rail_clamp: {len(columns)} {side} columns reach their band, "
+        raise ValueError(f"{len(columns)} {side} columns reach their band, "
                          f"expected at least {fingers // 2}")
     count = len(columns)
 
@@ -105,7 +105,7 @@ def walk_side(gds, row, bands, path, side):
     via1 = [gds.cuts("Via1", metal1) for metal1, _ in columns]
     via2 = [len(straps) for _, straps in columns]
     if min(contacts) < 1 or min(via1) < 1:
-        raise ValueError(f"rail_clamp: a {side} column without contacts or Via1")
+        raise ValueError(f"a {side} column without contacts or Via1")
     via1_pitch = pitch(gds.boxes("Via1", columns[0][0]), 1)
 
     # Metal2 column over each Metal1 column, fed by Via1 along its length. Every column must be
@@ -118,19 +118,19 @@ def walk_side(gds, row, bands, path, side):
                     round(metal2[1], 3), round(metal2[3], 3),
                     round(min(box[1] for box in straps), 3), round(max(box[3] for box in straps), 3)))
     if len(shapes) != 1:
-        raise ValueError(f"rail_clamp: {side} columns drawn in {len(shapes)} different ways")
+        raise ValueError(f"{side} columns drawn in {len(shapes)} different ways")
     metal1_width, metal2_width, column_y0, column_y1, strap_y0, strap_y1 = shapes.pop()
     column_length = column_y1 - column_y0
     outside = max(strap_y0 - column_y0, column_y1 - strap_y1)
     if outside <= 0 or strap_y1 - strap_y0 <= 0:
-        raise ValueError(f"rail_clamp: {side} strap does not sit within its column")
+        raise ValueError(f"{side} strap does not sit within its column")
     carried = outside / column_length   # part of the column current that reaches the strap edge
 
     # Metal3 strap between neighbouring columns of this side
     column_pitch = columns[1][0][0] - columns[0][0][0]
     strap = only_box(gds, "Metal3", (left, strap_y0, right, strap_y1), f"{side} strap")
-    if strap[1] > strap_y0 or strap[3] < strap_y1:
-        raise ValueError(f"rail_clamp: {side} Metal3 strap does not cover its Via2")
+    if strap[1] > strap_y0 + 1e-6 or strap[3] < strap_y1 - 1e-6:
+        raise ValueError(f"{side} Metal3 strap does not cover its Via2")
 
     segments = [
         cut(f"{side}_contacts", "Cont", sum(contacts), column_share / min(contacts), path=path),
@@ -150,17 +150,25 @@ def walk_side(gds, row, bands, path, side):
              column_pitch / 2.0, 2 * count, column_share / 2.0, 1.0 / 3.0, path=path),
     ]
 
-    # Band levels, each fed and drained by full cut arrays along the whole row
+    return segments + band_segments(gds, band, pin_band, path, side)
+
+
+# BAND LEVELS
+# Each is fed and drained by full cut arrays along the whole row.
+def band_segments(gds, band, pin_band, path, side):
+    left, right = band[0], band[2]
+    band_length = right - left
+    segments = []
     for metal, via in BAND_LEVELS:
         plate = only_box(gds, metal, (left, band[1], right, band[3]), f"{side} {metal} band")
         if plate[0] > left + 1e-3 or plate[2] < right - 1e-3:
-            raise ValueError(f"rail_clamp: {side} {metal} band is shorter than its TopMetal1 band")
+            raise ValueError(f"{side} {metal} band is shorter than its TopMetal1 band")
         cuts = gds.boxes(via, (left, band[1], right, band[3]))
         if not cuts:
-            raise ValueError(f"rail_clamp: no {via} in the {side} band")
+            raise ValueError(f"no {via} in the {side} band")
         spread = max(box[2] for box in cuts) - min(box[0] for box in cuts)
         if spread < 0.9 * band_length:
-            raise ValueError(f"rail_clamp: {side} {via} covers {spread:.1f} of {band_length:.1f} um")
+            raise ValueError(f"{side} {via} covers {spread:.1f} of {band_length:.1f} um")
         cut_pitch = max(pitch(cuts, 0), pitch(cuts, 1))
         # Metal3 is the strap, already counted. The plates above are crossed upward, and current
         # runs sideways on them for one cut pitch at most.

@@ -201,6 +201,15 @@ proc esd_metal::netlist_value {text name} {
     expr {$number * $scale}
 }
 
+# Netlist line that a walker's path stands for. A block whose devices conduct in turn behind
+# one line names each device's path NAME/DEVICE, and each is compared with NAME alone.
+proc esd_metal::netlist_name {path} {
+    if {![regexp {^([A-Za-z][A-Za-z0-9_]*)(/[A-Za-z0-9_]+)?$} $path -> name]} {
+        error "esd_metal: path $path names no netlist line"
+    }
+    return $name
+}
+
 # Number of kit MOS devices in one subcircuit of a SPICE netlist.
 proc esd_metal::subckt_devices {text cell} {
     set inside 0
