@@ -9,12 +9,12 @@
 # generator's guard ring on Metal1, which a join would widen to within the wide-line spacing of
 # the lower gate strap.
 proc vssrf_tap {diffusion contact x0 x1} {
-    box ${x0}um -1.6um ${x1}um -0.6um
+    box ${x0}um -2.4um ${x1}um -0.6um
     paint $diffusion
-    rect $contact [expr {$x0 + 0.2}] -1.45 [expr {$x1 - 0.2}] -0.75
-    rect via1 [expr {$x0 + 0.2}] -1.45 [expr {$x1 - 0.2}] -0.75
-    rect via2 [expr {$x0 + 0.2}] -1.45 [expr {$x1 - 0.2}] -0.75
-    rect metal1 $x0 -1.6 $x1 -0.6
+    rect $contact [expr {$x0 + 0.2}] -2.25 [expr {$x1 - 0.2}] -0.75
+    rect via1 [expr {$x0 + 0.2}] -2.25 [expr {$x1 - 0.2}] -0.75
+    rect via2 [expr {$x0 + 0.2}] -2.25 [expr {$x1 - 0.2}] -0.75
+    rect metal1 $x0 -2.4 $x1 -0.6
 }
 
 # Gate to the VSS band: Metal2 risers down from the lower gate strap, every 40 fingers. Each
@@ -46,7 +46,7 @@ proc draw_vssrf_clamp {} {
     # BODY TAPS
     # The PMOS's n-well runs on over its tap row, which ties the well to VSS.
     vssrf_tap psubdiff psc 1.0 [expr {$nmos_right - 1.0}]
-    box [expr {$pmos_x - 0.46}]um -2.2um [expr {$pmos_right + 0.32}]um 0um
+    box [expr {$pmos_x - 0.46}]um -3.0um [expr {$pmos_right + 0.32}]um 0um
     paint nwell
     vssrf_tap nsubdiff nsc [expr {$pmos_x + 1.0}] [expr {$pmos_right - 1.0}]
 

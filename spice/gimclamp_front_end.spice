@@ -25,7 +25,7 @@ xrvss_bus vss_bus VSS Rparasitic r=0.3
 xrvssrf_bus VSSRF vssrf_clamp Rparasitic r=0.1
 xrvssrf_drain vssrf_clamp vssrf_drain Rparasitic r=0.1077   ; mohm: Cont 28.1, Via1 22.3, Via2 44.6, Via3 3.0, Via4 3.0, TopVia1 2.6, Metal1 1.7, Metal2 0.9, bands 1.7
 xvssrf vssrf_drain vssrf_source gimclamp_vssrf_clamp
-xrvssrf_source vssrf_source vssrf_vss Rparasitic r=0.0776  ; mohm, body tap row: Cont 28.7, Via1 18.3, Via2 18.3, Via3 3.2, Via4 3.2, TopVia1 4.5, bands 1.4
+xrvssrf_source vssrf_source vssrf_vss Rparasitic r=0.0552  ; mohm, body tap row: Cont 14.4, Via1 14.3, Via2 14.3, Via3 3.2, Via4 3.2, TopVia1 4.5, bands 1.4
 xrvssrf_vss_bus vssrf_vss VSS Rparasitic r=0.1
 
 * LNA AND BIAS
