@@ -122,6 +122,30 @@ test esd_metal-17 {an unknown layer fails} -body {
     esd_metal::line_rise Metal9 1.0 1.0 1.0 1e-7
 } -returnCodes error -result {esd_metal: no thickness for layer Metal9}
 
+# NETLIST NAMES
+test esd_metal-22 {a device's path is compared with its netlist line} -body {
+    list [esd_metal::netlist_name xrvssrf_drain/negative] [esd_metal::netlist_name xrdrain_n]
+} -result {xrvssrf_drain xrdrain_n}
+
+test esd_metal-23 {a path that names no netlist line fails} -body {
+    esd_metal::netlist_name /negative
+} -returnCodes error -result {esd_metal: path /negative names no netlist line}
+
+test esd_metal-24 {a path with two device names fails} -body {
+    esd_metal::netlist_name xrvssrf_drain/negative/positive
+} -returnCodes error -result {esd_metal: path xrvssrf_drain/negative/positive names no netlist line}
+
+test esd_metal-25 {values of two devices behind one line are each compared with it} -body {
+    set text "xrvssrf_drain a b Rparasitic r=0.1077\n"
+    set segments [list [segment_record c cut Cont 0 0 100 0.01 1 xrvssrf_drain/negative] \
+                       [segment_record c cut Cont 0 0 50 0.02 1 xrvssrf_drain/positive]]
+    set result {}
+    dict for {path sum} [esd_metal::paths $segments] {
+        lappend result $path [format %.3f $sum] [esd_metal::netlist_value $text [esd_metal::netlist_name $path]]
+    }
+    set result
+} -result {xrvssrf_drain/negative 0.170 0.1077 xrvssrf_drain/positive 0.340 0.1077}
+
 # EXTRACTED DEVICES
 test esd_metal-20 {devices are counted in the named subcircuit only} -body {
     set text ".subckt gimclamp_clamp_n PAD VSS\nX0 PAD VSS VSS VSS sg13_lv_nmos w=0.3u\nX1 VSS VSS PAD VSS sg13_lv_nmos w=0.3u\n.ends\n.subckt other A B\nX2 A B B B sg13_lv_pmos w=1u\n.ends"
@@ -151,5 +175,29 @@ test esd_metal-19 {a garbled GDS fails} -body {
     lassign [run_walker $folder] code output
     list $code [string match "esd_metal: *" $output]
 } -result {1 1}
+
+# VSSRF CLAMP PINS
+# The walker takes each pin as its whole TopMetal1 band, so a pin on part of a band, or none,
+# must stop it before any path is summed. Bands with no devices pass the pin check and stop at
+# the devices.
+proc run_vssrf_walker {option} {
+    set folder [makeDirectory vssrf_pins_$option]
+    exec [python_exe] [file join $::root tests cases vssrf_pins.py] $folder $option
+    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder vssrf_clamp 2>@1} output options
+    list [dict get $options -code] [lindex [split $output "\n"] 0]
+}
+
+test esd_metal-26 {whole-band pins pass the pin check} -body {
+    run_vssrf_walker whole
+} -result {1 {esd_metal: vssrf_clamp: no gate under the bands}}
+
+test esd_metal-27 {a pin on half of its band fails} -body {
+    lassign [run_vssrf_walker half] code output
+    list $code [string match "esd_metal: vssrf_clamp: VSS pin shape * is not its whole TopMetal1 band *" $output]
+} -result {1 1}
+
+test esd_metal-28 {a missing pin fails} -body {
+    run_vssrf_walker missing
+} -result {1 {esd_metal: vssrf_clamp: 0 pin shapes of VSS, expected one}}
 
 cleanupTests
