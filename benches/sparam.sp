@@ -36,7 +36,7 @@ shell rm -f ac.txt sp.txt
 option rshunt=1e12
 
 op
-let m1_id_ma = 1e3*@l.xdut.xlna.xls.l1[i]
+let m1_id_ma = 1e3*@l.xdut.xlna.xls.lmain[i]
 let m1_vgs_v = v(xdut.xlna.gate) - v(xdut.xlna.source)
 let m1_vds_v = v(xdut.xlna.xcore.mid) - v(xdut.xlna.source)
 let m2_vgs_v = v(xdut.vcas) - v(xdut.xlna.xcore.mid)

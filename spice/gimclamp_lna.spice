@@ -3,31 +3,31 @@
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both.
 xcin IN g0 cap_cmim w=60.5u l=60.5u                 ; 5.5 pF
-xlg g0 gate gimclamp_coil l=8.2n q=15 cp=40f
+xlg g0 gate VSS gimclamp_coil l=8.2n q=15 cp=40f csub=40f
 xcgate gate VSS cparasitic c=10f                    ; gate wiring
 xcgs gate source cap_cmim w=14.1u l=14.1u           ; 300 fF, with Cgs sets gm Ls / Ctot near 50 ohm
-xls source VSSRF gimclamp_coil l=0.2n q=10 cp=10f   ; with the VSSRF bond, the degeneration
+xls source VSSRF VSS gimclamp_coil l=0.2n q=10 cp=10f csub=6f   ; with the VSSRF bond, the degeneration
 
 * GATE CLAMPS
 * Small devices hold M1's gate after Lg when the pad clamps pass a zap through Cin.
-xmclamp_n gate VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmclamp_n gate VSSRF VSSRF VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xmclamp_p gate VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * GATE BIAS
 xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 
 * CORE
-xcore gate source drain CASCODE VSS gimclamp_lna_core
+xcore gate source drain CASCODE VSSRF gimclamp_lna_core
 
 * CASCODE GATE
 * M2's gate is fed from VDD through rppd and returned to the local VSS by a MIM, so no bond
 * wire inductance lies in series with it.
 xrcas VDD CASCODE VSS rppd w=0.5u l=10u             ; about 5 kohm
-xccas CASCODE VSS cap_cmim w=40u l=40u              ; 2.4 pF
+xccas CASCODE VSSRF cap_cmim w=40u l=40u              ; 2.4 pF
 
 * OUTPUT TANK
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
-xld VDD drain gimclamp_coil l=4n q=10 cp=30f
+xld VDD drain VSS gimclamp_coil l=4n q=10 cp=30f csub=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
 xrq drain VDD VSS rppd w=4u l=11.5u                 ; 760 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
@@ -45,6 +45,6 @@ xrout coupled OUT VSS rsil w=1u l=6u                ; 50 ohm
 * negative resistance there.
 xdecap VDD VSS cap_cmim w=40u l=40u                 ; 2.4 pF, local RF return
 xcdamp VDD damp cap_cmim w=160u l=160u              ; 38 pF
-xrdamp damp VSS VSS rsil w=10u l=3u                 ; about 2.5 ohm, half the 5 ohm sqrt(L/C) of the ring
+xrdamp damp VSS VSS rsil w=10u l=7.5u
 
 .ends gimclamp_lna

@@ -212,3 +212,21 @@ proc rfmeas::report {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+
+# Least mu over [low, high] from an .sp table of s_1_1, s_1_2, s_2_1 and s_2_2. The sweep must
+# reach both ends of the band, so a run cut short can't pass.
+proc rfmeas::least_mu {table low high} {
+    set frequencies [column $table frequency]
+    if {[lindex $frequencies 0] > $low*1.001 || [lindex $frequencies end] < $high} {
+        error "rfmeas: the sweep covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high Hz"
+    }
+    set s11 [column $table s_1_1]
+    set s12 [column $table s_1_2]
+    set s21 [column $table s_2_1]
+    set s22 [column $table s_2_2]
+    set mus {}
+    foreach row [band $frequencies $low $high] {
+        lappend mus [mu [lindex $s11 $row] [lindex $s12 $row] [lindex $s21 $row] [lindex $s22 $row]]
+    }
+    worst $mus min
+}
