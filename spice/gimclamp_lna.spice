@@ -3,7 +3,7 @@
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both.
 xcin IN g0 cap_cmim w=60.5u l=60.5u                 ; 5.5 pF
-xlg g0 gate VSS gimclamp_coil l=8.2n q=15 cp=40f csub=40f
+xlg g0 gate VSS gimclamp_coil l=8.4n q=15 cp=40f csub=40f
 xcgate gate VSS cparasitic c=10f                    ; gate wiring
 xcgs gate source cap_cmim w=14.1u l=14.1u           ; 300 fF, with Cgs sets gm Ls / Ctot near 50 ohm
 xls source VSSRF VSS gimclamp_coil l=0.2n q=10 cp=10f csub=6f   ; with the VSSRF bond, the degeneration
