@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x8 plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x3 x8 plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -64,6 +64,10 @@ crossings:
 # Pad peaks with the drawn zap paths at the kit's high-end values; needs make layout.
 x2:
 	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/x2_max_resistance.tcl
+
+# Package sweep to 3 nH at tt and fast; needs make layout.
+x3:
+	tclsh scripts/x3_package.tcl
 
 x8:
 	tclsh scripts/x8_waffle_saving.tcl

@@ -1,29 +1,37 @@
 .subckt gimclamp_lna IN OUT VBIAS CASCODE VDD VSS VSSRF
 
 * INPUT MATCH
-* Cin is in series with the gate capacitance, so Lg is sized with both.
+* Cin is in series with the gate capacitance, so Lg is sized with both. Lg's substrate
+* capacitance loads both its ends, so it is 0.2 nH above the value without it.
 xcin IN g0 cap_cmim w=60.5u l=60.5u                 ; 5.5 pF
 xlg g0 gate VSS gimclamp_coil l=8.4n q=15 cp=40f csub=40f
 xcgate gate VSS cparasitic c=10f                    ; gate wiring
 xcgs gate source cap_cmim w=14.1u l=14.1u           ; 300 fF, with Cgs sets gm Ls / Ctot near 50 ohm
-xls source VSSRF VSS gimclamp_coil l=0.2n q=10 cp=10f csub=6f   ; with the VSSRF bond, the degeneration
+xls source VSSRF VSS gimclamp_coil l=0.2n q=10 cp=10f csub=6f   ; with the 0.4 nH VSSRF bond, the degeneration
 
 * GATE CLAMPS
-* Small devices hold M1's gate after Lg when the pad clamps pass a zap through Cin.
+* Small devices hold M1's gate after Lg when the pad clamps pass a zap through Cin. The
+* n-clamp returns to M1's source, so it holds the gate-source oxide itself. At 4 um each they
+* add about 10 fF to the gate.
 xmclamp_n gate VSSRF VSSRF VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xmclamp_p gate VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * GATE BIAS
+* 20 kohm is about 80 times the source's resistance seen at the gate at resonance, so its
+* noise adds a few hundredths of a dB.
 xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 
 * CORE
+* The core's body and guard ring return to VSSRF with M1's source. On the VSS bond, M1's
+* back gate saw the supply ring's bounce, and 2 nH on both supply bonds made the input
+* unstable near 0.45 GHz.
 xcore gate source drain CASCODE VSSRF gimclamp_lna_core
 
 * CASCODE GATE
-* M2's gate is fed from VDD through rppd and returned to the local VSS by a MIM, so no bond
-* wire inductance lies in series with it.
+* M2's gate is fed from VDD through rppd and returned to VSSRF by a MIM, so it sits on the
+* same ground as M1's source and no bond wire lies in series with it.
 xrcas VDD CASCODE VSS rppd w=0.5u l=10u             ; about 5 kohm
-xccas CASCODE VSSRF cap_cmim w=40u l=40u              ; 2.4 pF
+xccas CASCODE VSSRF cap_cmim w=40u l=40u            ; 2.4 pF
 
 * OUTPUT TANK
 * Rq loads the tank to a Q near 5, so the MIM corner spread costs about 1 dB at the band edges.
@@ -31,7 +39,7 @@ xld VDD drain VSS gimclamp_coil l=4n q=10 cp=30f csub=30f
 xctank drain VDD cap_cmim w=23.8u l=23.8u           ; 850 fF
 xrq drain VDD VSS rppd w=4u l=11.5u                 ; 760 ohm
 xcdrain drain VSS cparasitic c=10f                  ; drain wiring
-xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
+xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF, about 0.3 dB into the mixer gate
 
 * OUTPUT ISOLATION
 * A small series resistor before the mixer gate. With chip VSS on its bond wire, both ports
@@ -40,11 +48,10 @@ xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF
 xrout coupled OUT VSS rsil w=1u l=6u                ; 50 ohm
 
 * SUPPLY DECAP
-* Most of the decap sits behind a damping resistor. A bare 38 pF rings with the 1 nH bond
-* wire near 0.75 GHz, and M2's gate then sees an inductive VDD, which gives the input a
-* negative resistance there.
+* Most of the decap sits behind a damping resistor. The 38 pF rings with the VDD and VSS bonds
+* at 0.4 to 0.6 GHz for 1 to 2 nH each, and 6 ohm is near the ring's sqrt(L/C) over that range.
 xdecap VDD VSS cap_cmim w=40u l=40u                 ; 2.4 pF, local RF return
 xcdamp VDD damp cap_cmim w=160u l=160u              ; 38 pF
-xrdamp damp VSS VSS rsil w=10u l=7.5u
+xrdamp damp VSS VSS rsil w=10u l=7.5u               ; about 6 ohm
 
 .ends gimclamp_lna

@@ -291,4 +291,59 @@ test band_gain_s11-2 {a band with no rows fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {rfmeas: *}
 
+# LEAST MU OVER A SWEEP
+# Rows of a matched attenuator (mu equal to its power loss) and one unilateral row with
+# |S22| = 1.25, whose mu is 0.8. The sweep runs from 10 MHz to 20 GHz.
+
+proc mu_table {path rows} {
+    set lines [list " frequency  s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1 s_2_2 s_2_2"]
+    foreach row $rows { lappend lines " $row" }
+    write_file $path "[join $lines \n]\n"
+}
+
+set attenuator_row {0.0 0.0 0.5 0.0 0.5 0.0 0.0 0.0}
+set reflecting_row {0.5 0.0 0.0 0.0 4.0 0.0 1.25 0.0}
+
+test least_mu-1 {a 6 dB attenuator reads mu 4, and the reflecting row reads 0.8, low row last} -setup {
+    set folder [scratch_folder]
+    mu_table [file join $folder sp.txt] [list "1e7 $attenuator_row" "1e9 $attenuator_row" "2e10 $reflecting_row"]
+} -body {
+    set table [rfmeas::read_table [file join $folder sp.txt]]
+    list [near [rfmeas::least_mu $table 1e7 2e10] 0.8 1e-12] [near [rfmeas::least_mu $table 1e7 1e9] 4.0 1e-12]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test least_mu-2 {the low row is found first in the sweep too} -setup {
+    set folder [scratch_folder]
+    mu_table [file join $folder sp.txt] [list "1e7 $reflecting_row" "1e9 $attenuator_row" "2e10 $attenuator_row"]
+} -body {
+    set table [rfmeas::read_table [file join $folder sp.txt]]
+    list [near [rfmeas::least_mu $table 1e7 2e10] 0.8 1e-12] [near [rfmeas::least_mu $table 1e9 2e10] 4.0 1e-12]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test least_mu-3 {a sweep that stops short of the band fails} -setup {
+    set folder [scratch_folder]
+    mu_table [file join $folder sp.txt] [list "1e7 $attenuator_row" "1e9 $attenuator_row"]
+} -body {
+    rfmeas::least_mu [rfmeas::read_table [file join $folder sp.txt]] 1e7 2e10
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {rfmeas: the sweep covers *}
+
+test least_mu-4 {a table without S-parameters fails} -body {
+    rfmeas::least_mu [rfmeas::read_table [file join $case_folder garbled.txt]] 1e7 2e10
+} -returnCodes error -match glob -result {rfmeas: *}
+
+test least_mu-5 {a table that lacks s_2_2 fails} -setup {
+    set folder [scratch_folder]
+    write_file [file join $folder sp.txt] " frequency  s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1\n 1e7 0 0 0.5 0 0.5 0\n 2e10 0 0 0.5 0 0.5 0\n"
+} -body {
+    rfmeas::least_mu [rfmeas::read_table [file join $folder sp.txt]] 1e7 2e10
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {rfmeas: the table has no vector s_2_2}
+
 cleanupTests
