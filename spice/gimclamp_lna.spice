@@ -2,12 +2,12 @@
 
 * INPUT MATCH
 * Cin is in series with the gate capacitance, so Lg is sized with both. Lg's substrate
-* capacitance loads both its ends, so it is 0.2 nH above the value without it.
+* capacitance and the ground damping below pull the resonance down, so Lg is 8.8 nH.
 xcin IN g0 cap_cmim w=60.5u l=60.5u                 ; 5.5 pF
-xlg g0 gate VSS gimclamp_coil l=8.4n q=15 cp=40f csub=40f
+xlg g0 gate VSS gimclamp_coil l=8.8n q=15 cp=40f csub=40f
 xcgate gate VSS cparasitic c=10f                    ; gate wiring
 xcgs gate source cap_cmim w=14.1u l=14.1u           ; 300 fF, with Cgs sets gm Ls / Ctot near 50 ohm
-xls source VSSRF VSS gimclamp_coil l=0.2n q=10 cp=10f csub=6f   ; with the 0.4 nH VSSRF bond, the degeneration
+xls source VSSRF VSS gimclamp_coil l=0.3n q=10 cp=10f csub=6f   ; with the 0.4 nH VSSRF bond, the degeneration
 
 * GATE CLAMPS
 * Small devices hold M1's gate after Lg when the pad clamps pass a zap through Cin. The
@@ -25,7 +25,15 @@ xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 * The core's body and guard ring return to VSSRF with M1's source. On the VSS bond, M1's
 * back gate saw the supply ring's bounce, and 2 nH on both supply bonds made the input
 * unstable near 0.45 GHz.
-xcore gate source drain CASCODE VSSRF gimclamp_lna_core
+xrgate gate gate_core Rparasitic r=1.228                 ; drawn gate access of M1: 48 finger ends 0.253, two bars fed from one end 0.976
+xcore gate_core source drain CASCODE VSSRF gimclamp_lna_core
+
+* GROUND DAMPING
+* The VSSRF clamp puts about 1 pF between VSSRF and VSS, which rings with the two bonds near
+* 5 to 6 GHz and gives the input a negative resistance there. 50 ohm across it damps that
+* loop for every bond case, and stands well below the unknown substrate resistance between the
+* two tap rings. It shares a little of the degeneration with the VSS bond, so Ls is 0.3 nH.
+xrground VSSRF VSS VSS rsil w=4u l=24u              ; 50 ohm
 
 * CASCODE GATE
 * M2's gate is fed from VDD through rppd and returned to VSSRF by a MIM, so it sits on the
