@@ -57,14 +57,34 @@ let vgs = v(gate) - v(source)
 let iref_v = $iref_v
 let drain_v = v(drain)
 let cascode_v = v(cascode)
-wrdata core_bias.txt vgs id iref_v drain_v cascode_v
+let vds = v(drain) - v(source)
+wrdata core_bias.txt vgs id iref_v drain_v cascode_v vds
 
 * TRANSFER
-dc vgate $low $high 2m
+* Drain current over the gate-source and drain voltages around the bias, as far as two tones
+* at -40 dBm swing them in the front end.
+let drain_low = $drain_v - 0.2
+let drain_high = $drain_v + 0.2
+set drain_low = "$&drain_low"
+set drain_high = "$&drain_high"
+dc vgate $low $high 4m vdrain $drain_low $drain_high 20m
 let id = -i(vdrain)
 let vgs = v(gate) - v(source)
-wrdata core_dc.txt vgs id
+let vds = v(drain) - v(source)
+wrdata core_dc.txt vgs vds id
 alter vgate dc = $vgs_bias
+alter vdrain dc = $drain_v
+
+* CHARGES
+* The core's admittance at 2.44 GHz at each point of a grid around the bias, driven from the
+* gate and from the drain in turn, gives the slopes of its terminal charges.
+shell rm -rf core_grid
+shell mkdir core_grid
+@grid@
+alter vgate dc = $vgs_bias
+alter vdrain dc = $drain_v
+alter vgate acmag = 0
+alter vdrain acmag = 0
 
 * ADMITTANCE
 alter vgate acmag = 1

@@ -6,7 +6,7 @@
 module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     inout RFIN, RFOUT, IREF, VDD, VSS, VSSRF;
     electrical RFIN, RFOUT, IREF, VDD, VSS, VSSRF;
-    electrical pad, drain_p, junction_p, drain_n, junction_n, vss_clamp;
+    electrical pad, drain_p, junction_p, source_p, drain_n, junction_n, vss_clamp;
     electrical g0, lg_loss, gate, source, ls_loss;
     electrical drain, ld_loss, cascode, coupled, damp, rail;
 
@@ -15,11 +15,12 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     branch (VDD, ld_loss) ld_branch;
 
     // PAD WIRING
-    parameter real wire_scale = 1.0;          // kit corner and temperature factor of Rparasitic
+    // Zap path resistances at the corner, with the kit's corner and temperature factors.
     parameter real r_pad = 0.25;
-    parameter real r_contact_p = 0.15;
-    parameter real r_contact_n = 0.15;
-    parameter real r_vss_clamp = 0.1;
+    parameter real r_contact_p = 0.273;       // clamp_p drain path
+    parameter real r_source_p = 0.123;        // clamp_p source path to VDD
+    parameter real r_contact_n = 0.358;       // clamp_n drain path
+    parameter real r_vss_clamp = 0.141;       // clamp_n source path to VSS
     parameter real c_pad = 10f;
 
     // PAD CLAMPS, SMALL SIGNAL
@@ -77,8 +78,20 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
 
     // CORE, CHANNEL
     parameter real gm = 37m;                  // DC transconductance at the bias
-    parameter real g3 = 0.0;                  // cubic term, A/V^3
-    parameter real v_limit = 0.3;             // soft limit on the cubic's argument
+    parameter real v_limit = 0.3;             // soft limits on the nonlinear terms' voltages
+    parameter real vds_limit = 0.5;
+
+    // CORE, NONLINEAR TERMS
+    // Coefficients of v^a u^b, with v the gate-source and u the drain-source voltage from the
+    // bias: the channel current (i) to fourth order, the drain charge (qd) and the gate charge
+    // (qg) to third order.
+    parameter real i20 = 0.0;  parameter real i30 = 0.0;  parameter real i40 = 0.0;  parameter real i11 = 0.0;
+    parameter real i21 = 0.0;  parameter real i12 = 0.0;  parameter real i31 = 0.0;  parameter real i22 = 0.0;
+    parameter real i13 = 0.0;  parameter real i02 = 0.0;  parameter real i03 = 0.0;  parameter real i04 = 0.0;
+    parameter real qd20 = 0.0;  parameter real qd30 = 0.0;  parameter real qd11 = 0.0;  parameter real qd21 = 0.0;
+    parameter real qd12 = 0.0;  parameter real qd02 = 0.0;  parameter real qd03 = 0.0;
+    parameter real qg20 = 0.0;  parameter real qg30 = 0.0;  parameter real qg11 = 0.0;  parameter real qg21 = 0.0;
+    parameter real qg12 = 0.0;  parameter real qg02 = 0.0;  parameter real qg03 = 0.0;
     parameter real gamma = 1.0;
     parameter real v_drain_op = 1.17;         // drain and cascode gate at the core's bias
     parameter real v_cascode_op = 1.2;
@@ -107,7 +120,16 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     parameter real r_rail = 1.0;              // rail clamp's admittance as a series RC
     parameter real c_rail = 0.0;
 
-    real kt4, v_g, v_s, v_d, v_c, v_d_ac, v_c_ac, vgs, u, v_ch_p, v_ch_n;
+    real vds, kt4, v_g, v_s, v_d, v_c, v_d_ac, v_c_ac, vgs, u, v_ch_p, v_ch_n;
+
+    analog function real core_terms;
+        input v, u, c20, c30, c40, c11, c21, c12, c31, c22, c13, c02, c03, c04;
+        real v, u, c20, c30, c40, c11, c21, c12, c31, c22, c13, c02, c03, c04;
+        begin
+            core_terms = v*v*(c20 + v*(c30 + v*c40)) + u*u*(c02 + u*(c03 + u*c04))
+                         + v*u*(c11 + v*c21 + u*c12 + v*v*c31 + v*u*c22 + u*u*c13);
+        end
+    endfunction
 
     analog function real softplus;
         input x, s;
@@ -124,7 +146,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         kt4 = 4.0*`P_K*$temperature;
 
         // PAD WIRING
-        I(RFIN, pad) <+ V(RFIN, pad)/(r_pad*wire_scale) + white_noise(kt4/(r_pad*wire_scale), "r_pad");
+        I(RFIN, pad) <+ V(RFIN, pad)/r_pad + white_noise(kt4/r_pad, "r_pad");
         I(pad, VSS) <+ c_pad*ddt(V(pad, VSS));
 
         // PAD CLAMPS
@@ -133,14 +155,15 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         I(pad, VDD) <+ g_clamp_p*V(pad, VSS) + c_clamp_p*ddt(V(pad, VDD));
         I(pad, VSS) <+ g_clamp_n*V(pad, VSS) + c_clamp_n*ddt(V(pad, VSS));
 
-        I(pad, drain_p) <+ V(pad, drain_p)/(r_contact_p*wire_scale);
+        I(pad, drain_p) <+ V(pad, drain_p)/r_contact_p;
         I(drain_p, junction_p) <+ V(drain_p, junction_p)/rs_p;
-        I(junction_p, VDD) <+ is_p*(limexp(V(junction_p, VDD)/(n_p*$vt)) - 1.0) + 1e-12*V(junction_p, VDD);
-        v_ch_p = softplus(V(drain_p, VDD) - vth_p, s_channel);
-        I(drain_p, VDD) <+ beta_p*v_ch_p*v_ch_p;
+        I(junction_p, source_p) <+ is_p*(limexp(V(junction_p, source_p)/(n_p*$vt)) - 1.0) + 1e-12*V(junction_p, source_p);
+        v_ch_p = softplus(V(drain_p, source_p) - vth_p, s_channel);
+        I(drain_p, source_p) <+ beta_p*v_ch_p*v_ch_p;
+        I(source_p, VDD) <+ V(source_p, VDD)/r_source_p;
 
-        I(pad, drain_n) <+ V(pad, drain_n)/(r_contact_n*wire_scale);
-        I(vss_clamp, VSS) <+ V(vss_clamp, VSS)/(r_vss_clamp*wire_scale);
+        I(pad, drain_n) <+ V(pad, drain_n)/r_contact_n;
+        I(vss_clamp, VSS) <+ V(vss_clamp, VSS)/r_vss_clamp;
         I(vss_clamp, junction_n) <+ V(vss_clamp, junction_n)/rs_n;
         I(junction_n, drain_n) <+ is_n*(limexp(V(junction_n, drain_n)/(n_n*$vt)) - 1.0) + 1e-12*V(junction_n, drain_n);
         v_ch_n = softplus(V(vss_clamp, drain_n) - vth_n, s_channel);
@@ -178,12 +201,19 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         I(cascode, VSS) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_ac + ycc_g*v_c_ac
                          + ddt(ycg_c*v_g + ycs_c*v_s + ycd_c*v_d + ycc_c*v_c);
 
-        // CORE, CHANNEL
-        // The cubic acts on a softly limited gate-source voltage, so a zap on the gate does
-        // not drive it to amperes. Its small-signal cubic is g3 exactly.
+        // CORE, NONLINEAR TERMS
+        // The linear part of the core is its admittance matrix. The rest of the channel current
+        // and of the drain and gate charges flows from drain and gate to the source, and so
+        // through Ls, which feeds the second-order products back into the gate-source voltage
+        // as in the transistors. Both voltages are softly limited, so a zap does not drive the
+        // terms to amperes. A limit changes only the fourth and higher orders.
         vgs = V(gate, source);
         u = v_limit*tanh(vgs/v_limit);
-        I(drain, source) <+ g3*u*u*u + white_noise(kt4*gamma*gm, "channel");
+        vds = vds_limit*tanh((V(drain, source) - v_drain_op)/vds_limit);
+        I(drain, source) <+ core_terms(u, vds, i20, i30, i40, i11, i21, i12, i31, i22, i13, i02, i03, i04)
+                            + white_noise(kt4*gamma*gm, "channel");
+        I(drain, source) <+ ddt(core_terms(u, vds, qd20, qd30, 0.0, qd11, qd21, qd12, 0.0, 0.0, 0.0, qd02, qd03, 0.0));
+        I(gate, source) <+ ddt(core_terms(u, vds, qg20, qg30, 0.0, qg11, qg21, qg12, 0.0, 0.0, 0.0, qg02, qg03, 0.0));
         I(VDD, VSS) <+ idd;
 
         // OUTPUT TANK

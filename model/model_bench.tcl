@@ -85,7 +85,7 @@ foreach {coil shunt} {lg 40e-15 ls 10e-15 ld 30e-15} {
 write_deck passives [template passives.sp]
 simulate passives
 set passive_r [table passives_r.txt]
-foreach name {rb rq rcas rout r_damp wire_scale} {
+foreach name {rb rq rcas rout r_damp} {
     dict set parameters $name [model_fit::number [model_fit::first $passive_r $name] $name]
 }
 set passive_c [table passives_c.txt]
@@ -97,7 +97,8 @@ foreach name {cin cgs_mim ctank cc ccas c_decap c_damp} {
 # The front end's estimated wire loads are the kit's cparasitic, scaled as the kit scales 10 fF.
 set c_wire [model_fit::capacitance [model_fit::first $passive_c c_wire] $frequency]
 set wire_c_scale [expr {$c_wire/10e-15}]
-dict set parameters c_pad [expr {10e-15*$wire_c_scale}]
+# The pad's own wire load is read with clamp_n in the clamp deck, so c_pad stays empty.
+dict set parameters c_pad 0.0
 dict set parameters c_drain [expr {10e-15*$wire_c_scale}]
 dict set parameters c_out [expr {15e-15*$wire_c_scale}]
 foreach name {c_rb c_rq c_rcas} {
@@ -107,7 +108,24 @@ dict set parameters c_rq $rppd_end(c_rq)
 dict set parameters c_cascode [expr {20e-15*$wire_c_scale + $rppd_end(c_rcas)}]
 
 # CORE
-write_deck core [template core.sp] [list @r_ls_dc@ $r_ls_dc @r_ld_dc@ $r_ld_dc]
+# The charge grid spans the same gate and drain voltages as the transfer.
+set grid_gate {-0.04 0.0 0.04}
+set grid_drain {-0.2 0.0 0.2}
+set grid {}
+set point 0
+foreach gate_offset $grid_gate {
+    foreach drain_offset $grid_drain {
+        append grid "let grid_gate = \$vgs_bias + $gate_offset\nlet grid_drain = \$drain_v + $drain_offset\n"
+        append grid "alter vgate dc = \$&grid_gate\nalter vdrain dc = \$&grid_drain\n"
+        foreach {driven other} {vgate vdrain vdrain vgate} {
+            set side [expr {$driven eq "vgate" ? "gate" : "drain"}]
+            append grid "alter $driven acmag = 1\nalter $other acmag = 0\nac lin 1 2.44e9 2.44e9\n"
+            append grid "let i_gate = -i(vgate)\nlet i_drain = -i(vdrain)\nwrdata core_grid/${side}_$point.txt i_gate i_drain\n"
+        }
+        incr point
+    }
+}
+write_deck core [template core.sp] [list @r_ls_dc@ $r_ls_dc @r_ld_dc@ $r_ld_dc @grid@ [string trimright $grid]]
 simulate core
 set bias [table core_bias.txt]
 set vgs_bias [model_fit::first $bias vgs]
@@ -116,10 +134,35 @@ dict set parameters idd $id_bias
 dict set parameters v_drain_op [model_fit::first $bias drain_v]
 dict set parameters v_cascode_op [model_fit::first $bias cascode_v]
 dict set parameters r_iref [expr {[model_fit::first $bias iref_v]/100e-6}]
+set vds_bias [model_fit::first $bias vds]
 set transfer [table core_dc.txt]
-lassign [model_fit::transfer [rfmeas::column $transfer vgs] [rfmeas::column $transfer id] $vgs_bias] gm g3
+set core_fit [model_fit::transfer [rfmeas::column $transfer vgs] [rfmeas::column $transfer vds] [rfmeas::column $transfer id] $vgs_bias $vds_bias]
+set gm [dict get $core_fit gm]
 dict set parameters gm $gm
-dict set parameters g3 $g3
+set charge_points {drain {} gate {}}
+set omega [expr {2.0*$model_fit::pi*$frequency}]
+set point 0
+foreach gate_offset $grid_gate {
+    foreach drain_offset $grid_drain {
+        set by_gate [table core_grid/gate_$point.txt]
+        set by_drain [table core_grid/drain_$point.txt]
+        foreach terminal {drain gate} {
+            set slope_v [expr {[lindex [model_fit::first $by_gate i_$terminal] 1]/$omega}]
+            set slope_u [expr {[lindex [model_fit::first $by_drain i_$terminal] 1]/$omega}]
+            dict lappend charge_points $terminal [list $gate_offset $drain_offset $slope_v $slope_u]
+        }
+        incr point
+    }
+}
+set drain_charge [model_fit::charge [dict get $charge_points drain]]
+set gate_charge [model_fit::charge [dict get $charge_points gate]]
+foreach term $model_fit::core_terms {
+    dict set parameters i[join $term ""] [dict get $core_fit c[join $term ""]]
+}
+foreach term $model_fit::charge_terms {
+    dict set parameters qd[join $term ""] [dict get $drain_charge c[join $term ""]]
+    dict set parameters qg[join $term ""] [dict get $gate_charge c[join $term ""]]
+}
 set columns {}
 foreach terminal {gate source drain cascode} {
     set currents [table core_y_$terminal.txt]
@@ -146,6 +189,20 @@ dict set parameters c_gate_vdd [model_fit::capacitance [model_fit::first $clamp_
 lassign [model_fit::series_rc [model_fit::first $clamp_y y_rail] $frequency] r_rail c_rail
 dict set parameters r_rail $r_rail
 dict set parameters c_rail $c_rail
+
+# ZAP PATHS
+# Each path's resistance from its drops in the high sweep. Both sides pass the same pad wiring.
+set path_parameters {p {drop_pad r_pad_p drop_drain r_contact_p drop_source r_source_p}
+                     n {drop_pad r_pad_n drop_drain r_contact_n drop_source r_vss_clamp}}
+foreach side {p n} {
+    set iv [table clamp_${side}_high.txt]
+    set currents [lmap current [rfmeas::column $iv i-sweep] {expr {abs($current)}}]
+    foreach {drop name} [dict get $path_parameters $side] {
+        set path($name) [model_fit::resistance $currents [rfmeas::column $iv $drop]]
+    }
+}
+foreach name {r_contact_p r_source_p r_contact_n r_vss_clamp} { dict set parameters $name $path($name) }
+dict set parameters r_pad [expr {0.5*($path(r_pad_p) + $path(r_pad_n))}]
 
 set extracted_iv {}
 foreach side {p n} {
@@ -246,6 +303,7 @@ if {![regexp -line {^nf_db = (\S+)$} $post_output -> model_nf]} { error "model_b
 # TWO TONES
 # The replica gate swings about 0.3 V a tone at -30 dBm, where the mixer pair already limits,
 # so the tones are -50 and -40 dBm and the two results must agree as a third-order product does.
+# The tones and the window are those of the transistor two-tone run (scripts/two_tone.tcl).
 proc two_tone_iip3 {tone_dbm load} {
     set amplitude [expr {sqrt(8.0*50.0*1e-3*10**($tone_dbm/10.0))}]
     set name two_tone_[string map {- m} $tone_dbm]_$load
@@ -257,20 +315,8 @@ proc two_tone_iip3 {tone_dbm load} {
                                  @amplitude@ $amplitude @tone_dbm@ $tone_dbm @table@ $name.txt]
     simulate $name
     set tones [table $name.txt]
-    set times {}
-    set outputs {}
-    foreach time [rfmeas::column $tones time] output [rfmeas::column $tones out] {
-        if {$time >= 20e-9 - 1e-15 && $time <= 120e-9 + 1e-15} {
-            lappend times $time
-            lappend outputs $output
-        }
-    }
-    set amplitudes {}
-    foreach tone {2.43e9 2.45e9 2.41e9 2.47e9} {
-        lappend amplitudes [rfmeas::cabs [model_fit::tone $times $outputs $tone]]
-    }
-    lassign $amplitudes low high product_low product_high
-    expr {0.5*([model_fit::iip3_dbm $tone_dbm $low $product_low] + [model_fit::iip3_dbm $tone_dbm $high $product_high])}
+    lassign [model_fit::window [rfmeas::column $tones time] [rfmeas::column $tones out] 20e-9 70e-9] times outputs
+    model_fit::two_tone_iip3 $tone_dbm [model_fit::two_tone $times $outputs 2.44e9 2.46e9]
 }
 
 set iip3_low [two_tone_iip3 -50.0 replica]
@@ -311,7 +357,8 @@ foreach {polarity volts} {positive 2000 negative -2000} {
 
 # FIGURES
 report core_gm_ms [expr {1e3*$gm}]
-report core_g3 $g3
+report core_g2 [dict get $core_fit c20]
+report core_g3 [dict get $core_fit c30]
 report core_id_ma [expr {1e3*$id_bias}]
 report core_gamma $gamma
 report gain_model_db $model_gain

@@ -80,43 +80,102 @@ proc model_fit::solve {matrix vector} {
     return $solution
 }
 
-# Coefficients {c0 c1 ... cN} of y = sum ck (x - x0)^k, fitted to the points by least squares.
-proc model_fit::polynomial {xs ys x0 order} {
-    if {[llength $xs] != [llength $ys]} { error "model_fit: [llength $xs] abscissas for [llength $ys] values" }
-    if {[llength $xs] <= $order} { error "model_fit: [llength $xs] points can't fit order $order" }
-    set scale 0.0
-    foreach x $xs { set scale [expr {max($scale, abs([number $x abscissa] - $x0))}] }
-    if {$scale == 0.0} { error "model_fit: every abscissa is at $x0" }
-    set size [expr {$order + 1}]
+# NONLINEAR CORE
+# The core's currents and charges past their linear terms are polynomials in the gate-source
+# voltage v and the drain-source voltage u from the bias, sum c(a,b) v^a u^b over these terms.
+# The charges are read on a grid of three points a side, which fixes them to third order.
+namespace eval model_fit {
+    variable core_terms {{2 0} {3 0} {4 0} {1 1} {2 1} {1 2} {3 1} {2 2} {1 3} {0 2} {0 3} {0 4}}
+    variable charge_terms {{2 0} {3 0} {1 1} {2 1} {1 2} {0 2} {0 3}}
+}
+
+# Least squares of rows against values. The columns are scaled to unit size before the
+# normal equations are solved, since the powers of v and u span many decades.
+proc model_fit::least_squares {rows values} {
+    if {[llength $rows] != [llength $values]} { error "model_fit: [llength $rows] rows for [llength $values] values" }
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size} { error "model_fit: [llength $rows] rows can't fit $size unknowns" }
+    set scales [lrepeat $size 0.0]
+    foreach row $rows {
+        if {[llength $row] != $size} { error "model_fit: a row has [llength $row] entries, not $size" }
+        set scales [lmap scale $scales entry $row {expr {max($scale, abs($entry))}}]
+    }
+    foreach scale $scales {
+        if {$scale == 0.0} { error "model_fit: an unknown appears in no row" }
+    }
     set normal [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
-    foreach x $xs y $ys {
-        set y [number $y value]
-        set t [expr {($x - $x0)/$scale}]
-        set powers {}
-        for {set k 0} {$k < $size} {incr k} { lappend powers [expr {$t**$k}] }
+    foreach row $rows value $values {
+        set value [number $value value]
+        set row [lmap entry $row scale $scales {expr {double($entry)/$scale}}]
         for {set i 0} {$i < $size} {incr i} {
-            lset right $i [expr {[lindex $right $i] + [lindex $powers $i]*$y}]
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i]*$value}]
             for {set j 0} {$j < $size} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i]*[lindex $powers $j]}]
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i]*[lindex $row $j]}]
             }
         }
     }
-    set coefficients {}
-    set k 0
-    foreach value [solve $normal $right] {
-        lappend coefficients [expr {$value / $scale**$k}]
-        incr k
-    }
-    return $coefficients
+    lmap value [solve $normal $right] scale $scales {expr {$value/$scale}}
 }
 
-# Transconductance and cubic term of a drain current against gate-source voltage, around the bias.
-# Returns {gm g3}, with i = gm v + g3 v^3 for the small signal v.
-proc model_fit::transfer {vgs id bias} {
-    lassign [polynomial $vgs $id $bias 4] unused gm unused g3
-    if {!($gm > 0.0)} { error "model_fit: the transconductance at $bias V is $gm, not above zero" }
-    list $gm $g3
+# Transfer of the core: drain current against gate-source and drain-source voltage, fitted
+# around the bias by a constant, gm v, gds u and the core terms. Returns a dict of gm, gds and
+# c{a}{b} for each term, so c20 is g2 and c30 is g3.
+proc model_fit::transfer {vgs vds id vgs_bias vds_bias} {
+    variable core_terms
+    if {[llength $vgs] != [llength $id] || [llength $vds] != [llength $id]} {
+        error "model_fit: the transfer has [llength $vgs] gate, [llength $vds] drain and [llength $id] current values"
+    }
+    set terms [concat {{0 0} {1 0} {0 1}} $core_terms]
+    set rows {}
+    foreach gate $vgs drain $vds {
+        set v [expr {[number $gate "gate-source voltage"] - $vgs_bias}]
+        set u [expr {[number $drain "drain-source voltage"] - $vds_bias}]
+        lappend rows [lmap term $terms {expr {$v**[lindex $term 0] * $u**[lindex $term 1]}}]
+    }
+    set coefficients [least_squares $rows $id]
+    set gm [lindex $coefficients 1]
+    if {!($gm > 0.0)} { error "model_fit: the transconductance at $vgs_bias V is $gm, not above zero" }
+    set result [dict create gm $gm gds [lindex $coefficients 2]]
+    foreach term $core_terms coefficient [lrange $coefficients 3 end] {
+        dict set result c[join $term ""] $coefficient
+    }
+    return $result
+}
+
+# Terminal charge of the core from its slopes, the capacitances against v and u at points
+# around the bias. points is a list of {v u slope_v slope_u}, and the slopes at the bias are
+# taken off, so the result holds the charge terms alone, as a dict of c{a}{b}.
+proc model_fit::charge {points} {
+    variable charge_terms
+    set centre {}
+    foreach point $points {
+        if {[llength $point] != 4} { error "model_fit: a charge point is '$point', not v, u and two slopes" }
+        lassign $point v u
+        if {[number $v v] == 0.0 && [number $u u] == 0.0} { set centre $point }
+    }
+    if {$centre eq ""} { error "model_fit: the charge points hold no point at the bias" }
+    lassign $centre unused unused centre_v centre_u
+    set rows {}
+    set values {}
+    foreach point $points {
+        lassign $point v u slope_v slope_u
+        lappend rows [lmap term $charge_terms {
+            lassign $term a b
+            expr {$a == 0 ? 0.0 : $a * $v**($a - 1) * $u**$b}
+        }]
+        lappend values [expr {[number $slope_v "charge slope"] - $centre_v}]
+        lappend rows [lmap term $charge_terms {
+            lassign $term a b
+            expr {$b == 0 ? 0.0 : $b * $v**$a * $u**($b - 1)}
+        }]
+        lappend values [expr {[number $slope_u "charge slope"] - $centre_u}]
+    }
+    set result [dict create]
+    foreach term $charge_terms coefficient [least_squares $rows $values] {
+        dict set result c[join $term ""] $coefficient
+    }
+    return $result
 }
 
 # ADMITTANCES AND PARTS
@@ -163,6 +222,31 @@ proc model_fit::admittance_matrix {columns letters frequency} {
         }
     }
     return $parameters
+}
+
+# Resistance of a linear path from its drops at several currents, by least squares through the
+# origin. A path whose drops stray by more than 1% from the line is not a resistor and fails.
+proc model_fit::resistance {currents drops} {
+    if {[llength $currents] != [llength $drops] || [llength $currents] < 2} {
+        error "model_fit: a resistance needs at least two currents, each with its drop"
+    }
+    set products 0.0
+    set squares 0.0
+    foreach current $currents drop $drops {
+        set current [number $current current]
+        set drop [number $drop drop]
+        set products [expr {$products + $current*$drop}]
+        set squares [expr {$squares + $current*$current}]
+    }
+    if {$squares == 0.0} { error "model_fit: every current is zero" }
+    set resistance [expr {$products/$squares}]
+    if {!($resistance > 0.0)} { error "model_fit: the path reads $resistance ohm, not above zero" }
+    foreach current $currents drop $drops {
+        if {abs($drop - $resistance*$current) > 0.01*abs($resistance*$current)} {
+            error "model_fit: the drop of $drop V at $current A is off the line of $resistance ohm"
+        }
+    }
+    return $resistance
 }
 
 # Excess noise factor of a drain noise current density against 4kT gm.
@@ -347,6 +431,78 @@ proc model_fit::tone {times values frequency} {
         set im [expr {$im - $value*sin($phase)}]
     }
     list [expr {2.0*$re/($count - 1)}] [expr {2.0*$im/($count - 1)}]
+}
+
+# Samples of a table column from start to stop, ends included.
+proc model_fit::window {times values start stop} {
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $start - 1e-15 && $time <= $stop + 1e-15} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    list $kept_times $kept_values
+}
+
+# Amplitudes of two tones and of their third- and fifth-order products on each side, as a dict
+# of tone_low, tone_high, im3_low, im3_high, im5_low and im5_high.
+proc model_fit::two_tone {times values low high} {
+    set low [number $low "low tone"]
+    set high [number $high "high tone"]
+    if {!($high > $low)} { error "model_fit: the high tone $high Hz is not above the low tone $low Hz" }
+    set spacing [expr {$high - $low}]
+    set amplitudes [dict create]
+    foreach {name frequency} [list tone_low $low tone_high $high \
+                                   im3_low [expr {$low - $spacing}] im3_high [expr {$high + $spacing}] \
+                                   im5_low [expr {$low - 2.0*$spacing}] im5_high [expr {$high + 2.0*$spacing}]] {
+        dict set amplitudes $name [rfmeas::cabs [tone $times $values $frequency]]
+    }
+    return $amplitudes
+}
+
+# Input IP3 in dBm of a two-tone run, the mean of both sides.
+proc model_fit::two_tone_iip3 {tone_dbm amplitudes} {
+    set low [iip3_dbm $tone_dbm [dict get $amplitudes tone_low] [dict get $amplitudes im3_low]]
+    set high [iip3_dbm $tone_dbm [dict get $amplitudes tone_high] [dict get $amplitudes im3_high]]
+    expr {0.5*($low + $high)}
+}
+
+# Growth of a product in dB for each dB of input between two tone levels.
+proc model_fit::slope {level_a product_a level_b product_b} {
+    set level_a [number $level_a "first level"]
+    set level_b [number $level_b "second level"]
+    if {$level_a == $level_b} { error "model_fit: a slope needs two different levels" }
+    foreach product [list $product_a $product_b] {
+        if {!([number $product "product amplitude"] > 0.0)} { error "model_fit: a product amplitude must be above zero, not $product" }
+    }
+    expr {20.0*log10(double($product_b)/$product_a)/($level_b - $level_a)}
+}
+
+# Input power where the gain has fallen by 1 dB from the gain at the lowest level, interpolated
+# between the levels around it. levels in dBm, gains in dB, in any order.
+proc model_fit::compression_dbm {levels gains} {
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 2} {
+        error "model_fit: compression needs at least two levels, each with its gain"
+    }
+    set pairs {}
+    foreach level $levels gain $gains {
+        lappend pairs [list [number $level "input level"] [number $gain "gain"]]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set target [expr {[lindex $pairs 0 1] - 1.0}]
+    lassign [lindex $pairs 0] previous_level previous_gain
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair level gain
+        if {$level == $previous_level} { error "model_fit: the level $level dBm is given twice" }
+        if {$gain <= $target} {
+            return [expr {$previous_level + ($target - $previous_gain)*($level - $previous_level)/($gain - $previous_gain)}]
+        }
+        set previous_level $level
+        set previous_gain $gain
+    }
+    error "model_fit: the gain falls by less than 1 dB up to [lindex $pairs end 0] dBm"
 }
 
 # Input IP3 in dBm from the power of each tone and the output amplitudes of a tone and of the

@@ -23,25 +23,35 @@ proc model_near {value expected tolerance} {
 
 # TRANSFER
 
-proc model_transfer_case {gm g3} {
+# A known core: i = 4.4 mA + gm v + gds u + 0.012 v^2 + g3 v^3 + 5e-4 v u + 3e-5 u^3 on a grid
+# of v and u around the bias.
+proc model_transfer_case {gm g3 {garble {}}} {
     set vgs {}
+    set vds {}
     set id {}
-    for {set k -20} {$k <= 20} {incr k} {
-        set v [expr {0.002*$k}]
-        lappend vgs [expr {0.66 + $v}]
-        lappend id [expr {4.4e-3 + $gm*$v + 0.012*$v*$v + $g3*$v*$v*$v}]
+    for {set k -10} {$k <= 10} {incr k} {
+        for {set j -5} {$j <= 5} {incr j} {
+            set v [expr {0.004*$k}]
+            set u [expr {0.04*$j}]
+            lappend vgs [expr {0.66 + $v}]
+            lappend vds [expr {1.17 + $u}]
+            lappend id [expr {4.4e-3 + $gm*$v + 1e-4*$u + 0.012*$v*$v + $g3*$v*$v*$v + 5e-4*$v*$u + 3e-5*$u*$u*$u}]
+        }
     }
-    model_fit::transfer $vgs $id 0.66
+    if {$garble ne ""} { lset id 7 $garble }
+    model_fit::transfer $vgs $vds $id 0.66 1.17
 }
 
-test transfer-1 {a compressive cubic returns its gm and g3} -body {
-    lassign [model_transfer_case 35e-3 -2.8e-3] gm g3
-    list [model_near $gm 35e-3 1e-6] [model_near $g3 -2.8e-3 1e-5]
-} -result {1 1}
+test transfer-1 {a compressive cubic returns its gm, g2 and g3} -body {
+    set fit [model_transfer_case 35e-3 -2.8e-3]
+    list [model_near [dict get $fit gm] 35e-3 1e-8] [model_near [dict get $fit c20] 0.012 1e-6] \
+         [model_near [dict get $fit c30] -2.8e-3 1e-5] [model_near [dict get $fit c11] 5e-4 1e-7] \
+         [model_near [dict get $fit c03] 3e-5 1e-8] [model_near [dict get $fit c02] 0.0 1e-8]
+} -result {1 1 1 1 1 1}
 
 test transfer-2 {an expansive cubic keeps its sign} -body {
-    lassign [model_transfer_case 20e-3 5.0e-3] gm g3
-    list [model_near $gm 20e-3 1e-6] [model_near $g3 5.0e-3 1e-5]
+    set fit [model_transfer_case 20e-3 5.0e-3]
+    list [model_near [dict get $fit gm] 20e-3 1e-8] [model_near [dict get $fit c30] 5.0e-3 1e-5]
 } -result {1 1}
 
 test transfer-3 {a falling current is refused} -body {
@@ -49,8 +59,66 @@ test transfer-3 {a falling current is refused} -body {
 } -returnCodes error -match glob -result {*not above zero*}
 
 test transfer-4 {a garbled current fails} -body {
-    model_fit::transfer {0.64 0.65 0.66 0.67 0.68 0.69} {1e-3 2e-3 nan 4e-3 5e-3 6e-3} 0.66
+    model_transfer_case 35e-3 -2.8e-3 nan
 } -returnCodes error -match glob -result {*not a finite number*}
+
+test transfer-5 {a drain voltage missing from the table fails} -body {
+    model_fit::transfer {0.64 0.65 0.66} {1.17 1.17} {1e-3 2e-3 3e-3} 0.65 1.17
+} -returnCodes error -match glob -result {*2 drain*}
+
+# CHARGE
+
+# A charge q = 2e-13 v^2 - 5e-14 v u + 1e-14 u^3 has slopes 4e-13 v - 5e-14 u against v and
+# -5e-14 v + 3e-14 u^2 against u, each on top of the linear capacitances at the bias.
+proc model_charge_case {{drop_centre 0}} {
+    set points {}
+    foreach v {-0.04 0.0 0.04} {
+        foreach u {-0.2 0.0 0.2} {
+            if {$drop_centre && $v == 0.0 && $u == 0.0} continue
+            lappend points [list $v $u [expr {220e-15 + 4e-13*$v - 5e-14*$u}] [expr {110e-15 - 5e-14*$v + 3e-14*$u*$u}]]
+        }
+    }
+    return $points
+}
+
+test charge-1 {a known charge returns its terms} -body {
+    set fit [model_fit::charge [model_charge_case]]
+    list [model_near [dict get $fit c20] 2e-13 1e-20] [model_near [dict get $fit c11] -5e-14 1e-20] \
+         [model_near [dict get $fit c03] 1e-14 1e-20] [model_near [dict get $fit c30] 0.0 1e-20]
+} -result {1 1 1 1}
+
+test charge-2 {points with no point at the bias fail} -body {
+    model_fit::charge [model_charge_case 1]
+} -returnCodes error -match glob -result {*no point at the bias*}
+
+test charge-3 {a garbled slope fails} -body {
+    set points [model_charge_case]
+    lset points 2 3 1.1e-13x
+    model_fit::charge $points
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test least_squares-1 {a line through three points} -body {
+    set fit [model_fit::least_squares {{1 0} {1 1} {1 2}} {1.0 3.0 5.0}]
+    list [model_near [lindex $fit 0] 1.0 1e-12] [model_near [lindex $fit 1] 2.0 1e-12]
+} -result {1 1}
+
+test least_squares-2 {an unknown in no row fails} -body {
+    model_fit::least_squares {{1 0} {1 0} {1 0}} {1.0 3.0 5.0}
+} -returnCodes error -match glob -result {*in no row*}
+
+# PATH RESISTANCE
+
+test resistance-1 {0.273 ohm from its drops} -body {
+    model_near [model_fit::resistance {0.01 0.1 1.0} {0.00273 0.0273 0.273}] 0.273 1e-12
+} -result 1
+
+test resistance-2 {a drop that bends fails} -body {
+    model_fit::resistance {0.01 0.1 1.0} {0.00273 0.0273 0.35}
+} -returnCodes error -match glob -result {*off the line*}
+
+test resistance-3 {a missing drop fails} -body {
+    model_fit::resistance {0.01 0.1 1.0} {0.00273 0.0273}
+} -returnCodes error -match glob -result {*at least two currents*}
 
 # GAIN ERROR
 
@@ -198,6 +266,76 @@ test iip3-1 {two tones through a known cubic} -body {
     list [model_near $product [expr {0.75*abs($cubic)*$amplitude**3}] 1e-9] \
          [model_near [model_fit::iip3_dbm $tone_dbm $fundamental $product] $expected 0.05]
 } -result {1 1}
+
+# Two tones at 2.44 and 2.46 GHz through y = gain x + cubic x^3 + fifth x^5, sampled over 50 ns.
+proc model_two_tone_case {gain cubic amplitude {fifth 0.0}} {
+    set times {}
+    set outputs {}
+    for {set k 0} {$k <= 12000} {incr k} {
+        set time [expr {10e-9 + $k*5e-12}]
+        set x [expr {$amplitude*(sin(2*acos(-1)*2.44e9*$time) + sin(2*acos(-1)*2.46e9*$time))}]
+        lappend times $time
+        lappend outputs [expr {$gain*$x + $cubic*$x**3 + $fifth*$x**5}]
+    }
+    list $times $outputs
+}
+
+test two_tone-1 {the products of a known cubic on both sides, and no fifth-order product} -body {
+    lassign [model_two_tone_case 10.0 -40.0 0.005] times outputs
+    lassign [model_fit::window $times $outputs 20e-9 70e-9] times outputs
+    set amplitudes [model_fit::two_tone $times $outputs 2.44e9 2.46e9]
+    set tone_dbm [expr {10*log10(0.005**2/(8*50)/1e-3)}]
+    set expected [expr {10*log10(4*10.0/(3*40.0)/(8*50)/1e-3)}]
+    list [model_near [dict get $amplitudes im3_low] [expr {0.75*40.0*0.005**3}] 1e-9] \
+         [model_near [dict get $amplitudes im3_high] [expr {0.75*40.0*0.005**3}] 1e-9] \
+         [expr {[dict get $amplitudes im5_low] < 1e-9}] \
+         [model_near [model_fit::two_tone_iip3 $tone_dbm $amplitudes] $expected 0.05]
+} -result {1 1 1 1}
+
+test two_tone-2 {a fifth-order term shows beside the third-order product} -body {
+    lassign [model_two_tone_case 10.0 0.0 0.005 1000.0] times outputs
+    lassign [model_fit::window $times $outputs 20e-9 70e-9] times outputs
+    set amplitudes [model_fit::two_tone $times $outputs 2.44e9 2.46e9]
+    model_near [dict get $amplitudes im5_low] [expr {10.0/16.0*1000.0*0.005**5}] 1e-12
+} -result 1
+
+test two_tone-3 {tones given in the wrong order fail} -body {
+    lassign [model_two_tone_case 10.0 -40.0 0.005] times outputs
+    model_fit::two_tone $times $outputs 2.46e9 2.44e9
+} -returnCodes error -match glob -result {*not above*}
+
+test window-1 {the window keeps both ends} -body {
+    lassign [model_fit::window {0 1e-9 2e-9 3e-9} {5 6 7 8} 1e-9 2e-9] times values
+    list $times $values
+} -result {{1e-9 2e-9} {6 7}}
+
+test slope-1 {a product growing 15 dB for 5 dB of input has slope 3} -body {
+    model_near [model_fit::slope -45.0 1e-6 -40.0 [expr {1e-6*10**(15.0/20)}]] 3.0 1e-9
+} -result 1
+
+test slope-2 {the levels given in the other order give the same slope} -body {
+    model_near [model_fit::slope -40.0 [expr {1e-6*10**(15.0/20)}] -45.0 1e-6] 3.0 1e-9
+} -result 1
+
+test slope-3 {a zero product fails} -body {
+    model_fit::slope -45.0 0.0 -40.0 1e-6
+} -returnCodes error -match glob -result {*above zero*}
+
+test compression-1 {1 dB down between two levels} -body {
+    model_near [model_fit::compression_dbm {-40 -25 -20 -15} {16.0 15.9 15.4 14.4}] -18.0 1e-9
+} -result 1
+
+test compression-2 {the levels in any order} -body {
+    model_near [model_fit::compression_dbm {-15 -20 -40 -25} {14.4 15.4 16.0 15.9}] -18.0 1e-9
+} -result 1
+
+test compression-3 {no compression within the levels fails} -body {
+    model_fit::compression_dbm {-40 -30 -20} {16.0 15.9 15.5}
+} -returnCodes error -match glob -result {*less than 1 dB*}
+
+test compression-4 {a garbled gain fails} -body {
+    model_fit::compression_dbm {-40 -30 -20} {16.0 x 15.5}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test tone-1 {a window that holds no whole number of periods fails} -body {
     set times {}
