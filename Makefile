@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x8 plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x8 two_tone p1db plots clean
 
 # FRONT END AT TYPICAL
 all: typical
@@ -67,6 +67,14 @@ x2:
 
 x8:
 	tclsh scripts/x8_waffle_saving.tcl
+
+# Two tones and the input P1dB of the front end on transistors at tt; each needs make layout
+# and takes about half an hour.
+two_tone:
+	signoff sim scripts/recorded_runs.toml two_tone --corner tt --samples 0 -j 1
+
+p1db:
+	signoff sim scripts/recorded_runs.toml p1db --corner tt --samples 0 -j 1
 
 # PLOTS
 # The plots run their own benches on the extracted core, so make layout comes first.
