@@ -33,8 +33,8 @@ option rshunt=1e12
 option reltol=@reltol@
 shell rm -f @table@
 save v(rfout) v(vss)
+* The run keeps the simulator's own time points, which the script resamples.
 tran 5p @stop@ 0 5p
-linearize v(rfout) v(vss)
 let out = v(rfout) - v(vss)
 wrdata @table@ out
 rusage

@@ -56,9 +56,11 @@ proc simulate {names} {
     }
 }
 
+# The output every 5 ps from start to stop, resampled from the simulator's time points.
 proc samples {name start stop} {
     set table [rfmeas::read_table [file join $::run_dir $name.txt]]
-    model_fit::window [rfmeas::column $table time] [rfmeas::column $table out] $start $stop
+    set count [expr {round(($stop - $start)/5e-12) + 1}]
+    model_fit::resample [rfmeas::column $table time] [rfmeas::column $table out] $start 5e-12 $count
 }
 
 proc report {name value} { rfmeas::report $name $value }

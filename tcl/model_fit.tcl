@@ -446,6 +446,47 @@ proc model_fit::window {times values start stop} {
     list $kept_times $kept_values
 }
 
+# Values at uniform times from start, step apart, count of them, from samples at the
+# simulator's own time points. Each value is the cubic through the four samples round it, so
+# an uneven time step does not leave the error of linear interpolation, which spreads a skirt
+# round a tone as large as its third-order products.
+proc model_fit::resample {times values start step count} {
+    set size [llength $times]
+    if {$size < 4 || [llength $values] != $size} { error "model_fit: resampling needs at least four samples, each with its time" }
+    set previous -Inf
+    foreach time $times value $values {
+        set time [number $time time]
+        number $value sample
+        if {!($time > $previous)} { error "model_fit: the sample times do not rise at $time s" }
+        set previous $time
+    }
+    if {!($step > 0.0) || $count < 2} { error "model_fit: resampling needs a step above zero and two points" }
+    if {$start < [lindex $times 0] || $start + ($count - 1)*$step > [lindex $times end] + 1e-15} {
+        error "model_fit: the samples do not cover $start s to [expr {$start + ($count - 1)*$step}] s"
+    }
+    set index 1
+    set resampled_times {}
+    set resampled {}
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$start + $point*$step}]
+        while {$index < $size - 2 && [lindex $times $index] < $time} { incr index }
+        set first [expr {max(0, min($index - 2, $size - 4))}]
+        set sum 0.0
+        for {set k $first} {$k < $first + 4} {incr k} {
+            set weight 1.0
+            for {set j $first} {$j < $first + 4} {incr j} {
+                if {$j != $k} {
+                    set weight [expr {$weight*($time - [lindex $times $j])/([lindex $times $k] - [lindex $times $j])}]
+                }
+            }
+            set sum [expr {$sum + $weight*[lindex $values $k]}]
+        }
+        lappend resampled_times $time
+        lappend resampled $sum
+    }
+    list $resampled_times $resampled
+}
+
 # Amplitudes of two tones and of their third- and fifth-order products on each side, as a dict
 # of tone_low, tone_high, im3_low, im3_high, im5_low and im5_high.
 proc model_fit::two_tone {times values low high} {

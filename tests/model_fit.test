@@ -304,6 +304,38 @@ test two_tone-3 {tones given in the wrong order fail} -body {
     model_fit::two_tone $times $outputs 2.46e9 2.44e9
 } -returnCodes error -match glob -result {*not above*}
 
+# A 2.44 GHz sine sampled at steps of 3 and 7 ps in turn, read every 5 ps.
+proc model_uneven_sine {} {
+    set times {}
+    set values {}
+    set time 0.0
+    for {set k 0} {$k < 400} {incr k} {
+        lappend times $time
+        lappend values [expr {sin(2*acos(-1)*2.44e9*$time)}]
+        set time [expr {$time + ($k % 2 ? 7e-12 : 3e-12)}]
+    }
+    list $times $values
+}
+
+test resample-1 {an uneven sine is read within 1e-6 of itself} -body {
+    lassign [model_uneven_sine] times values
+    lassign [model_fit::resample $times $values 10e-12 5e-12 300] resampled_times resampled
+    set worst 0.0
+    foreach time $resampled_times value $resampled {
+        set worst [expr {max($worst, abs($value - sin(2*acos(-1)*2.44e9*$time)))}]
+    }
+    list [expr {$worst < 1e-6}] [llength $resampled] [model_near [lindex $resampled_times end] [expr {10e-12 + 299*5e-12}] 1e-20]
+} -result {1 300 1}
+
+test resample-2 {times that do not rise fail} -body {
+    model_fit::resample {0 1e-12 1e-12 2e-12 3e-12} {0 1 2 3 4} 0 1e-12 3
+} -returnCodes error -match glob -result {*do not rise*}
+
+test resample-3 {a window past the samples fails} -body {
+    lassign [model_uneven_sine] times values
+    model_fit::resample $times $values 0 5e-12 1000
+} -returnCodes error -match glob -result {*do not cover*}
+
 test window-1 {the window keeps both ends} -body {
     lassign [model_fit::window {0 1e-9 2e-9 3e-9} {5 6 7 8} 1e-9 2e-9] times values
     list $times $values
