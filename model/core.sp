@@ -2,11 +2,11 @@ gimclamp lna_core admittance, transfer and noise at the front end's bias
 .include benches/board.inc
 
 * BIAS
-* The bias block sets the gate voltage from the board's reference current. Its cascode gate
-* sits at VDD, as rcas leaves it in the LNA.
+* The bias block sets the gate voltage from the board's reference current, and its cascode
+* gate clamp holds the cascode node fed through rcas, as in the LNA.
 vsupply vdd 0 {vdd}
 xreference iref 0 board_reference
-vbias_cascode bias_cascode 0 {vdd}
+xrcas vdd bias_cascode 0 rppd w=0.5u l=10u
 xbias iref vbias bias_cascode 0 gimclamp_bias
 
 * CORE
@@ -34,6 +34,8 @@ shell rm -f core_bias.txt core_dc.txt core_y_gate.txt core_y_source.txt core_y_d
 op
 let vgs_bias = v(vbias)
 let iref_v = v(iref)
+let cascode_bias = v(bias_cascode)
+set cascode_bias = "$&cascode_bias"
 let low = vgs_bias - 0.04
 let high = vgs_bias + 0.04
 set vgs_bias = "$&vgs_bias"
@@ -41,6 +43,7 @@ set iref_v = "$&iref_v"
 set low = "$&low"
 set high = "$&high"
 alter vgate dc = $vgs_bias
+alter vcascode dc = $cascode_bias
 
 * The series loss of Ls and the load coil drops a few millivolts in the front end, which moves
 * the core current by about 3%, so the drain and source sources take those drops.
@@ -73,6 +76,7 @@ let vgs = v(gate) - v(source)
 let vds = v(drain) - v(source)
 wrdata core_dc.txt vgs vds id
 alter vgate dc = $vgs_bias
+alter vcascode dc = $cascode_bias
 alter vdrain dc = $drain_v
 
 * CHARGES
@@ -82,6 +86,7 @@ shell rm -rf core_grid
 shell mkdir core_grid
 @grid@
 alter vgate dc = $vgs_bias
+alter vcascode dc = $cascode_bias
 alter vdrain dc = $drain_v
 alter vgate acmag = 0
 alter vdrain acmag = 0

@@ -7,12 +7,13 @@ lhbm charge series 8.9u
 rhbm series rfin 1500
 
 * DUT
-* The model has no rail clamp, so the drawn one takes VDD to VSS through the front end's buses.
+* The model has no rail clamp or VSSRF clamp, so the drawn ones take VDD and VSSRF to VSS.
 ndut rfin rfout iref vdd 0 vssrf gimclamp_model
 .include "@card@"
 xrvdd_bus vdd vdd_rail Rparasitic r=0.25
 xrvss_bus vss_rail 0 Rparasitic r=0.3
 xrail vdd_rail vss_rail gimclamp_rail_clamp
+xvssrf_clamp vssrf 0 gimclamp_vssrf_clamp
 rreplica_bias rfout 0 50k
 xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10

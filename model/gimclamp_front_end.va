@@ -9,6 +9,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     electrical pad, drain_p, junction_p, source_p, drain_n, junction_n, vss_clamp;
     electrical g0, lg_loss, gate, source, ls_loss;
     electrical drain, ld_loss, cascode, coupled, damp, rail;
+    electrical sub_g0, sub_gate, sub_source, sub_vssrf, sub_vdd, sub_drain;
 
     branch (g0, lg_loss) lg_branch;
     branch (source, ls_loss) ls_branch;
@@ -47,13 +48,16 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     parameter real lg = 8.2n;
     parameter real r_lg = 8.38;
     parameter real cp_lg = 40f;
-    parameter real c_gate = 10f;              // gate wiring and gate clamps to VSS
+    parameter real csub_lg = 40f;             // to the substrate, half at each end behind 10 ps of substrate
+    parameter real c_gate = 10f;              // gate wiring and Rb's end to VSS
+    parameter real c_gate_clamp = 5f;         // n gate clamp to VSSRF
     parameter real c_gate_vdd = 5f;           // gate clamp to VDD
     parameter real g_gate = 0.0;
     parameter real cgs_mim = 300f;
     parameter real ls = 0.6n;
     parameter real r_ls = 0.92;
     parameter real cp_ls = 10f;
+    parameter real csub_ls = 6f;
     parameter real rb = 20k;
 
     // CORE, SMALL SIGNAL
@@ -101,6 +105,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     parameter real ld = 4n;
     parameter real r_ld = 6.13;
     parameter real cp_ld = 30f;
+    parameter real csub_ld = 30f;
     parameter real ctank = 850f;
     parameter real rq = 760;
     parameter real c_rq = 2.5f;               // rppd body to substrate at the drain end
@@ -116,6 +121,8 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     parameter real c_decap = 2.4p;
     parameter real c_damp = 38p;
     parameter real r_damp = 2.5;
+    parameter real r_ground = 50;             // damping from VSSRF to VSS
+    parameter real c_vssrf_clamp = 1p;        // VSSRF clamp, VSSRF to VSS
     parameter real r_iref = 6.6k;
     parameter real r_rail = 1.0;              // rail clamp's admittance as a series RC
     parameter real c_rail = 0.0;
@@ -174,31 +181,40 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         V(lg_branch) <+ lg*ddt(I(lg_branch));
         I(lg_loss, gate) <+ V(lg_loss, gate)/r_lg + white_noise(kt4/r_lg, "r_lg");
         I(g0, gate) <+ cp_lg*ddt(V(g0, gate));
-        I(gate, VSS) <+ g_gate*V(gate, VSS) + c_gate*ddt(V(gate, VSS));
+        I(g0, sub_g0) <+ 0.5*csub_lg*ddt(V(g0, sub_g0));
+        I(sub_g0, VSS) <+ V(sub_g0, VSS)*0.5*csub_lg/10p + white_noise(kt4*0.5*csub_lg/10p, "sub_g0");
+        I(gate, sub_gate) <+ 0.5*csub_lg*ddt(V(gate, sub_gate));
+        I(sub_gate, VSS) <+ V(sub_gate, VSS)*0.5*csub_lg/10p + white_noise(kt4*0.5*csub_lg/10p, "sub_gate");
+        I(gate, VSS) <+ c_gate*ddt(V(gate, VSS));
+        I(gate, VSSRF) <+ g_gate*V(gate, VSSRF) + c_gate_clamp*ddt(V(gate, VSSRF));
         I(gate, VDD) <+ c_gate_vdd*ddt(V(gate, VDD));
         I(gate, source) <+ cgs_mim*ddt(V(gate, source));
         V(ls_branch) <+ ls*ddt(I(ls_branch));
         I(ls_loss, VSSRF) <+ V(ls_loss, VSSRF)/r_ls + white_noise(kt4/r_ls, "r_ls");
         I(source, VSSRF) <+ cp_ls*ddt(V(source, VSSRF));
+        I(source, sub_source) <+ 0.5*csub_ls*ddt(V(source, sub_source));
+        I(sub_source, VSS) <+ V(sub_source, VSS)*0.5*csub_ls/10p + white_noise(kt4*0.5*csub_ls/10p, "sub_source");
+        I(VSSRF, sub_vssrf) <+ 0.5*csub_ls*ddt(V(VSSRF, sub_vssrf));
+        I(sub_vssrf, VSS) <+ V(sub_vssrf, VSS)*0.5*csub_ls/10p + white_noise(kt4*0.5*csub_ls/10p, "sub_vssrf");
         I(gate, VSS) <+ V(gate, VSS)/rb + white_noise(kt4/rb, "rb");
 
         // CORE, SMALL SIGNAL
         // Drain and cascode idle near VDD. Their conductance terms act on the voltage from
         // the operating point of the block run, so they pass only microamperes at the front
         // end's own operating point.
-        v_g = V(gate, VSS);
-        v_s = V(source, VSS);
-        v_d = V(drain, VSS);
-        v_c = V(cascode, VSS);
-        v_d_ac = V(drain, VSS) - v_drain_op;
-        v_c_ac = V(cascode, VSS) - v_cascode_op;
-        I(gate, VSS) <+ ygg_g*v_g + ygs_g*v_s + ygd_g*v_d_ac + ygc_g*v_c_ac
+        v_g = V(gate, VSSRF);
+        v_s = V(source, VSSRF);
+        v_d = V(drain, VSSRF);
+        v_c = V(cascode, VSSRF);
+        v_d_ac = V(drain, VSSRF) - v_drain_op;
+        v_c_ac = V(cascode, VSSRF) - v_cascode_op;
+        I(gate, VSSRF) <+ ygg_g*v_g + ygs_g*v_s + ygd_g*v_d_ac + ygc_g*v_c_ac
                       + ddt(ygg_c*v_g + ygs_c*v_s + ygd_c*v_d + ygc_c*v_c);
-        I(source, VSS) <+ ysg_g*v_g + yss_g*v_s + ysd_g*v_d_ac + ysc_g*v_c_ac
+        I(source, VSSRF) <+ ysg_g*v_g + yss_g*v_s + ysd_g*v_d_ac + ysc_g*v_c_ac
                         + ddt(ysg_c*v_g + yss_c*v_s + ysd_c*v_d + ysc_c*v_c);
-        I(drain, VSS) <+ ydg_g*v_g + yds_g*v_s + ydd_g*v_d_ac + ydc_g*v_c_ac
+        I(drain, VSSRF) <+ ydg_g*v_g + yds_g*v_s + ydd_g*v_d_ac + ydc_g*v_c_ac
                        + ddt(ydg_c*v_g + yds_c*v_s + ydd_c*v_d + ydc_c*v_c);
-        I(cascode, VSS) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_ac + ycc_g*v_c_ac
+        I(cascode, VSSRF) <+ ycg_g*v_g + ycs_g*v_s + ycd_g*v_d_ac + ycc_g*v_c_ac
                          + ddt(ycg_c*v_g + ycs_c*v_s + ycd_c*v_d + ycc_c*v_c);
 
         // CORE, NONLINEAR TERMS
@@ -220,6 +236,10 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         V(ld_branch) <+ ld*ddt(I(ld_branch));
         I(ld_loss, drain) <+ V(ld_loss, drain)/r_ld + white_noise(kt4/r_ld, "r_ld");
         I(VDD, drain) <+ cp_ld*ddt(V(VDD, drain)) + ctank*ddt(V(VDD, drain));
+        I(VDD, sub_vdd) <+ 0.5*csub_ld*ddt(V(VDD, sub_vdd));
+        I(sub_vdd, VSS) <+ V(sub_vdd, VSS)*0.5*csub_ld/10p + white_noise(kt4*0.5*csub_ld/10p, "sub_vdd");
+        I(drain, sub_drain) <+ 0.5*csub_ld*ddt(V(drain, sub_drain));
+        I(sub_drain, VSS) <+ V(sub_drain, VSS)*0.5*csub_ld/10p + white_noise(kt4*0.5*csub_ld/10p, "sub_drain");
         I(drain, VDD) <+ V(drain, VDD)/rq + white_noise(kt4/rq, "rq");
         I(drain, VSS) <+ (c_drain + c_rq)*ddt(V(drain, VSS));
         I(drain, coupled) <+ cc*ddt(V(drain, coupled));
@@ -228,12 +248,17 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
 
         // CASCODE GATE AND SUPPLY
         I(VDD, cascode) <+ V(VDD, cascode)/rcas + white_noise(kt4/rcas, "rcas");
-        I(cascode, VSS) <+ (ccas + c_cascode)*ddt(V(cascode, VSS));
+        I(cascode, VSSRF) <+ ccas*ddt(V(cascode, VSSRF));
+        I(cascode, VSS) <+ c_cascode*ddt(V(cascode, VSS));
         I(VDD, VSS) <+ c_decap*ddt(V(VDD, VSS));
         I(VDD, damp) <+ c_damp*ddt(V(VDD, damp));
         I(damp, VSS) <+ V(damp, VSS)/r_damp + white_noise(kt4/r_damp, "r_damp");
         I(VDD, rail) <+ V(VDD, rail)/r_rail;
         I(rail, VSS) <+ c_rail*ddt(V(rail, VSS));
         I(IREF, VSS) <+ V(IREF, VSS)/r_iref;
+
+        // GROUND RETURN
+        I(VSSRF, VSS) <+ V(VSSRF, VSS)/r_ground + white_noise(kt4/r_ground, "r_ground");
+        I(VSSRF, VSS) <+ c_vssrf_clamp*ddt(V(VSSRF, VSS));
     end
 endmodule

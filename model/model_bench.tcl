@@ -74,22 +74,29 @@ set coil_dc [table coils_dc.txt]
 set r_ls_dc [model_fit::first $coil_dc r_ls_dc]
 set r_ld_dc [model_fit::first $coil_dc r_ld_dc]
 set coil_y [table coils_y.txt]
-foreach {coil shunt} {lg 40e-15 ls 10e-15 ld 30e-15} {
-    lassign [model_fit::coil [model_fit::first $coil_y y_$coil] $frequency $shunt] inductance resistance
+# With the far end and the substrate grounded, the driven end sees the interwinding
+# capacitance and its own substrate branch, half the substrate capacitance behind 10 ps of
+# substrate resistance as in the coil cell. The model carries both, so they are taken off
+# before the series branch is fitted.
+foreach {coil shunt substrate} {lg 40e-15 40e-15 ls 10e-15 6e-15 ld 30e-15 30e-15} {
+    set branch [rfmeas::cdiv {1.0 0.0} [rfmeas::cx [expr {10e-12/($substrate/2.0)}] [expr {-1.0/(2.0*$model_fit::pi*$frequency*$substrate/2.0)}]]]
+    set admittance [rfmeas::csub [model_fit::first $coil_y y_$coil] $branch]
+    lassign [model_fit::coil $admittance $frequency $shunt] inductance resistance
     dict set parameters $coil $inductance
     dict set parameters r_$coil $resistance
     dict set parameters cp_$coil $shunt
+    dict set parameters csub_$coil $substrate
 }
 
 # KIT PASSIVES
 write_deck passives [template passives.sp]
 simulate passives
 set passive_r [table passives_r.txt]
-foreach name {rb rq rcas rout r_damp} {
+foreach name {rb rq rcas rout r_damp r_ground} {
     dict set parameters $name [model_fit::number [model_fit::first $passive_r $name] $name]
 }
 set passive_c [table passives_c.txt]
-foreach name {cin cgs_mim ctank cc ccas c_decap c_damp} {
+foreach name {cin cgs_mim ctank cc ccas c_decap c_damp c_vssrf_clamp} {
     dict set parameters $name [model_fit::capacitance [model_fit::first $passive_c $name] $frequency]
 }
 
@@ -183,7 +190,8 @@ dict set parameters c_clamp_p [model_fit::capacitance [model_fit::first $clamp_y
 dict set parameters g_clamp_p [model_fit::conductance [model_fit::first $clamp_y y_p]]
 dict set parameters c_clamp_n [model_fit::capacitance [model_fit::first $clamp_y y_n] $frequency]
 dict set parameters g_clamp_n [model_fit::conductance [model_fit::first $clamp_y y_n]]
-dict set parameters c_gate [expr {10e-15*$wire_c_scale + $rppd_end(c_rb) + [model_fit::capacitance [model_fit::first $clamp_y y_gate_n] $frequency]}]
+dict set parameters c_gate [expr {10e-15*$wire_c_scale + $rppd_end(c_rb)}]
+dict set parameters c_gate_clamp [model_fit::capacitance [model_fit::first $clamp_y y_gate_n] $frequency]
 dict set parameters g_gate [model_fit::conductance [model_fit::first $clamp_y y_gate_n]]
 dict set parameters c_gate_vdd [model_fit::capacitance [model_fit::first $clamp_y y_gate_p] $frequency]
 lassign [model_fit::series_rc [model_fit::first $clamp_y y_rail] $frequency] r_rail c_rail
@@ -243,7 +251,7 @@ proc card {name parameters} {
     return "$text\n"
 }
 write_file [file join $run_dir model_card.inc] [card gimclamp_model $parameters]
-write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
+write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 c_vssrf_clamp 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
 
 # BOARD DECKS
 # The model and the transistors run in the circuit of the S-parameter bench, each with the
