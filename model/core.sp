@@ -6,7 +6,9 @@ gimclamp lna_core admittance, transfer and noise at the front end's bias
 * gate clamp holds the cascode node fed through rcas, as in the LNA.
 vsupply vdd 0 {vdd}
 xreference iref 0 board_reference
-xrcas vdd bias_cascode 0 rppd w=0.5u l=10u
+xrcas vdd bias_cascode_feed 0 rppd w=0.5u l=10u
+vcascode_feed bias_cascode_feed bias_cascode 0
+iprobe 0 bias_cascode dc 0
 xbias iref vbias bias_cascode 0 gimclamp_bias
 
 * CORE
@@ -35,7 +37,9 @@ op
 let vgs_bias = v(vbias)
 let iref_v = v(iref)
 let cascode_bias = v(bias_cascode)
+let cascode_clamp_i = i(vcascode_feed)
 set cascode_bias = "$&cascode_bias"
+set cascode_clamp_i = "$&cascode_clamp_i"
 let low = vgs_bias - 0.04
 let high = vgs_bias + 0.04
 set vgs_bias = "$&vgs_bias"
@@ -44,6 +48,13 @@ set low = "$&low"
 set high = "$&high"
 alter vgate dc = $vgs_bias
 alter vcascode dc = $cascode_bias
+
+* The cascode node's slope, rcas included, from 1 uA more into it.
+alter iprobe dc = 1u
+op
+let cascode_node_g = 1u/(v(bias_cascode) - $cascode_bias)
+set cascode_node_g = "$&cascode_node_g"
+alter iprobe dc = 0
 
 * The series loss of Ls and the load coil drops a few millivolts in the front end, which moves
 * the core current by about 3%, so the drain and source sources take those drops.
@@ -61,7 +72,9 @@ let iref_v = $iref_v
 let drain_v = v(drain)
 let cascode_v = v(cascode)
 let vds = v(drain) - v(source)
-wrdata core_bias.txt vgs id iref_v drain_v cascode_v vds
+let cascode_clamp_i = $cascode_clamp_i
+let cascode_node_g = $cascode_node_g
+wrdata core_bias.txt vgs id iref_v drain_v cascode_v vds cascode_clamp_i cascode_node_g
 
 * TRANSFER
 * Drain current over the gate-source and drain voltages around the bias, as far as two tones

@@ -117,6 +117,8 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
     // CASCODE GATE AND SUPPLY
     parameter real rcas = 5k;
     parameter real ccas = 2.4p;
+    parameter real i_cascode_clamp = 0.0;     // bias clamp on the cascode gate, at v_cascode_op
+    parameter real g_cascode_clamp = 0.0;
     parameter real c_cascode = 20f;
     parameter real c_decap = 2.4p;
     parameter real c_damp = 38p;
@@ -250,6 +252,7 @@ module gimclamp_front_end_va(RFIN, RFOUT, IREF, VDD, VSS, VSSRF);
         I(VDD, cascode) <+ V(VDD, cascode)/rcas + white_noise(kt4/rcas, "rcas");
         I(cascode, VSSRF) <+ ccas*ddt(V(cascode, VSSRF));
         I(cascode, VSS) <+ c_cascode*ddt(V(cascode, VSS));
+        I(cascode, VSS) <+ i_cascode_clamp + g_cascode_clamp*(V(cascode, VSS) - v_cascode_op);
         I(VDD, VSS) <+ c_decap*ddt(V(VDD, VSS));
         I(VDD, damp) <+ c_damp*ddt(V(VDD, damp));
         I(damp, VSS) <+ V(damp, VSS)/r_damp + white_noise(kt4/r_damp, "r_damp");

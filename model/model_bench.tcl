@@ -140,6 +140,10 @@ set id_bias [model_fit::first $bias id]
 dict set parameters idd $id_bias
 dict set parameters v_drain_op [model_fit::first $bias drain_v]
 dict set parameters v_cascode_op [model_fit::first $bias cascode_v]
+# The bias block's clamp holds the cascode gate. Its current and slope at the bias, with rcas
+# taken off the node's slope, hold the model's cascode node at the same voltage.
+dict set parameters i_cascode_clamp [model_fit::first $bias cascode_clamp_i]
+dict set parameters g_cascode_clamp [expr {[model_fit::first $bias cascode_node_g] - 1.0/[dict get $parameters rcas]}]
 dict set parameters r_iref [expr {[model_fit::first $bias iref_v]/100e-6}]
 set vds_bias [model_fit::first $bias vds]
 set transfer [table core_dc.txt]
@@ -251,7 +255,7 @@ proc card {name parameters} {
     return "$text\n"
 }
 write_file [file join $run_dir model_card.inc] [card gimclamp_model $parameters]
-write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 c_vssrf_clamp 0.0 v_drain_op 0.0 v_cascode_op 0.0]]
+write_file [file join $run_dir model_card_zap.inc] [card gimclamp_model [dict replace $parameters c_rail 0.0 c_vssrf_clamp 0.0 v_drain_op 0.0 v_cascode_op 0.0 i_cascode_clamp 0.0 g_cascode_clamp 0.0]]
 
 # BOARD DECKS
 # The model and the transistors run in the circuit of the S-parameter bench, each with the
