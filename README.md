@@ -4,7 +4,8 @@ gimclamp is the receive input of a 2.4 GHz body-sensor radio on IHP SG13G2: an i
 degenerated cascode LNA whose RF pad is protected for 2 kV HBM by two waffle MOS clamps and an
 RC-triggered rail clamp. Every device is an sg13_lv transistor or one of the kit's resistors and
 capacitors, and the coils are lumped models. It runs from 1.0 to 1.32 V and from -20 to 85 C over
-2.400 to 2.4835 GHz.
+2.400 to 2.4835 GHz. The degeneration coil returns to the board through a ground pin of its own,
+VSSRF, so the LNA stays stable with the bond wires of a QFN package.
 
 The pad clamps are drawn as waffles, where a gate ring surrounds each drain island, so the same
 conducting width carries less drain area than a stripe. Each island is the crossing of two
@@ -18,7 +19,8 @@ Every segment of the zap path is drawn for the 2 kV zap. Each drain island climb
 contact and one Via1, 2 x 2 vias at Via2 to Via4 and one TopVia1 into a TopMetal1 plate over
 the clamp, which is its PAD pin. The sources join a Metal1 mesh that ends on all four sides in
 a ring climbing to Metal5, and that ring is the clamp's VSS or VDD pin. The rail clamp's
-4000 um NMOS reaches TopMetal1 bands along its whole row. Extraction is capacitance only, so
+4000 um NMOS reaches TopMetal1 bands along its whole row. VSSRF has its own clamp to VSS, an
+NMOS and a PMOS of 400 um each back to back, whose pins are its whole TopMetal1 bands. Extraction is capacitance only, so
 the resistance of each drawn path is worked from its counts with the kit's values and sits in
 the netlist as the kit's Rparasitic, and the bench esd_metal checks both the metal's heating
 and those values against the built GDS.
@@ -32,10 +34,11 @@ and those values against the built GDS.
             │              trigger, hold,          │                      │
  RFIN ──────┼───── Cin ── Lg ───┼──────────────── M1 gate        M2 cascode (gate on vcas) ── Cc ── Rout ── RFOUT
             │              NAND, wide NMOS         │                      │
-       clamp_n (waffle)         │             gate clamp n        M1 source ── Ls ── VSS
+       clamp_n (waffle)         │             gate clamp n        M1 source ── Ls ── VSSRF
             │                   │                  │
- VSS ───────┴───────────────────┴──────────────────┘     vcas: VDD ── rppd ── vcas ── MIM ── VSS
+ VSS ───────┴───────────────────┴──────────────────┘     vcas: VDD ── rppd ── vcas ── MIM ── VSSRF, held by the bias clamp
                                                           bias: IREF ── M2 unit (gate on vcas) over M1 unit ── Rb ── M1 gate
+ VSSRF, own bond: Ls return, core body, n gate clamp; vssrf_clamp and 50 ohm damping to VSS
 ```
 
 | block | file | drawn | contents |
@@ -45,11 +48,12 @@ and those values against the built GDS.
 | clamp_n_stripe | spice/gimclamp_clamp_n_stripe.spice | yes | stripe NMOS of equal width, for comparison only |
 | rail_clamp | spice/gimclamp_rail_clamp.spice | yes | 50 ns rppd and cap_cmim trigger, 2 us hold timer, NAND driver, 4000 um NMOS |
 | lna_core | spice/gimclamp_lna_core.spice | yes | M1 input device and M2 cascode, both in the kit's RF mode (rfmode=1) |
-| bias | spice/gimclamp_bias.spice | no | a unit of M2 over a unit of M1, fed by IREF, with an RF bypass |
-| coil | spice/gimclamp_coil.spice | model | lumped coil with a noisy series loss set for Q at 2.44 GHz |
+| vssrf_clamp | spice/gimclamp_vssrf_clamp.spice | yes | NMOS and PMOS of 200 fingers of 2 um each, back to back from VSSRF to VSS |
+| bias | spice/gimclamp_bias.spice | no | a unit of M2 over a unit of M1, fed by IREF, with an RF bypass and a three-diode clamp on vcas |
+| coil | spice/gimclamp_coil.spice | model | lumped coil whose loss follows frequency (skin-effect ladder, substrate shunt), Q set at 2.44 GHz |
 | pad | spice/gimclamp_pad.spice | level above | pad wiring, each clamp's drawn drain and source path resistance and both pad clamps, shared by the front end and clampcap |
-| lna | spice/gimclamp_lna.spice | level above | Cin, Lg, gate clamps, Rb, core, Ls, cascode gate feed, tank with Rq, Cc, Rout, decap |
-| front_end | spice/gimclamp_front_end.spice | top | pad, rail clamp with its drawn strap resistance, LNA and bias, with the wiring between blocks as Rparasitic and cparasitic |
+| lna | spice/gimclamp_lna.spice | level above | Cin, Lg, gate clamps, Rb, M1's drawn gate access, core, Ls, cascode gate feed, tank with Rq, Cc, Rout, decap, ground damping |
+| front_end | spice/gimclamp_front_end.spice | top | pad, rail clamp and VSSRF clamp with their drawn path resistances, LNA and bias, with the wiring between blocks as Rparasitic and cparasitic |
 
 ## Ports
 
@@ -60,59 +64,72 @@ and those values against the built GDS.
 | IREF | in | 100 uA reference current |
 | VDD | supply | 1.0 to 1.32 V, floating during HBM stress |
 | VSS | ground | substrate and return of every stress |
+| VSSRF | ground | return of the degeneration coil, the core's body and the cascode bypass, bonded apart from VSS (two parallel bonds or a down-bond) |
 
-The powered benches assume a package of 1 nH and 0.3 ohm on the VDD bond and 0.5 nH and 0.1 ohm
-on the VSS bond, and every figure below holds at that package only. With 1 nH on the VSS bond
-the stability row is missed (mu 0.987 at tt), and 2 nH makes the input unstable. A single bond
-wire to a QFN lead is 1 to 2 nH, so this stays open for the next release (vss_bond_stability in
-signoff/pending).
+The powered benches assume a package of 1 nH and 0.3 ohm on the VDD bond, 1 nH and 0.1 ohm on
+the VSS bond, and 0.4 nH and 0.05 ohm on VSSRF (benches/board.inc). The package bench sweeps each
+bond over 0.5, 1 and 2 nH with the others at their stated values, then the VDD and VSS bonds at
+2 nH together, and the least mu stays 1.002 at every corner. The RF rows are shown with VSSRF
+at 0.3 to 0.5 nH only. At 3 nH on VSSRF the gain falls to 7.7 dB at tt, and VDD and VSS both at
+3 nH make the LNA unstable (record "X3: the LNA on a real package"), so VSSRF must be two
+parallel bonds or a down-bond.
 
 ## Results
 
-Every figure below is from the extracted core: the five drawn blocks from their Magic
+Every figure below is from the extracted core: the six drawn blocks from their Magic
 extraction, with the bias block and the coils from their netlists and every zap path's
 resistance worked from the drawing. It is at tt unless the figure says otherwise, and comes
-from `signoff run signoff/gimclamp.toml -j 5` on commit c465b36 (run record "Release 1.1
-runs"). The datasheet has the corners.
+from CI's `signoff run signoff/gimclamp.toml` (run record "Release 1.2 runs"). The datasheet
+has the corners.
 
 | figure | limit | value |
 |---|---|---|
-| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 16.37 dB |
-| gain over 30 mismatch samples at slow | at least 10 dB | 14.40 to 14.96 dB |
-| noise figure, worst in band | at most 4.0 dB | 1.48 dB |
-| S11, worst in band | at most -10 dB | -15.16 dB |
+| gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 15.52 dB (13.91 dB at fast) |
+| gain over 30 mismatch samples at slow | at least 10 dB | 13.73 to 14.25 dB |
+| noise figure, worst in band | at most 4.0 dB | 1.63 dB |
+| S11, worst in band | at most -10 dB | -12.50 dB |
 | stability mu, 10 MHz to 20 GHz, stated package | at least 1 | 1.002 |
-| whole front end from power-up, gain at -40 dBm | at least 10 dB | 16.66 dB |
-| supply power at 1.2 V | at most 7.5 mW | 5.34 mW |
+| least mu over the package cases, every corner | our row, at least 1 | 1.002 |
+| least mu above 1 GHz over the package cases (stretch) | our target 1.05 | 1.005 at fast, missed |
+| whole front end from power-up, gain at -40 dBm | at least 10 dB | 15.70 dB |
+| supply power at 1.2 V | at most 7.5 mW | 5.50 mW |
 | pad clamp capacitance at 2.44 GHz | at most 250 fF | 283.7 fF on signoff's netlist, missed ('tool:' row); 241.0 fF with the drawn drain junction, our stand-in row |
-| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.50 V, 3.75 V |
+| pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.52 V, 3.79 V |
 | pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.93 V, 2.05 V |
-| VDD from 300 ns after a +2 kV zap, 27 and 85 C | our target 1.32 V | 0.75 V, 0.75 V |
 | rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 15.05 uA |
-| worst zap path rise at 2 kV, any segment of clamp_n, clamp_p and rail_clamp | our row, at most 100 K | 58.7 K |
+| worst zap path rise at 2 kV, any segment of clamp_n, clamp_p, rail_clamp and vssrf_clamp | our row, at most 100 K | 58.7 K |
 | zap path resistance in the netlist against the drawing | our row, within 10% | 0.31% |
-| model gain against the transistors, worst corner | at most 0.5 dB | 0.062 dB |
+| model gain against the transistors, worst corner | at most 0.5 dB | MODEL_ERROR |
+| model gain, every corner | our row, at least 10 dB | MODEL_GAIN |
 | waffle saving against stripe (stretch) | at least 20% | -35.3%, missed (-14.1% with the drawn junction) |
-| model IIP3 (stretch) | at least -12 dBm | -10.32 dBm |
+| model IIP3 (stretch) | at least -12 dBm | MODEL_IIP3 |
 
-A qualification zaps every pin against each supply, so four more benches stress the unpowered
+A qualification zaps every pin against each supply, so more benches stress the unpowered
 chip beyond the specification's RFIN against VSS. Each has our own row of at most 5.0 V on the
-stressed pin, at tt and 85 C.
+stressed pin at tt and 85 C, and the VSSRF zaps hold M1's gate-source at most our 4.0 V.
 
-| zap, 2 kV HBM | stressed pin peak | M1 gate-source | across clamp_n | across clamp_p |
-|---|---|---|---|---|
-| RFIN positive against VSS, VDD floating (esd_pos) | 3.75 V | 2.28 V | 3.39 V | 0.99 V |
-| RFIN negative against VSS, VDD floating (esd_neg) | 2.05 V | 0.98 V | 0.97 V | 1.69 V |
-| RFIN positive against VDD, VSS floating (esd_rfin_vdd_pos) | 1.93 V | 1.00 V | 1.55 V | 0.99 V |
-| RFIN negative against VDD, VSS floating (esd_rfin_vdd_neg) | 3.93 V | 0.98 V | 0.97 V | 3.56 V |
-| VDD positive against VSS, RFIN floating (esd_vdd_vss_pos) | 1.87 V | 0.23 V | 0.26 V | 1.69 V |
-| VDD negative against VSS, RFIN floating (esd_vdd_vss_neg) | 1.70 V | 0.82 V | 0.82 V | 0.85 V |
+| zap, 2 kV HBM, tt, 85 C | stressed pin peak | M1 gate-source |
+|---|---|---|
+| RFIN positive against VSS, VDD floating (esd_pos) | 3.79 V | 2.10 V |
+| RFIN negative against VSS, VDD floating (esd_neg) | 2.05 V | 0.84 V |
+| RFIN positive against VDD, VSS floating (esd_rfin_vdd_pos) | 1.93 V | 0.87 V |
+| RFIN negative against VDD, VSS floating (esd_rfin_vdd_neg) | 3.93 V | 0.85 V |
+| VDD positive against VSS, RFIN floating (esd_vdd_vss_pos) | 1.87 V | 0.22 V |
+| VDD negative against VSS, RFIN floating (esd_vdd_vss_neg) | 1.70 V | 0.41 V |
+| VSSRF positive against VSS (esd_vssrf_vss_pos) | 1.51 V | 0.66 V |
+| VSSRF negative against VSS (esd_vssrf_vss_neg) | 1.44 V | 1.14 V |
+| RFIN positive against VSSRF, VDD and VSS floating (esd_rfin_vssrf_pos) | 5.04 V, missed | 3.55 V |
+| RFIN negative against VSSRF, VDD and VSS floating (esd_rfin_vssrf_neg) | 3.57 V | 1.68 V |
+
+The positive zap of RFIN against VSSRF runs the whole positive pad path and then the VSSRF
+clamp's forward drop, and misses our 5.0 V by 41 mV. It is listed in signoff/pending with the
+levers left, the rail clamp's width and the bus budgets of the level above.
 
 The clamp capacitance is missed on signoff's extracted netlist because Magic doubles the
 waffle's drain junction, and it stands in signoff/pending as a 'tool:' row. Our stand-in,
 clampcap_drawn, measures the drawn islands on the built GDS in the same run and sets every
 pad-side junction of the extracted clamps to that share. In a positive zap clamp_n holds
-3.39 V from drain to source, and in the negative zap against VDD clamp_p holds 3.56 V, both
+3.43 V from drain to source, and in the negative zap against VDD clamp_p holds 3.56 V, both
 above the process's breakdown figures for short devices. PSP shows neither breakdown nor
 snapback, so only silicon can settle these two, and both are listed. With the kit's high-end
 contact, via and sheet values on every drawn path the pad peaks at 85 C are 4.18 V and 2.54 V
@@ -129,9 +146,12 @@ sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open it
 signoff/pending, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 ```
-make             # runs every bench of the front end at typical and prints its table
+make             # builds the layout and the model, runs every bench at typical and the mismatch run at slow, prints every table
 make test        # CI's command: the Tcl tests, make layout, signoff run on every configuration
 ```
+
+`make` prints every bench's table whatever its rows read, and fails only when a bench can't
+run. On a fresh clone with 8 cores it took MAKE_TIME (JOBS=3, beside another run).
 
 `make layout` must run once before any `signoff sim`, because the benches simulate the drawn
 blocks from build/gds. On a fresh machine, `bash .ci/run` installs what is missing and then
@@ -141,7 +161,9 @@ drawn block, then signoff/gimclamp.toml with the whole front end) and prints the
 
 Outside CI, `make r1` repeats the clamp split run of the design review, `make crossings` the
 runs at the crossings of supply, temperature and passives, `make x2` the pad zaps with the
-kit's high-end path values and `make x8` the split of the waffle saving. `make plots` reruns the sparam,
+kit's high-end path values, `make x3` the package sweep to 3 nH, `make x8` the split of the
+waffle saving, `make two_tone` the two-tone run of the front end on transistors and `make p1db`
+its input compression point. `make plots` reruns the sparam,
 noise, ESD and clamp forward benches on the extracted core and draws every PNG in doc/plots.
 It needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), which CI does not install,
 and KLayout's Python module for the layout plots.
@@ -150,7 +172,7 @@ The specification's checks for logic (an OpenROAD flow, a reset test, a planted 
 do not apply, because gimclamp holds no logic. The rail clamp's NAND driver is part of its
 analog trigger and is simulated as transistors.
 
-CI also runs four planted faults, each a patch to a copy under tests/faults:
+CI also runs five planted faults, each a patch to a copy under tests/faults:
 
 | fault | slip | must fail |
 |---|---|---|
@@ -158,6 +180,7 @@ CI also runs four planted faults, each a patch to a copy under tests/faults:
 | tank_capacitor_size | tank capacitor drawn 28.3 um square in place of 23.8 um | model_agreement, because the model is fitted from block runs |
 | waffle_drain_row | a drain row of clamp_n drawn without its vias | LVS of clamp_n |
 | half_drain_vias | the waffle drain stacks drawn with two vias a level in place of four, which LVS passes | esd_path_resistance, because the drawn drain paths then differ from the pad subcircuit by 19% |
+| bias_mirror_width | the bias unit's M1 typed 25 um wide in place of 2.5 um, so the core runs at a tenth of its current | model_gain on the model, which is fitted with the bias block, and gain on the transistors, as two entries |
 
 ## Layout
 
