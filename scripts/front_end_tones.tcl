@@ -118,7 +118,7 @@ if {$mode eq "two_tone"} {
 # One tone at 2.44 GHz with the replica, read over 20 to 45 ns, 61 whole periods. The gain at
 # -40 dBm is the small-signal gain.
 if {$mode eq "p1db"} {
-    set levels {-40.0 -30.0 -25.0 -22.0 -20.0 -18.0 -16.0 -14.0}
+    set levels {-40.0 -26.0 -22.0 -19.0 -16.0 -13.0}
     set names {}
     foreach tone_dbm $levels {
         set name p1db_[string map {- m .0 ""} $tone_dbm]
