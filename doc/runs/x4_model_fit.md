@@ -55,9 +55,27 @@ they differ by 0.51 dB. The stretch row model_iip3 is held at tt alone.
 The bias block feeds the core in the model's own block run (model/core.sp), so a slip there
 moves the model as it moves the transistors. The planted fault bias_mirror_width types the
 mirror unit M1 of the bias block 25 um wide in place of 2.5 um (the line
-`xm1u mid IREF VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1`), which sets the mirror near 1:4.8.
+`xm1u mid IREF VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1`). The mirror then runs at 1:2.9 at
+tt (1:2.1 to 1:4.1 over the corners) and the core draws 0.27 mA in place of 4.5 mA.
 Our own row model_gain holds the model's gain at 2.44 GHz to at least 10 dB at every corner.
 The fault stands twice in signoff/gimclamp.toml, once against model_gain and once against
 gain, and tank_capacitor_size stays against model_agreement.
 
-@FAULT@
+We ran both benches at the corners in a scratch copy of the project with the patch applied:
+`signoff sim signoff/gimclamp.toml model --corner tt,slow,fast --samples 0 -j 1` and the same
+for sparam with `-j 2`. The clean model figures are those of the table above.
+
+| figure | limit | clean, worst corner | faulted, tt | faulted, slow | faulted, fast |
+|---|---|---|---|---|---|
+| model.gain_model_db (dB), row model_gain | at least 10 | 15.317 | 2.890 | 0.246 | 3.939 |
+| model.gain_transistor_db (dB) | | 15.276 | 2.870 | 0.212 | 3.965 |
+| model.gain_error_db (dB), row model_agreement | at most 0.5 | 0.041 | 0.020 | 0.033 | 0.026 |
+| sparam.gain_db (dB), row gain | at least 10 | | 2.691 | -0.727 | 3.302 |
+
+The model follows the slip within 0.04 dB, so model_agreement still passes, and model_gain and
+gain both fail at every corner. The faulted sparam runs took 68 s for the three corners. The
+clean sparam gain was not rerun here.
+
+With the slip the model's own zap figures are not credible (vpad_negative_v 9.5 V at tt,
+vpad_positive_v 3.3 kV at slow), while ngspice reported no failure. No row reads them, and
+we have not traced the cause.
