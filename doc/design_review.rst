@@ -53,8 +53,8 @@ are in doc/runs/, each naming the bench and corner that made it.
        the card's 1.6 V and the process's breakdown. PSP shows neither punch-through nor snapback.
      - medium
      - Reopened by S2. clamp_n now has L = 0.5 um.
-     - esd_pos prints the pad peak, which is clamp_n's drain-source voltage (3.59 V at 27 C and
-       3.83 V at 85 C, doc/runs/r3_esd_temperature.md).
+     - esd_pos prints clamp_n's drain-source peak (vclamp_n_peak_v), 3.22 V at 27 C and 3.43 V
+       at 85 C in the run record "Release 1.2 runs". Listed as clamp_n_breakdown.
    * - R5
      - With a 1 us trigger time constant a 1 us power-up turns the clamp on hard for microseconds.
      - low
@@ -222,8 +222,9 @@ Review of Releases 0.2 and 1.0
 
 A review measured the landed core with KLayout on the built GDS, the extracted netlists, copies
 of the benches on the extracted core at tt, and the kit's process specification and layout
-rules. Release 1.1 fixes X1, X2 and X6 to X8. X3 to X5 belong to Release 1.2 and stay open in
-signoff/pending until then. A review of the plan for Releases 1.1 and 1.2 added Y4.
+rules. Release 1.1 fixes X1, X2 and X6 to X8, and Release 1.2 fixes X3 to X5, X9 and X10. A
+review of the plan for Releases 1.1 and 1.2 added Y1 to Y4; Y4 belongs to Release 1.1 and Y1
+to Y3 to Release 1.2. Open parts of these rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -272,23 +273,39 @@ signoff/pending until then. A review of the plan for Releases 1.1 and 1.2 added 
      - With 1 nH on the VSS bond, sparam at tt gives mu_min 0.987 at 0.68 to 0.75 GHz, and
        2 nH makes |S11| exceed 1. The README and datasheet said every row held to 1 nH.
      - high
-     - Open until Release 1.2, which gives Ls its own ground return and damps the supply
-       network for the package. The README and datasheet now claim only the stated package
-       (0.5 nH on VSS).
-     - Rerun on Release 1.1: ``signoff sim signoff/gimclamp.toml sparam --corner tt
-       --samples 0 -j 1 --at lbond_vss=1n`` gave mu_min 0.9867. Listed as vss_bond_stability.
+     - Ls returns to the board through a pin of its own, VSSRF (0.4 nH, two parallel bonds or a
+       down-bond), and the core's body, the cascode bypass and the n gate clamp sit on it. The
+       damped decap has about 6 ohm. The coils' loss follows frequency. The VSSRF clamp's
+       0.98 pF to VSS rang with the two bonds, so 50 ohm from VSSRF to VSS damps it, with Ls
+       0.3 nH and Lg 8.8 nH for the match. board.inc states 1 nH on the VDD and VSS bonds.
+     - Bench package in every ``signoff run``: each bond at 0.5, 1 and 2 nH with the others
+       stated, then VDD and VSS at 2 nH together. Own row package_mu_min (at least 1) reads
+       1.002 at every corner; the stretch row package_mu_rf_min (our 1.05) reads 1.005 to 1.034
+       and is missed. Recorded sweep to 3 nH ``make x3`` (record "X3: the LNA on a real
+       package"): VDD and VSS both at 3 nH are unstable.
    * - X4
      - The model's cubic term is fitted at the core's g3 zero and drops the quadratic term, so
        the LNA alone reads +15.7 dBm of IIP3 in the model against -5.9 dBm on the transistors.
        No transistor two-tone run exists.
      - medium
-     - Open until Release 1.2.
-     - Listed as model_distortion.
+     - The model's channel current is a fourth-order polynomial in the gate-source and
+       drain-source voltages, and its drain and gate charges third-order ones, fitted from the
+       core's block run. All return through Ls, so second-order products feed the third-order
+       ones as in the transistors.
+     - Recorded two-tone run ``make two_tone`` on the transistor front end at tt, before the
+       package retune: -8.04 dBm with the replica and -5.40 dBm into 50 kohm, against -8.08 and
+       -5.33 dBm in the model (record "X4: distortion of the model and of the transistors").
+       The same run at a tenth of reltol reads -9.82 dBm, so the tolerance check fails and is
+       listed as two_tone_tolerance. The model reads -8.11 dBm on the retuned LNA (stretch
+       row model_iip3, met).
    * - X5
      - ``make`` fails on a fresh clone without build/gds and stops at the first missed row.
      - medium
-     - Open until Release 1.2.
-     - Listed as make_main_job.
+     - ``make`` builds the layout and the model, runs every bench of the configuration at tt
+       and the mismatch run at slow, prints every table and fails only when a bench can't run
+       (scripts/main_job.tcl).
+     - tcltests in tests/main_job.test; ``make`` on a fresh clone, timed in the run record
+       "Release 1.2 runs".
    * - X6
      - clampcap_drawn halved every pad-side ad and pd by a fixed 0.5, so a changed island or
        a changed Magic would give a wrong stand-in without warning.
@@ -328,3 +345,51 @@ signoff/pending until then. A review of the plan for Releases 1.1 and 1.2 added 
      - Planted fault ``half_drain_vias`` (tests/faults/half_drain_vias.patch) draws the drain
        stacks with two vias a level, which LVS passes. The drawn drain paths then read 19%
        above the netlist, and esd_path_resistance must fail in every ``signoff run``.
+   * - X9
+     - Neither planted circuit fault moved a figure of the model, and four of the model's
+       resistances kept defaults copied from the pad subcircuit.
+     - low
+     - The model's pad and clamp resistances, clamp_p's source path among them, are read from
+       a block run of the pad subcircuit. Planted fault ``bias_mirror_width`` types the bias
+       unit's M1 ten times too wide, in a block that the model is fitted from.
+     - Own row model_gain (model gain at least 10 dB at every corner, 15.01 dB at worst) and
+       two fault entries of the same patch, failing model_gain and gain, in every ``signoff
+       run``.
+   * - X10
+     - The bias unit's M2 was in triode (Vds 0.170 V against Vdsat 0.219 V at tt), so the
+       mirror ratio moved 47.1 to 50.2. Several sizes had no reason beside them. M1's drawn
+       gate resistance was not in the netlist, and 0.37 dB of the schematic-to-extracted noise
+       gap was not traced.
+     - low
+     - Three 40 um diodes clamp the cascode gate, so the unit's M2 stays saturated (0.267
+       against 0.210 V at tt, 0.235 against 0.230 V at fast) and the ratio holds 48.0 to 49.1.
+       Reasons beside Rb, rfilt, Cbyp, the gate clamps, Cc and M2. M1's drawn gate access,
+       1.228 ohm, is in series with the core.
+     - sparam prints the unit's operating point at every corner. Recorded run
+       ``tclsh scripts/x10_gate_resistance.tcl`` (record "X10: M1's drawn gate access and the
+       noise figure"): the drawn access adds 0.02 dB, and the schematic split finger by finger
+       reads 1.54 dB against 2.42 dB as one instance, so the gap follows the RF card's
+       per-instance terms.
+   * - Y1
+     - A ground pin of its own for Ls would have no zap path.
+     - high
+     - vssrf_clamp, drawn: an NMOS and a PMOS of 200 fingers of 2 um back to back from VSSRF to
+       VSS, with bands to TopMetal1 along the row whose whole band is each pin. Its drain and
+       tap paths are worked from the drawing into the front end.
+     - signoff/gimclamp_vssrf_clamp.toml (DRC, LVS, forward drop, capacitance). Zap modes at tt,
+       85 C with own rows: VSSRF against VSS 1.51 and 1.44 V, RFIN against VSSRF 5.04 V (missed,
+       listed as esd_rfin_vssrf_pos) and 3.57 V, M1's gate-source at most 3.55 V. esd_metal
+       walks the block from the GDS and reads its pin shapes (22.1 K at 2 kV).
+   * - Y2
+     - A bond counted in Ls would cost the gain target at slow.
+     - medium
+     - The VSSRF return is 0.4 nH, and only 0.3 nH of Ls is on chip.
+     - sparam at slow with the 30 mismatch samples: 13.73 to 14.25 dB, so our 14 dB target is
+       missed in part of the samples and at fast (13.91 dB); the trade is the ground damping of
+       X3, listed as gain_target_14db. The binding 10 dB row holds.
+   * - Y3
+     - No row could show a fault moving the model.
+     - medium
+     - Own row model_gain on the model, and the same patch in two fault entries.
+     - Faults bias_mirror_width_model (fails model_gain) and bias_mirror_width (fails gain) in
+       every ``signoff run``.

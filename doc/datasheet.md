@@ -3,15 +3,17 @@
 gimclamp is the receive input of a 2.4 GHz body-sensor radio on IHP SG13G2. It is an
 inductively degenerated cascode LNA whose RF pad is protected for 2 kV HBM. M1 (48 fingers of
 2.5 um) and the cascode M2 (48 fingers of 3.5 um) are both L = 0.13 um devices in the kit's RF
-mode. They run at about 4.4 mA from a 1:48 mirror of a 100 uA reference, and M2's gate sits on
-its own bypassed node (vcas). Two waffle clamps hold the pad to VSS and VDD, clamp_n with 100
+mode. They run at about 4.5 mA from a 1:48 mirror of a 100 uA reference, and M2's gate sits on
+its own node (vcas), bypassed to VSSRF and held by a diode clamp in the bias block. The
+degeneration coil, the core's body and the cascode bypass return to the board through their own
+ground pin, VSSRF, bonded apart from VSS, and a clamp of its own protects that pin. Two waffle clamps hold the pad to VSS and VDD, clamp_n with 100
 drain islands at L = 0.5 um and clamp_p with 132 at L = 0.36 um, each island four devices of
 W = 0.30 um. A rail clamp with a 50 ns trigger and a 2 us hold timer returns a positive zap from
 VDD to VSS through a 4000 um NMOS. Every segment of the zap path is drawn for the 2 kV zap. Every device is an sg13_lv
 transistor or one of the kit's resistors and capacitors, and the coils are lumped models.
 
 The core is drawn in Magic by layout/gimclamp_core.tcl: clamp_n, clamp_p, the stripe comparison
-clamp, the rail clamp and lna_core. These blocks pass DRC and LVS and are simulated from their
+clamp, the rail clamp, the VSSRF clamp and lna_core. These blocks pass DRC and LVS and are simulated from their
 extracted netlists (capacitance only, RF transistors finger by finger). The resistance of each
 drawn zap path is worked from its drawn counts with the kit's typical values and sits in the
 netlists as the kit's Rparasitic. The bias block and the coils stay netlists, and the undrawn
@@ -19,14 +21,15 @@ wiring between blocks is the kit's Rparasitic and cparasitic at estimated values
 
 We mark every figure with the netlist that made it:
 
-- extracted: the five drawn blocks from their extraction, with bias and coils from their
+- extracted: the six drawn blocks from their extraction, with bias and coils from their
   netlists. signoff's tables word such a run as "met on the schematic", because those two
   blocks are not drawn.
 - schematic: every block from its netlist (`--schematic`).
 - model: the Verilog-A model, fitted from block runs at the same corner.
 
 Each figure names its run. The runs of this datasheet are recorded in the run record
-"Release 1.1 runs", with their commands.
+"Release 1.2 runs", with their commands. The plots were drawn on the Release 1.1 core and are
+marked so; `make plots` needs gnuplot, which was not run for Release 1.2.
 
 ## Ports
 
@@ -37,6 +40,7 @@ Each figure names its run. The runs of this datasheet are recorded in the run re
 | IREF | in | 100 uA reference current |
 | VDD | supply | 1.0 to 1.32 V, floating during HBM stress |
 | VSS | ground | substrate and return of every stress |
+| VSSRF | ground | return of Ls, the core's body and the cascode bypass, bonded apart from VSS as two parallel bonds or a down-bond |
 
 ## Operating conditions
 
@@ -46,13 +50,13 @@ Each figure names its run. The runs of this datasheet are recorded in the run re
 | temperature | -20 to 85 C |
 | band | 2.400 to 2.4835 GHz |
 | reference current | 100 uA into IREF |
-| package | VDD bond 1 nH and 0.3 ohm, VSS bond 0.5 nH and 0.1 ohm |
+| package | VDD bond 1 nH and 0.3 ohm, VSS bond 1 nH and 0.1 ohm, VSSRF 0.4 nH and 0.05 ohm |
 | corners | tt (1.2 V, 27 C), slow (ss, 1.0 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives) |
 
-Every figure holds at this package only. With 1 nH on the VSS bond the stability row is missed
-(mu 0.987 at tt, `signoff sim signoff/gimclamp.toml sparam --corner tt --samples 0 -j 1 --at
-lbond_vss=1n`), and 2 nH makes |S11| exceed 1 from 0.5 to 0.9 GHz. A single wire to a QFN lead
-is 1 to 2 nH, so this is open (vss_bond_stability).
+The RF rows are shown at this package. The package bench holds the stability rows with each
+bond at 0.5, 1 and 2 nH in turn and with VDD and VSS at 2 nH together, at every corner (run I).
+VDD and VSS both at 3 nH are unstable, and VSSRF at 3 nH takes the gain to 7.7 dB at tt
+(record "X3: the LNA on a real package", before the ground damping was added).
 
 ## RF performance
 

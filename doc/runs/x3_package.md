@@ -166,3 +166,46 @@ through junctions, since the VSSRF clamp is not in the front end yet.
 
 The model bench was not run, because model/coils.sp still instances the two-terminal coil.
 The package bench was not run with the VSSRF clamp, and the other zap modes were not run.
+
+## With the VSSRF clamp in the front end
+
+The figures above come before the VSSRF clamp joined the front end. The drawn clamp puts
+0.98 pF between VSSRF and VSS, and with it the stated package itself was unstable near 5.6 GHz
+(failure note "Capacitance from VSSRF to VSS rings with the bonds above the band"). A rsil of
+about 50 ohm from VSSRF to VSS damps that loop, and Ls and Lg were trimmed to restore the
+match. Each trial is a scratch copy of the project with the LNA netlist changed, run with
+`signoff sim signoff/gimclamp.toml sparam --samples 0 -j 1` and then the package bench, on the
+extracted core:
+
+| trial | corner | gain (dB) | S11 (dB) | package_mu_min | package_mu_rf_min |
+|---|---|---|---|---|---|
+| clamp, no damping | tt | 15.22 | -13.59 | -1.53 | -1.53 |
+| 50 ohm (rsil 4 x 24 um) | tt | 16.00 | -9.51 | 1.002 | 1.008 |
+| 25 ohm | tt | 16.72 | -7.51 | 0.999 | 0.999 |
+| 100 ohm | tt | 15.57 | -11.14 | -1.30 | -1.30 |
+| 50 ohm, Ls 0.3 nH | tt | 15.59 | -10.59 | 1.002 | 1.016 |
+| 62 ohm, Ls 0.3 nH, Lg 8.7 nH | tt | 15.39 | -12.67 | 1.002 | 1.021 |
+| 62 ohm, Ls 0.3 nH, Lg 8.7 nH | slow | 13.92 | -14.80 | 1.002 | 1.040 |
+| 62 ohm, Ls 0.3 nH, Lg 8.7 nH | fast | 13.79 | -10.62 | 1.002 | 1.002 |
+| 50 ohm, Ls 0.3 nH, Lg 8.8 nH | tt | 15.54 | -12.46 | 1.002 | 1.017 |
+| 50 ohm, Ls 0.3 nH, Lg 8.8 nH | slow | 14.02 | -13.90 | 1.002 | 1.035 |
+| 50 ohm, Ls 0.3 nH, Lg 8.8 nH | fast | 13.93 | -10.60 | 1.002 | 1.005 |
+
+The last three rows are the design (xrground 50 ohm, Ls 0.3 nH, Lg 8.8 nH), with M1's drawn
+gate access of 1.23 ohm added after them. 100 ohm leaves the 2 nH VSSRF case unstable and 25 ohm
+spoils the match. The damping shares a little of the degeneration with the VSS bond and costs
+about 0.3 dB of gain at every corner, so our 14 dB target is missed at fast and in part of the
+slow mismatch samples. The binding rows keep their margin.
+
+CI's `signoff run signoff/gimclamp.toml` on the design (run record "Release 1.2 runs") gave:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain, worst in band (dB) | 15.52 | 14.02 | 13.91 |
+| S11, worst in band (dB) | -12.50 | -13.97 | -10.63 |
+| noise figure, worst in band (dB) | 1.63 | 1.50 | 1.91 |
+| package_mu_min | 1.002 | 1.002 | 1.002 |
+| package_mu_rf_min (our target 1.05) | 1.017 | 1.034 | 1.005 |
+
+The 30 mismatch samples at slow read 13.73 to 14.25 dB. The sweep to 3 nH and the VSSRF range
+of 0.3 to 0.5 nH above were run before the clamp and the damping, and were not repeated.
