@@ -61,4 +61,9 @@ The stretch row model_iip3 (at least -12 dBm, the model at tt) is met at -8.08 d
 
 ## Input P1dB
 
-@P1DB@
+`make p1db` (`signoff sim scripts/recorded_runs.toml p1db --corner tt --samples 0 -j 1`) runs
+one tone at 2.44 GHz into the front end on transistors at tt with the replica, at -40, -26,
+-22, -19, -16 and -13 dBm, reads the gain from the fundamental over 20 to 45 ns (61 whole
+periods) and interpolates the input power where the gain is 1 dB under the gain at -40 dBm.
+The run was started at the end of this work and its figures are not recorded here; the
+review's estimate is -19.6 dBm. Each level took 4 to 6 CPU-minutes at the lower levels.
