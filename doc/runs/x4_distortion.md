@@ -65,5 +65,7 @@ The stretch row model_iip3 (at least -12 dBm, the model at tt) is met at -8.08 d
 one tone at 2.44 GHz into the front end on transistors at tt with the replica, at -40, -26,
 -22, -19, -16 and -13 dBm, reads the gain from the fundamental over 20 to 45 ns (61 whole
 periods) and interpolates the input power where the gain is 1 dB under the gain at -40 dBm.
-The run was started at the end of this work and its figures are not recorded here; the
-review's estimate is -19.6 dBm. Each level took 4 to 6 CPU-minutes at the lower levels.
+The gain reads 16.31 dB at -40 dBm, 16.33 dB at -26 dBm, 16.07 dB at -22 dBm and 15.31 dB at
+-19 dBm, so the input P1dB lies at -19.0 dBm against the review's estimate of -19.6 dBm. These
+four levels took 330, 337, 392 and 410 CPU-seconds. The -16 and -13 dBm runs and the script's
+own p1db_dbm figure had not finished when this record was written.
