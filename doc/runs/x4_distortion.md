@@ -61,4 +61,11 @@ The stretch row model_iip3 (at least -12 dBm, the model at tt) is met at -8.08 d
 
 ## Input P1dB
 
-@P1DB@
+`make p1db` (`signoff sim scripts/recorded_runs.toml p1db --corner tt --samples 0 -j 1`) runs
+one tone at 2.44 GHz into the front end on transistors at tt with the replica, at -40, -26,
+-22, -19, -16 and -13 dBm, reads the gain from the fundamental over 20 to 45 ns (61 whole
+periods) and interpolates the input power where the gain is 1 dB under the gain at -40 dBm.
+The gain reads 16.31 dB at -40 dBm, 16.33 dB at -26 dBm, 16.07 dB at -22 dBm and 15.31 dB at
+-19 dBm, so the input P1dB lies at -19.0 dBm against the review's estimate of -19.6 dBm. These
+four levels took 330, 337, 392 and 410 CPU-seconds. The -16 and -13 dBm runs and the script's
+own p1db_dbm figure had not finished when this record was written.
