@@ -1,5 +1,10 @@
 # Model agreement
 
+This record is of Release 1.0's model. Since Release 1.2 the model carries a sixth port (VSSRF),
+its core's nonlinearity is fitted from the core's own transfer and charges, and its IIP3 stands
+beside a transistor two-tone run (records "X4: distortion of the model and of the transistors"
+and "X4 and X9: the model's fit, its zap paths and a fault that moves it"). The IIP3 of this record is not a bound on the transistors.
+
 The Verilog-A model (module gimclamp_front_end_va, compiled by OpenVAF) has the ports of
 gimclamp_front_end (RFIN, RFOUT, IREF, VDD, VSS). It holds the pad wiring and both pad clamps,
 Cin, Lg, the gate capacitance, Cgs, Ls, the core, the output tank with Ld, Ctank and Rq, Cc

@@ -9,6 +9,13 @@ voltages. All three return through the source, so their second-order products pa
 feed the gate-source voltage as in the transistors. The failure note "Model IIP3 15 dB above
 the transistors with the LNA alone" gives the steps that led here.
 
+The transistor runs of this record (two tones and P1dB) and the model figures beside them were
+made on the design of commit 6f68a3f, before the LNA was retuned for the package (coils whose
+loss follows frequency, the VSSRF clamp, the ground damping, Ls 0.3 nH and Lg 8.8 nH). On the
+retuned design the model bench at tt reads -8.11 dBm with the replica and -3.03 dBm into
+50 kohm (`signoff sim signoff/gimclamp.toml model --corner tt -j 1`, commit d887cc4). The
+transistor runs were not repeated on it.
+
 ## Tones
 
 Two tones at 2.44 and 2.46 GHz, each at the stated power available from 50 ohm, read over 20
