@@ -186,7 +186,7 @@ CI also runs five planted faults, each a patch to a copy under tests/faults:
 
 layout/gimclamp_core.tcl draws the core in Magic from the kit's device generators and plain
 rectangles. It sources one file a part: layout/waffle.tcl (clamp_n and clamp_p by one waffle
-procedure, and the stripe clamp), layout/rail_clamp.tcl and layout/lna_core.tcl.
+procedure, and the stripe clamp), layout/rail_clamp.tcl, layout/vssrf_clamp.tcl and layout/lna_core.tcl.
 scripts/gds_extblock.py adds the EXTBlock layer round each rppd body, which Magic leaves out.
 The kit forbids GatPoly bends over Activ (Gat.f) and contacts on GatPoly over Activ (Cnt.j), so
 the waffle rings turn their corners over field oxide and merge into one poly plate contacted

@@ -65,30 +65,38 @@ replica's gate, less 6 dB. The noise figure refers the source to 290 K at every 
 
 | figure | limit | our target | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain (dB) | at least 10 | 14 | 16.37 | 14.71 | 15.62 | extracted | I |
-| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 14.40 to 14.96 | | extracted | I |
-| S11 (dB) | -10 at tt, -8 | | -15.16 | -13.32 | -12.38 | extracted | I |
+| gain (dB) | at least 10 | 14 | 15.52 | 14.01 | 13.91 | extracted | I |
+| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 13.73 to 14.25 | | extracted | I |
+| S11 (dB) | -10 at tt, -8 | | -12.50 | -13.97 | -10.63 | extracted | I |
 | mu, 10 MHz to 20 GHz | at least 1 | | 1.002 | 1.002 | 1.002 | extracted | I |
-| noise figure (dB) | 4.0 at tt, 5.0 | 2.0 at tt, 2.5 | 1.48 | 1.34 | 1.73 | extracted | I |
-| M1 drain current (mA) | none | | 4.40 | 4.30 | 4.73 | extracted | I |
-| mirror ratio, drawn 1:48 | none | | 47.1 | 46.5 | 50.2 | extracted | I |
+| least mu over the package cases | our row, at least 1 | | 1.002 | 1.002 | 1.002 | extracted | I |
+| least mu above 1 GHz over the package cases | stretch | 1.05 | 1.017 | 1.034 | 1.005 | extracted | I |
+| noise figure (dB) | 4.0 at tt, 5.0 | 2.0 at tt, 2.5 | 1.63 | 1.50 | 1.91 | extracted | I |
+| M1 drain current (mA) | none | | 4.51 | 4.42 | 4.61 | extracted | I |
+| mirror ratio, drawn 1:48 | none | | 48.3 | 47.8 | 49.0 | extracted | I |
 | mu, 100 MHz to 20 GHz (mu_rf_min) | none | 1.05 | 1.003 | 1.003 | 1.003 | extracted | I |
 
-![Gain and S11 at tt, slow and fast, extracted core, run P](plots/rf_corners.png)
+![Gain and S11 at tt, slow and fast, extracted Release 1.1 core, run P](plots/rf_corners.png)
 
-![Noise figure at tt, slow and fast, extracted core, run P](plots/nf_corners.png)
+![Noise figure at tt, slow and fast, extracted Release 1.1 core, run P](plots/nf_corners.png)
 
-![Stability mu from 10 MHz to 20 GHz at tt, slow and fast, extracted core, run P](plots/mu_corners.png)
+![Stability mu from 10 MHz to 20 GHz at tt, slow and fast, extracted Release 1.1 core, run P](plots/mu_corners.png)
 
 The least mu from 100 MHz (mu_rf_min, our target 1.05) falls at 100 MHz, where the input is a
 nearly lossless capacitance and port 2 sees Cc into the tank, so mu is about 1/|S22| whatever
 the amplifier does. Our target is missed and listed.
 
-The noise figure rests on the gate resistance of the RF card. The kit's card does not divide
-rgo by the finger count, so one 48-finger M1 in the schematic carries 42 ohm and the 48
-extracted fingers about 2.4 ohm. On the schematic the noise figure at tt is 2.41 dB, above our
-2.0 dB target (run record "V2: the LNA core in RF mode"). Only a measured multi-finger RF device
-can settle which is right.
+The ground damping from VSSRF to VSS (50 ohm) keeps every package case stable but shares a
+little of the degeneration with the VSS bond, which costs about 0.3 dB of gain. Our 14 dB target
+is therefore missed at fast and in part of the slow mismatch samples, and is listed.
+
+The noise figure rests on the gate resistance of the RF card, which does not divide rgo by the
+finger count. The extracted core carries M1 finger by finger, and M1's drawn gate access
+(1.228 ohm, worked from the GDS counts) sits in series with it in the LNA netlist. Split finger
+by finger, the schematic reads 1.54 dB at tt against 2.42 dB as one instance, so the gap between
+schematic and extracted core follows the card's per-instance terms (record "X10: M1's drawn
+gate access and the noise figure"). A measured multi-finger RF device would settle which form
+of the card is right.
 
 ## Whole front end
 
@@ -97,9 +105,9 @@ then applies a 2.44 GHz tone of -40 dBm available. Power is taken before the ton
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| transient gain at -40 dBm (dB) | at least 10 | 16.66 | 15.48 | 16.13 | extracted | I |
-| supply power (mW) | 7.5 at tt | 5.34 | 4.38 | 6.32 | extracted | I |
-| rail clamp peak current during power-up (mA) | none | 0.026 | | 0.155 | extracted | I |
+| transient gain at -40 dBm (dB) | at least 10 | 15.70 | 14.84 | 14.41 | extracted | I |
+| supply power (mW) | 7.5 at tt | 5.50 | 4.50 | 6.26 | extracted | I |
+| rail clamp peak current during power-up (mA) | none | 0.026 | 0.028 | 0.155 | extracted | I |
 
 The tran deck runs on ngspice's KLU solver. With the default sparse solver the run at tt did
 not end within its 10 minutes on the extracted core.
@@ -113,22 +121,30 @@ are at tt and extracted, from run I.
 
 | figure | limit | our target | 27 C | 85 C |
 |---|---|---|---|---|
-| pad peak, +2 kV (V) | at most 5.0 | 4.5 | 3.50 | 3.75 |
+| pad peak, +2 kV (V) | at most 5.0 | 4.5 | 3.52 | 3.79 |
 | pad peak, -2 kV (V) | at most 5.0 | 4.5 | 1.93 | 2.05 |
-| M1 gate-source peak, +2 kV (V) | none | 4.0 | 2.15 | 2.28 |
-| M1 gate-source peak, -2 kV (V) | none | 4.0 | 1.04 | 0.98 |
-| clamp_n drain-source peak, +2 kV (V) | none | | 3.20 | 3.39 |
-| VDD peak, +2 kV (V) | none | | 1.68 | 1.83 |
+| M1 gate-source peak, +2 kV (V) | none | 4.0 | 2.04 | 2.10 |
+| M1 gate-source peak, -2 kV (V) | none | 4.0 | 0.90 | 0.84 |
+| clamp_n drain-source peak, +2 kV (V) | none | | 3.22 | 3.43 |
+| VDD peak, +2 kV (V) | none | | 1.71 | 1.86 |
 | VDD from 300 ns on, +2 kV (V) | none | 1.32 | 0.75 | 0.75 |
 
 | zap at 85 C, 2 kV | own row | stressed pin (V) | M1 gate-source (V) | clamp_n (V) | clamp_p (V) |
 |---|---|---|---|---|---|
-| RFIN positive against VDD, VSS floating | at most 5.0 | 1.93 | 1.00 | 1.55 | 0.99 |
-| RFIN negative against VDD, VSS floating | at most 5.0 | 3.93 | 0.98 | 0.97 | 3.56 |
-| VDD positive against VSS, RFIN floating | at most 5.0 | 1.87 | 0.23 | 0.26 | 1.69 |
-| VDD negative against VSS, RFIN floating | at most 5.0 | 1.70 | 0.82 | 0.82 | 0.85 |
+| RFIN positive against VDD, VSS floating | at most 5.0 | 1.93 | 0.87 | 1.54 | 0.99 |
+| RFIN negative against VDD, VSS floating | at most 5.0 | 3.93 | 0.85 | 0.97 | 3.56 |
+| VDD positive against VSS, RFIN floating | at most 5.0 | 1.87 | 0.22 | 0.25 | 1.70 |
+| VDD negative against VSS, RFIN floating | at most 5.0 | 1.70 | 0.41 | 0.82 | 0.85 |
+| VSSRF positive against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.51 | 0.66 | 0.76 | 0.39 |
+| VSSRF negative against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.44 | 1.14 | 0.34 | 0.34 |
+| RFIN positive against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 5.04, missed | 3.55 | 3.30 | 0.99 |
+| RFIN negative against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 3.57 | 1.68 | 0.97 | 2.16 |
 
-![Pad and VDD under +2 kV and -2 kV HBM at tt and 85 C, extracted core, run P with deck copies](plots/esd_zaps.png)
+The positive zap of RFIN against VSSRF runs the whole positive pad path and then the VSSRF
+clamp's forward drop of about 1 V, and misses our 5.0 V by 41 mV (listed). The VSSRF clamp is
+drawn and walked by esd_metal (22.1 K at 2 kV, record "Y1: VSSRF clamp").
+
+![Pad and VDD under +2 kV and -2 kV HBM at tt and 85 C, extracted Release 1.1 core, run P with deck copies](plots/esd_zaps.png)
 
 The waveforms are drawn by scripts/plot_esd.tcl, which runs copies of the two decks that
 signoff wrote at 85 C with a wrdata line added, and checks that each copy repeats signoff's pad
@@ -147,16 +163,20 @@ With every drawn path at the kit's high-end contact, via and sheet values, the p
 | clamp_p source, ring to VDD | 123 | 195 |
 | rail clamp drain band | 16 | 29 |
 | rail clamp source band | 16 | 29 |
+| VSSRF clamp drain path, band to the fingers | 108 | not run |
+| VSSRF clamp body tap path, tap row to the VSS band | 55 | not run |
 
 | block | worst segment | rise at 2 kV (K) | rise at 4 kV (K) | factor over the DC limit at 2 kV |
 |---|---|---|---|---|
 | clamp_n | Metal1 source lines, 0.52 um | 58.7 | 318 | 81 |
 | clamp_p | Metal1 source lines, 0.48 um | 54.5 | 289 | 79 |
 | rail_clamp | Metal1 finger columns | 5.4 | 22 | 19 |
+| vssrf_clamp | worst of its drain and tap paths | 22.1 | 99.2 | not printed here |
 
 These come from esd_metal in run I. A metal line's rise is adiabatic, with its resistivity
 rising at the kit's 3.53e-3/K. A contact or via sheds its heat into the metal above and below
-within a few ns, so its rise is taken as quasi-static at the peak current. Our target is 100 K
+within a few ns, so its rise is taken as quasi-static at the peak current. The VSSRF clamp's
+figures are from the record "Y1: VSSRF clamp" on the same drawing. Our target is 100 K
 at 2 kV. The kit gives no pulse rating, and its DC limits (process specification, section 2.15)
 are printed as a factor only. At 4 kV the pad clamps' source lines and clamp_n's drain contacts
 exceed 100 K, which is no requirement of this IP.
@@ -175,6 +195,8 @@ exceed 100 K, which is no requirement of this IP.
 | clamp_p forward drop at 1.33 A (V) | own row, at most 1.4 | 1.04 | 1.06 | 0.99 | extracted | J |
 | rail clamp voltage at 1.33 A (V) | own row, at most 1.6 | 1.05 | 1.12 | 0.99 | extracted | J |
 | lna_core transconductance at 4.8 mA (mS) | own row, at least 30 | 37.1 | 36.8 | 35.1 | extracted | J |
+| VSSRF clamp forward drop at 1.33 A, worst polarity (V) | own row, at most 1.2 | | 1.078 | | extracted | J |
+| VSSRF clamp capacitance at 2.44 GHz, 0 V (fF) | own row, at most 1000 | 979.3 | | | extracted | J |
 
 ![Forward I-V of clamp_n and clamp_p at tt, slow and fast, extracted, run P, with the model at tt](plots/clamp_iv.png)
 
@@ -194,7 +216,7 @@ forward sweeps. The model still carries the pad wiring of Release 1.0 (listed as
 
 Note that the simulated pad peaks rest on PSP devices, whose junction has no series resistance
 and no parasitic bipolar, so the peak follows the device count (run record "R1: pad clamp
-forward drop against device count"). In a positive zap clamp_n holds 3.39 V from drain to
+forward drop against device count"). In a positive zap clamp_n holds 3.43 V from drain to
 source at 85 C with its gate off, and in the negative zap against VDD clamp_p holds 3.56 V,
 both above the process's breakdown figures for 0.13 um devices. PSP models neither breakdown
 nor snapback, so only silicon can show that these zaps are safe.
@@ -202,28 +224,27 @@ nor snapback, so only silicon can show that these zaps are safe.
 ## Model
 
 The Verilog-A model (model/gimclamp_front_end.va, compiled by OpenVAF) holds the pad wiring
-and both pad clamps, the input match, the core as its admittance matrix at 2.44 GHz with a
-cubic term and drain noise, the output tank and the supply decap. The model bench fits it at
-each corner from runs of the blocks alone (lna_core with the bias block, both pad clamps, the
-rail clamp, the coil, and kit capacitors and resistors at the design's sizes) and compares it
-with the whole front end on transistors. Figures are from `signoff sim signoff/gimclamp.toml
-model --corner tt,slow,fast -j 2 --samples 0` (record "Model agreement").
+and both pad clamps, the input match with the coils' substrate branches, the core, the output
+tank, the cascode gate with its bias clamp, the supply decap, and the VSSRF return with its
+damping and its clamp's capacitance. The core is its admittance matrix at 2.44 GHz plus a
+channel current in the gate-source and drain-source voltages to fourth order and drain and
+gate charges to third order, all returning through Ls. The model bench fits every parameter at
+each corner from runs of the blocks alone (lna_core with the bias block, the pad subcircuit,
+the rail clamp, the coils, and the kit's capacitors and resistors at the design's sizes) and
+compares it with the whole front end on transistors in the sparam bench's circuit.
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | 0.041 | 0.062 | 0.017 | model against extracted | I |
-| model gain at 2.44 GHz (dB) | | 16.72 | | 16.11 | model | I |
-| transistor gain at 2.44 GHz (dB) | | 16.68 | | 16.09 | extracted | I |
-| model noise figure, worst in band (dB) | | 1.54 | | 1.75 | model | I |
-| model S11, worst in band (dB) | | -15.11 | | -12.35 | model | I |
-| model IIP3 at 2.44 GHz (dBm) | stretch, at least -12 at tt | -10.32 | -9.35 | -8.13 | model | I |
+| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | MA_TT | MA_SLOW | MA_FAST | model against extracted | I |
+| model gain at 2.44 GHz (dB) | our row, at least 10 | MG_TT | MG_SLOW | MG_FAST | model | I |
+| model IIP3 at 2.44 GHz, replica load (dBm) | stretch, at least -12 at tt | MI_TT | | | model | I |
 
-The model's third-order term is fitted at the core's g3 zero without the quadratic term, and
-a review found that it does not follow the transistors (the LNA alone reads +15.7 dBm in the
-model against -5.9 dBm on the extracted transistors). No two-tone run of the transistors was
-made, so the IIP3 row is printed and claims nothing for the transistors (listed as
-model_distortion). The model's pad wiring keeps the resistances of Release 1.0, so its +2 kV
-pad peak reads 3.15 V at tt against 3.50 V on the extracted core (listed as model_fault).
+The transistor front end's IIP3 was run at tt on the design before the package retune
+(`make two_tone`): -8.04 dBm with the replica and -5.40 dBm into 50 kohm at reltol 1e-4,
+against -8.08 and -5.33 dBm in the model on the same design. The same run at a tenth of reltol
+reads -9.82 dBm, so the transistor figure is known to within about 2 dB and the tolerance check
+is listed. Its input P1dB is -19.0 dBm (`make p1db`, same design, four levels). Both are in the
+record "X4: distortion of the model and of the transistors".
 
 ## Drawn blocks
 
@@ -234,6 +255,7 @@ pad peak reads 3.15 V at tt against 3.50 V on the extracted core (listed as mode
 | clamp_n_stripe | 186.1 | clean | match | capacitance alone | SIGNOFF PASS |
 | rail_clamp | 33988 | clean | match | voltage at 1.33 A | SIGNOFF PASS |
 | lna_core | 326.9 | clean | match | transconductance at 4.8 mA | SIGNOFF PASS |
+| vssrf_clamp | 2955.4 | clean | match | forward drop at 1.33 A both ways, capacitance | SIGNOFF PASS |
 
 The rows of these configurations are our own, and each one passed at tt, slow and fast.
 
@@ -243,7 +265,7 @@ The rows of these configurations are our own, and each one passed at tt, slow an
 ![rail_clamp](plots/layout_rail_clamp.png)
 ![lna_core](plots/layout_lna_core.png)
 
-The layout plots are drawn by scripts/plot_layout.py from the GDS that `make layout` writes.
+The layout plots are of Release 1.1 and are drawn by scripts/plot_layout.py from the GDS that `make layout` writes.
 
 ## No logic
 
@@ -251,10 +273,11 @@ gimclamp holds no logic. The rail clamp's NAND driver is part of its analog trig
 simulated as transistors with the rest of the clamp, and there is no RTL, clock or digital
 state anywhere in the IP. The specification's checks for logic therefore do not apply. There
 is no OpenROAD flow, no Icarus reset test and no planted logic fault, because each of them needs
-a logic design to act on. The planted faults are two patches to circuits (rail_clamp_trigger,
-which must fail esd_positive, and tank_capacitor_size, which the model does not follow, so it
-must fail model_agreement) and two to the layout (waffle_drain_row, caught by LVS of clamp_n,
-and half_drain_vias, which LVS passes and esd_path_resistance must catch).
+a logic design to act on. The planted faults are three patches to circuits (rail_clamp_trigger,
+which must fail esd_positive; tank_capacitor_size, which the model does not follow, so it must
+fail model_agreement; bias_mirror_width, which the model follows, so it must fail model_gain
+on the model and gain on the transistors) and two to the layout (waffle_drain_row, caught by
+LVS of clamp_n, and half_drain_vias, which LVS passes and esd_path_resistance must catch).
 
 ## Unmet and open items
 
@@ -262,26 +285,27 @@ Every item below is listed in signoff/pending with its reason.
 
 - clamp_capacitance (tool): signoff's extracted netlist carries Magic's doubled waffle drain
   junction, so the pad reads 283.7 fF against 250 fF. The drawn junction gives 241.0 fF.
-- clamp_n_breakdown and clamp_p_breakdown: clamp_n holds 3.39 V and clamp_p 3.56 V from drain
+- esd_rfin_vssrf_pos: RFIN zapped +2 kV against VSSRF peaks at 5.04 V at 85 C against our
+  5.0 V, because it stacks the positive pad path and the VSSRF clamp.
+- clamp_n_breakdown and clamp_p_breakdown: clamp_n holds 3.43 V and clamp_p 3.56 V from drain
   to source at 85 C in the zaps named above, and PSP shows neither breakdown nor snapback.
 - waffle_saving (stretch): -35.3% at tt, -14.1% with the drawn junction.
-- mu_rf_min: our own target of 1.05 is missed (1.003), for the reason given under RF
-  performance.
-- vss_bond_stability: 1 nH on the VSS bond misses the stability row, and 2 nH is unstable.
-- nf_gate_resistance: our noise and gain targets hold on the extracted core only, because the
-  schematic's single 48-finger M1 carries 42 ohm of gate resistance.
-- mirror_unit_triode: the bias unit's M2 runs in triode at tt and fast, so the mirror ratio
-  moves from 46.5 to 50.2 over the corners.
-- model_distortion, model_fault and make_main_job: review findings left for the next release.
+- mu_rf_min and package_mu_rf_min: our own target of 1.05 is missed (1.003 from 100 MHz, 1.005
+  to 1.034 above 1 GHz over the package cases).
+- gain_target_14db: our 14 dB target is missed at fast and in part of the slow mismatch
+  samples, the cost of the ground damping.
+- vssrf_substrate: the substrate resistance between the VSSRF and VSS tap rings is not in the
+  netlist.
+- two_tone_tolerance: the transistor two-tone run disagrees with itself at a tenth of reltol.
 
 ## Runs
 
-The commands are in the run record "Release 1.1 runs", on commit c465b36.
+The commands are in the run record "Release 1.2 runs".
 
 | run | what | netlist |
 |---|---|---|
-| I | `signoff run signoff/gimclamp.toml -j 5`, every row of the front end at its corners | extracted, and the model against it |
-| J | `signoff run` of each drawn block's own configuration, `-j 1` | extracted |
-| K | `make x2`, the pad zaps with the kit's high-end path values | extracted |
-| L | `make x8`, the split of the waffle saving | extracted |
-| P | `make plots` (scripts/plots.sh), which reruns sparam and noise at three corners, esd_pos and esd_neg at 85 C and the clamp forward benches, and draws every plot | extracted |
+| I | CI's `signoff run signoff/gimclamp.toml`, every row of the front end at its corners | extracted, and the model against it |
+| J | CI's `signoff run` of each drawn block's own configuration | extracted |
+| K | `make x2`, the pad zaps with the kit's high-end path values, Release 1.1 | extracted |
+| L | `make x8`, the split of the waffle saving, Release 1.1 | extracted |
+| P | `make plots` (scripts/plots.sh) on the Release 1.1 core, which drew every plot | extracted |

@@ -22,8 +22,10 @@ cases were stable at tt (least mu above 1 GHz 1.008), but S11 was -9.86 dB, beca
 bond then carries part of the degeneration current. 150 ohm was too little damping (mu_min
 -1.34 with 2 nH on VSSRF).
 
-This stays open until the clamp is drawn. Its capacitance must be 0.5 pF or less, or it must
-come with a damping resistance and a new input match.
+The drawn clamp came to 0.98 pF, so the LNA takes the damping: 50 ohm of rsil from VSSRF to
+VSS, with Ls 0.3 nH and Lg 8.8 nH for the match. Every package case is then stable at every
+corner, and S11 at tt reads -12.5 dB (record "X3: the LNA on a real package", section "With
+the VSSRF clamp in the front end").
 
 Runs: scratch copies of benches/sparam.sp on the extracted lna_core with a capacitor (and a
 resistor) from vssrf to vss, at tt and fast (record "X3: the LNA on a real package").

@@ -201,7 +201,7 @@ CI's `signoff run signoff/gimclamp.toml` on the design (run record "Release 1.2 
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gain, worst in band (dB) | 15.52 | 14.02 | 13.91 |
+| gain, worst in band (dB) | 15.52 | 14.01 | 13.91 |
 | S11, worst in band (dB) | -12.50 | -13.97 | -10.63 |
 | noise figure, worst in band (dB) | 1.63 | 1.50 | 1.91 |
 | package_mu_min | 1.002 | 1.002 | 1.002 |
