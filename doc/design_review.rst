@@ -70,8 +70,8 @@ are in doc/runs/, each naming the bench and corner that made it.
      - sparam prints the operating points of M1, M2 and the bias unit at every corner and on
        the 30 slow samples, recorded in doc/runs/r6_operating_point.md. The unit's M2 still runs in
        triode at tt and fast with its gate on the cascode node of V1, so the ratio moves from
-       46.5 to 50.2 between corners. Both sides match at slow, where headroom is least. Listed
-       in signoff/pending as mirror_unit_triode.
+       46.5 to 50.2 between corners. Both sides match at slow, where headroom is least. Closed
+       in Release 1.2 by the cascode gate clamp (row X10).
    * - R7
      - At a -30 dBm tone the output swings into M2's triode edge and the transient gain is read at
        the compression knee.
@@ -161,7 +161,7 @@ are in doc/runs/, each naming the bench and corner that made it.
        VSS), with the replica on the chip's VSS. M2's gate has its own node (vcas), fed from VDD
        by 5 kohm of rppd and bypassed by 2.4 pF to the local VSS, and the bias unit shares it. A
        50 ohm rsil before the mixer gate keeps mu above 1 near 5.6 GHz. A VSS bond of 2 nH or
-       more is still unstable near 0.6 GHz (listed as vss_bond_stability), and mu_rf_min reads
+       more was still unstable near 0.6 GHz (closed in Release 1.2, row X3), and mu_rf_min reads
        1.003 at 100 MHz for the same 1/|S22| reason (listed as mu_rf_min).
      - sparam at every corner prints mu_min and mu_rf_min on the package model. Recorded sweep
        of 0.5 to 3 nH on each rail at tt and fast (doc/runs/v1_package_sweep.md).
@@ -173,8 +173,8 @@ are in doc/runs/, each naming the bench and corner that made it.
        finger fed by the 100 uA reference. Wider fingers lowered the noise figure by up to
        0.3 dB but need 200 to 600 uA of reference. The kit's card does not divide rgo by the
        finger count, so the schematic (42 ohm of gate resistance) and the extracted core,
-       simulated finger by finger (about 2.4 ohm), differ by about 0.9 dB. Listed as
-       nf_gate_resistance.
+       simulated finger by finger (about 2.4 ohm), differ by about 0.9 dB. Traced in Release
+       1.2 (row X10).
      - noise and sparam at every corner on the extracted core. The extracted lna_core's 96
        devices all carry rfmode=1 (doc/runs/v2_rf_mode.md).
    * - V3
@@ -352,7 +352,7 @@ to Y3 to Release 1.2. Open parts of these rows stand in signoff/pending.
      - The model's pad and clamp resistances, clamp_p's source path among them, are read from
        a block run of the pad subcircuit. Planted fault ``bias_mirror_width`` types the bias
        unit's M1 ten times too wide, in a block that the model is fitted from.
-     - Own row model_gain (model gain at least 10 dB at every corner, 15.01 dB at worst) and
+     - Own row model_gain (model gain at least 10 dB at every corner, 14.42 dB at worst) and
        two fault entries of the same patch, failing model_gain and gain, in every ``signoff
        run``.
    * - X10

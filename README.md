@@ -99,10 +99,10 @@ has the corners.
 | rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 15.05 uA |
 | worst zap path rise at 2 kV, any segment of clamp_n, clamp_p, rail_clamp and vssrf_clamp | our row, at most 100 K | 58.7 K |
 | zap path resistance in the netlist against the drawing | our row, within 10% | 0.31% |
-| model gain against the transistors, worst corner | at most 0.5 dB | MODEL_ERROR |
-| model gain, every corner | our row, at least 10 dB | MODEL_GAIN |
+| model gain against the transistors, worst corner | at most 0.5 dB | 0.079 dB (slow) |
+| model gain, every corner | our row, at least 10 dB | 14.42 dB at worst (fast) |
 | waffle saving against stripe (stretch) | at least 20% | -35.3%, missed (-14.1% with the drawn junction) |
-| model IIP3 (stretch) | at least -12 dBm | MODEL_IIP3 |
+| model IIP3 (stretch) | at least -12 dBm | -8.11 dBm |
 
 A qualification zaps every pin against each supply, so more benches stress the unpowered
 chip beyond the specification's RFIN against VSS. Each has our own row of at most 5.0 V on the

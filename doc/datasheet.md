@@ -212,7 +212,9 @@ costs the waffle 18.4 fF against the stripe.
 
 The clamp I-V plot also draws the model bench's tables at tt: the model's clamps and the
 extracted clamps, both through the pad wiring, so those curves lie right of the clamps' own
-forward sweeps. The model still carries the pad wiring of Release 1.0 (listed as model_fault).
+forward sweeps. The plot is of Release 1.1, when the model still carried the pad wiring of
+Release 1.0. Since Release 1.2 the model reads its pad and clamp resistances from a block run
+of the pad subcircuit, and its +2 kV pad peak reads 3.46 V at tt (model bench, run I).
 
 Note that the simulated pad peaks rest on PSP devices, whose junction has no series resistance
 and no parasitic bipolar, so the peak follows the device count (run record "R1: pad clamp
@@ -235,9 +237,9 @@ compares it with the whole front end on transistors in the sparam bench's circui
 
 | figure | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | MA_TT | MA_SLOW | MA_FAST | model against extracted | I |
-| model gain at 2.44 GHz (dB) | our row, at least 10 | MG_TT | MG_SLOW | MG_FAST | model | I |
-| model IIP3 at 2.44 GHz, replica load (dBm) | stretch, at least -12 at tt | MI_TT | | | model | I |
+| model gain less transistor gain at 2.44 GHz, magnitude (dB) | at most 0.5 | 0.060 | 0.079 | 0.037 | model against extracted | I |
+| model gain at 2.44 GHz (dB) | our row, at least 10 | 15.77 | 15.00 | 14.42 | model | I |
+| model IIP3 at 2.44 GHz, replica load (dBm) | stretch, at least -12 at tt | -8.11 | | | model | I |
 
 The transistor front end's IIP3 was run at tt on the design before the package retune
 (`make two_tone`): -8.04 dBm with the replica and -5.40 dBm into 50 kohm at reltol 1e-4,

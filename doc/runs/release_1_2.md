@@ -6,12 +6,12 @@ and the coils from their netlists and every zap path's resistance worked from th
 
 | run | command | commit | netlist |
 |---|---|---|---|
-| I | `bash .ci/run` in a clean clone with CI=true and an empty HOME, which runs `make test`: the tcltests, `make layout`, and `signoff run` on every configuration | COMMIT_I | extracted, and the model against it |
-| J | the block configurations' `signoff run` inside run I | COMMIT_I | extracted |
+| I | `bash .ci/run` in a clean clone with CI=true and an empty HOME, which runs `make test`: the tcltests, `make layout`, and `signoff run` on every configuration | d887cc4 | extracted, and the model against it |
+| J | the block configurations' `signoff run` inside run I | d887cc4 | extracted |
 | M | `make JOBS=3` in a fresh clone, beside run I's first minutes | 9942c97 | extracted |
 
-Run I ended SIGNOFF OPEN for gimclamp. SPEC_SUMMARY Every block configuration ended SIGNOFF
-PASS with no DRC error and an LVS match. FAULT_SUMMARY It printed TCLTESTS.
+Run I ended SIGNOFF OPEN for gimclamp. 30 of its 32 rows passed; the two misses, clamp_capacitance (the 'tool:' row) and our own esd_rfin_vssrf_pos, stand in signoff/pending. Every block configuration ended SIGNOFF
+PASS with no DRC error and an LVS match. All five planted faults of gimclamp.toml were caught (rail_clamp_trigger, tank_capacitor_size, half_drain_vias and bias_mirror_width on model_gain and on gain), and waffle_drain_row in clamp_n's configuration. It printed 149 tcltests passed and none failed. `make test` took 2420 s on 8 cores beside run M, with 162.5 CPU-minutes of user time.
 
 ## Run I
 
@@ -26,9 +26,9 @@ PASS with no DRC error and an LVS match. FAULT_SUMMARY It printed TCLTESTS.
 | least mu above 1 GHz over the package cases | 1.017 | 1.034 | 1.005 |
 | transient gain at -40 dBm (dB) | 15.70 | 14.84 | 14.41 |
 | supply power (mW) | 5.50 | 4.50 | 6.26 |
-| model gain error (dB) | MA_TT | MA_SLOW | MA_FAST |
-| model gain (dB) | MG_TT | MG_SLOW | MG_FAST |
-| model IIP3 (dBm) | MI_TT | | |
+| model gain error (dB) | 0.060 | 0.079 | 0.037 |
+| model gain (dB) | 15.77 | 15.00 | 14.42 |
+| model IIP3 (dBm) | -8.11 | | |
 | clamp capacitance, signoff's netlist (fF) | 283.65 | | |
 | clamp capacitance, drawn junction (fF) | 241.02 | | |
 | waffle saving (%) | -35.3 | | |
