@@ -8,7 +8,7 @@ and the coils from their netlists and every zap path's resistance worked from th
 |---|---|---|---|
 | I | `bash .ci/run` in a clean clone with CI=true and an empty HOME, which runs `make test`: the tcltests, `make layout`, and `signoff run` on every configuration | d887cc4 | extracted, and the model against it |
 | J | the block configurations' `signoff run` inside run I | d887cc4 | extracted |
-| M | `make JOBS=3` in a fresh clone, beside run I's first minutes | 9942c97 | extracted |
+| M | `make JOBS=3` in a fresh clone, while run I ran | 9942c97 | extracted |
 
 Run I ended SIGNOFF OPEN for gimclamp. 30 of its 32 rows passed; the two misses, clamp_capacitance (the 'tool:' row) and our own esd_rfin_vssrf_pos, stand in signoff/pending. Every block configuration ended SIGNOFF
 PASS with no DRC error and an LVS match. All five planted faults of gimclamp.toml were caught (rail_clamp_trigger, tank_capacitor_size, half_drain_vias and bias_mirror_width on model_gain and on gain), and waffle_drain_row in clamp_n's configuration. It printed 149 tcltests passed and none failed. `make test` took 2420 s on 8 cores beside run M, with 162.5 CPU-minutes of user time.
