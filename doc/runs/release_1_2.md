@@ -51,4 +51,4 @@ PASS with no DRC error and an LVS match. All five planted faults of gimclamp.tom
 ## Run M
 
 `make` built the layout and the model, ran every bench of gimclamp.toml at tt and the sparam
-bench at slow with its 30 samples, and printed every table. It ran 20 runs (19 benches at tt and the mismatch run), every one of which produced its table, and exited 0 after 4509 s with JOBS=3 while run I shared the 8 cores. No bench failed to run. Its rows read as in run I, with clamp_capacitance, waffle_saving and esd_rfin_vssrf_pos printed as missed.
+bench at slow with its 30 samples, and printed every table. It ran 20 runs (19 benches at tt and the mismatch run), every one of which produced its table, and exited 0 after 4509 s with JOBS=3 while run I shared the 8 cores. No bench failed to run. Its rows read as in run I at tt, with clamp_capacitance, esd_rfin_vssrf_pos and the stretch rows waffle_saving and package_mu_rf_min printed as missed.
