@@ -114,9 +114,8 @@ class Gds:
     def area(self, layer, box=None):
         return self.region(layer, box).area() * self.um * self.um
 
-    def pins(self):
-        """Port labels of the top cell: name to (layer, x, y) in um."""
-        result = {}
+    def labels(self):
+        """Port labels of the top cell as (name, layer, x, y) in database units."""
         for layer, (number, datatype) in LAYERS.items():
             for text_type in (25, 2):
                 index = self.layout.find_layer(number, text_type)
@@ -124,24 +123,17 @@ class Gds:
                     continue
                 for shape in self.top.each_shape(index):
                     if shape.is_text():
-                        text = shape.text
-                        result[text.string] = (layer, text.x * self.um, text.y * self.um)
-        return result
+                        yield shape.text.string, layer, shape.text.x, shape.text.y
+
+    def pins(self):
+        """Port labels of the top cell: name to (layer, x, y) in um."""
+        return {name: (layer, x * self.um, y * self.um) for name, layer, x, y in self.labels()}
 
     def pin_shapes(self):
         """Pin shapes of the top cell by port name: (layer, box in um) for every pin-purpose
         shape (datatype 2) that holds the port's label."""
-        labels = []
-        for layer, (number, datatype) in LAYERS.items():
-            for text_type in (25, 2):
-                index = self.layout.find_layer(number, text_type)
-                if index is None:
-                    continue
-                for shape in self.top.each_shape(index):
-                    if shape.is_text():
-                        labels.append((shape.text.string, layer, shape.text.x, shape.text.y))
         result = {}
-        for name, layer, x, y in labels:
+        for name, layer, x, y in list(self.labels()):
             index = self.layout.find_layer(LAYERS[layer][0], 2)
             if index is None:
                 continue
