@@ -18,7 +18,7 @@ xmclamp_p gate VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * GATE BIAS
 * 20 kohm is about 80 times the source's resistance seen at the gate at resonance, so its
-* noise adds a few hundredths of a dB.
+* noise is small beside M1's.
 xrb VBIAS gate VSS rppd w=0.5u l=38.5u              ; 20 kohm
 
 * CORE
@@ -31,8 +31,8 @@ xcore gate_core source drain CASCODE VSSRF gimclamp_lna_core
 * GROUND DAMPING
 * The VSSRF clamp puts about 1 pF between VSSRF and VSS, which rings with the two bonds near
 * 5 to 6 GHz and gives the input a negative resistance there. 50 ohm across it damps that
-* loop for every bond case, and stands well below the unknown substrate resistance between the
-* two tap rings. It shares a little of the degeneration with the VSS bond, so Ls is 0.3 nH.
+* loop in every case of the package bench. It shares a little of the degeneration with the VSS
+* bond, so Ls is 0.3 nH.
 xrground VSSRF VSS VSS rsil w=4u l=24u              ; 50 ohm
 
 * CASCODE GATE
