@@ -30,8 +30,9 @@ are in doc/runs/, each naming the bench and corner that made it.
        clamp_p 132 (m=528), with each clamp's drain and source path resistance worked from the
        drawing (X2) as the kit's Rparasitic.
      - Recorded run ``make r1``: esd_pos, esd_neg and clampcap at 1, 10, 132, 264 and 528
-       devices of the same width and area (doc/runs/r1_split.md). Both drawn pad clamps extract
-       as 528 devices of W = 0.30 um (doc/runs/v5_clamp_extraction.md).
+       devices of the same width and area (doc/runs/r1_split.md). The drawn pad clamps extract
+       as 400 (clamp_n) and 528 (clamp_p) devices of W = 0.30 um, as esd_metal counts them
+       round the drawn drain islands in every run.
    * - R2
      - An ESD bench with a supply source returns the positive zap through that source, so the pad
        reads about 2.4 V even with a dead rail clamp.

@@ -61,7 +61,7 @@ and those values against the built GDS.
 |---|---|---|
 | RFIN | in | RF pad, 50 ohm source, idles at 0 V |
 | RFOUT | out | AC-coupled output to the mixer's input devices |
-| IREF | in | 100 uA reference current |
+| IREF | in | 100 uA from the chip's own reference, an on-chip net that is never bonded and has no zap path |
 | VDD | supply | 1.0 to 1.32 V, floating during HBM stress |
 | VSS | ground | substrate and return of every stress |
 | VSSRF | ground | return of the degeneration coil, the core's body and the cascode bypass, bonded apart from VSS (two parallel bonds or a down-bond) |

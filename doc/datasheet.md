@@ -37,10 +37,15 @@ marked so; `make plots` needs gnuplot, which was not run for Release 1.2.
 |---|---|---|
 | RFIN | in | RF pad, 50 ohm source, idles at 0 V |
 | RFOUT | out | AC-coupled output to the mixer's input devices |
-| IREF | in | 100 uA reference current |
+| IREF | in | 100 uA from the chip's own reference, an on-chip net that is never bonded and has no zap path |
 | VDD | supply | 1.0 to 1.32 V, floating during HBM stress |
 | VSS | ground | substrate and return of every stress |
 | VSSRF | ground | return of Ls, the core's body and the cascode bypass, bonded apart from VSS as two parallel bonds or a down-bond |
+
+IREF has no clamp and no zap mode. It comes from the radio's own reference on the same die, so
+no tester or cable can reach it, and the benches feed it from a current source with a parallel
+resistance that stands for that reference. A +2 kV zap into IREF reached 80.9 V in the
+review of Release 1.1, so a product that brings IREF to a pin must add its own clamps first.
 
 ## Operating conditions
 
