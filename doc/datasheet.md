@@ -44,8 +44,8 @@ marked so; `make plots` needs gnuplot, which was not run for Release 1.2.
 
 IREF has no clamp and no zap mode. It comes from the radio's own reference on the same die, so
 no tester or cable can reach it, and the benches feed it from a current source with a parallel
-resistance that stands for that reference. A +2 kV zap into IREF reached 80.9 V in the
-review of Release 1.1, so a product that brings IREF to a pin must add its own clamps first.
+resistance that stands for that reference. Nothing holds the bias unit's gate against a zap
+into IREF, so a product that brings IREF to a pin must add clamps and zap rows for it first.
 
 ## Operating conditions
 
