@@ -157,7 +157,7 @@ proc waffle_tap_ring {geometry diffusion contact} {
 
 # Source lines run through every row and column of source contacts, midway between drains,
 # into a Metal1 ring that takes in the outermost lines. The ring climbs to Metal5 through a
-# via field along every side, and its Metal5 is the block's rail pin.
+# via field along every side, and its Metal5 is the block's rail pin on all four sides.
 proc waffle_source {geometry rail} {
     dict with geometry {}
     set half [expr {$source_line/2}]
@@ -195,7 +195,9 @@ proc waffle_source {geometry rail} {
         foreach via {via1 via2 via3 via4} { waffle_box paint $via {*}$field }
     }
 
-    waffle_pin $rail metal5 {*}[lindex $sides 0]
+    # rail pin on every side, because the level above joins the ring where a pin is drawn and
+    # the source path resistance takes the current out on all four sides
+    foreach side $sides { waffle_pin $rail metal5 {*}$side }
 }
 
 # DRAIN STACKS AND PAD PLATE

@@ -147,3 +147,27 @@ class Gds:
                         result[name].append(found)
         return result
 
+
+
+# PIN SHAPES
+# The level above joins a block where its pin is drawn, so a walk that takes the current out
+# over some metal holds only where the pin shapes cover exactly that metal.
+def pin_region(gds, net, layer):
+    """Merged pin shapes of a net, which must all lie on one layer."""
+    shapes = gds.pin_shapes().get(net, [])
+    if not shapes:
+        raise ValueError(f"no pin shape of {net}")
+    layers = sorted({found for found, _ in shapes if found != layer})
+    if layers:
+        raise ValueError(f"{net} pin on {', '.join(layers)}, where the walk takes the current out on {layer}")
+    region = db.Region()
+    for _, box in shapes:
+        region.insert(gds.dbox(box))
+    region.merge()
+    return region
+
+
+def uncovered(gds, pins, metal):
+    """Area in um2 of metal without a pin, and of pin off the metal."""
+    square = gds.um * gds.um
+    return (metal - pins).area() * square, (pins - metal).area() * square

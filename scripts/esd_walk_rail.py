@@ -6,25 +6,44 @@ BAND_LEVELS = (("Metal3", "Via3"), ("Metal4", "Via4"), ("Metal5", "TopVia1"))
 def walk(gds, block):
     if block != "rail_clamp":
         raise ValueError(f"esd_walk_rail walks the rail clamp, not {block}")
-    pins = gds.pins()
-    bands = {}
-    for net in ("VDD", "VSS"):
-        if net not in pins:
-            raise ValueError(f"no {net} pin")
-        layer, x, y = pins[net]
-        if layer != "TopMetal1":
-            raise ValueError(f"{net} pin on {layer}, not on a TopMetal1 band")
-        pin_band = containing_box(gds, "TopMetal1", x, y, f"{net} pin")
-        band = containing_box(gds, "Metal3", x, y, f"{net} pin")
-        if abs(pin_band[0] - band[0]) > 1e-3 or abs(pin_band[2] - band[2]) > 1e-3:
-            raise ValueError(f"{net} TopMetal1 band and Metal3 band differ in length")
-        bands[net] = (band, pin_band)
-
+    bands = bands_from_pins(gds, ("VDD", "VSS"))
     row = clamp_row(gds, bands)
     segments = []
     for net, path, side in (("VDD", "xrrail_drain", "drain"), ("VSS", "xrrail_source", "source")):
         segments += walk_side(gds, row, bands[net], path, side)
     return segments
+
+
+# PINS
+# The path resistance assumes that the level above joins each TopMetal1 band anywhere along
+# its length, so each pin shape must be that whole band.
+SNAP = 1e-3
+
+
+def bands_from_pins(gds, nets):
+    """Metal3 band and TopMetal1 band under each net's pin, checked against its pin shape."""
+    shapes = gds.pin_shapes()
+    bands = {}
+    for net in nets:
+        pins = shapes.get(net, [])
+        if len(pins) != 1:
+            raise ValueError(f"{len(pins)} pin shapes of {net}, expected one")
+        layer, pin = pins[0]
+        if layer != "TopMetal1":
+            raise ValueError(f"{net} pin on {layer}, not on a TopMetal1 band")
+        x, y = (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2
+        pin_band = containing_box(gds, "TopMetal1", x, y, f"{net} pin")
+        if any(abs(a - b) > SNAP for a, b in zip(pin, pin_band)):
+            raise ValueError(f"{net} pin shape {format_box(pin)} is not its whole TopMetal1 band {format_box(pin_band)}")
+        band = containing_box(gds, "Metal3", x, y, f"{net} pin")
+        if abs(pin_band[0] - band[0]) > SNAP or abs(pin_band[2] - band[2]) > SNAP:
+            raise ValueError(f"{net} TopMetal1 band and Metal3 band differ in length")
+        bands[net] = (band, pin_band)
+    return bands
+
+
+def format_box(box):
+    return "(" + ", ".join(f"{value:.3f}" for value in box) + ")"
 
 
 # MEASURING

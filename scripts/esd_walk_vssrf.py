@@ -1,43 +1,14 @@
 from esd_geometry import cut
-from esd_walk_rail import band_segments, clamp_row, containing_box, walk_side
+from esd_walk_rail import band_segments, bands_from_pins, clamp_row, walk_side
 
 # Each device's drain path and its body tap path against the netlist line that stands for it.
 # The NMOS carries a negative zap and the PMOS a positive one, so each path is compared alone.
 NETS = {"VSSRF": "xrvssrf_drain", "VSS": "xrvssrf_source"}
 DEVICES = ("negative", "positive")   # NMOS left, PMOS right
-SNAP = 1e-3
 
 
 class WalkError(ValueError):
     pass
-
-
-# PINS
-# The path resistance assumes that the level above joins each TopMetal1 band anywhere along
-# its length, so each pin shape must be that whole band.
-def bands_from_pins(gds):
-    shapes = gds.pin_shapes()
-    bands = {}
-    for net in NETS:
-        pins = shapes.get(net, [])
-        if len(pins) != 1:
-            raise WalkError(f"{len(pins)} pin shapes of {net}, expected one")
-        layer, pin = pins[0]
-        if layer != "TopMetal1":
-            raise WalkError(f"{net} pin on {layer}, not on a TopMetal1 band")
-        x, y = (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2
-        pin_band = containing_box(gds, "TopMetal1", x, y, f"{net} pin")
-        if any(abs(a - b) > SNAP for a, b in zip(pin, pin_band)):
-            raise WalkError(f"{net} pin shape {format_box(pin)} is not its whole TopMetal1 band {format_box(pin_band)}")
-        band = containing_box(gds, "Metal3", x, y, f"{net} pin")
-        if abs(pin_band[0] - band[0]) > SNAP or abs(pin_band[2] - band[2]) > SNAP:
-            raise WalkError(f"{net} TopMetal1 band and Metal3 band differ in length")
-        bands[net] = (band, pin_band)
-    return bands
-
-
-def format_box(box):
-    return "(" + ", ".join(f"{value:.3f}" for value in box) + ")"
 
 
 # DEVICES
@@ -92,7 +63,7 @@ def tap_segments(gds, row, bands, name):
 def walk(gds, block):
     if block != "vssrf_clamp":
         raise WalkError(f"esd_walk_vssrf walks the VSSRF clamp, not {block}")
-    bands = bands_from_pins(gds)
+    bands = bands_from_pins(gds, NETS)
     segments = []
     for name, span in zip(DEVICES, device_spans(gds, bands)):
         local = {net: (clip(band, span), clip(pin_band, span)) for net, (band, pin_band) in bands.items()}

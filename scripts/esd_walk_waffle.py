@@ -1,7 +1,7 @@
 import klayout.db as db
 import numpy
 
-from esd_geometry import cut, line
+from esd_geometry import cut, line, pin_region, uncovered
 
 PATHS = {
     "clamp_n": ("xrdrain_n", "xrsource_n", "VSS"),
@@ -298,19 +298,58 @@ def ring_segments(gds, inner, side_shares, islands, path):
     return segments
 
 
-def check_pins(gds, rail, inner):
-    pins = gds.pins()
-    if pins.get("PAD", (None,))[0] != "TopMetal1":
-        raise WalkError("PAD is not a pin on the TopMetal1 plate")
-    layer, x, y = pins.get(rail, (None, 0.0, 0.0))
-    if layer != "Metal5" or inner[0] < x < inner[1] and inner[2] < y < inner[3]:
-        raise WalkError(f"{rail} is not a pin on the Metal5 ring")
+# PINS
+# The level above joins the plate and the ring where their pins are drawn. The drain path
+# leaves the whole plate and the source path leaves every side of the Metal5 ring, so the pins
+# must cover exactly that metal.
+SIDES = ("bottom", "top", "left", "right")
+COVERED = 0.999   # part of a side's area that its pins must cover
+
+
+def ring_sides(gds):
+    """The four sides of the Metal5 source ring as boxes in database units, split as the
+    layout script draws them: bottom and top full width, left and right between them."""
+    rings = [polygon for polygon in gds.region("Metal5").each() if polygon.holes() == 1]
+    if len(rings) != 1:
+        raise WalkError(f"{len(rings)} closed Metal5 rings, expected the source ring alone")
+    outer = rings[0].bbox()
+    hole = (db.Region(outer) - db.Region(rings[0])).bbox()
+    return rings[0], {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+        "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+    }
+
+
+def check_pins(gds, rail):
+    plate = gds.region("TopMetal1")
+    pad = pin_region(gds, "PAD", "TopMetal1")
+    bare, extra = uncovered(gds, pad, plate)
+    area = plate.area() * gds.um * gds.um
+    if bare > (1 - COVERED) * area or extra > 0:
+        raise WalkError(f"PAD pin shapes cover {100 * (1 - bare / area):.1f}% of the TopMetal1 plate and "
+                        f"{extra:.2f} um2 beside it, but the drain path leaves the whole plate")
+
+    ring, sides = ring_sides(gds)
+    pins = pin_region(gds, rail, "Metal5")
+    bare_sides = [side for side in SIDES
+                  if (pins & db.Region(sides[side])).area() < COVERED * sides[side].area()]
+    if bare_sides:
+        named = " and ".join([", ".join(bare_sides[:-1]), bare_sides[-1]] if len(bare_sides) > 1 else bare_sides)
+        plural = "s" if len(bare_sides) > 1 else ""
+        raise WalkError(f"{rail} pin shapes leave the {named} side{plural} of the Metal5 source ring bare, "
+                        f"but the source path leaves the ring on all four sides")
+    _, extra = uncovered(gds, pins, db.Region(ring))
+    if extra > 0:
+        raise WalkError(f"{rail} pin shapes reach {extra:.2f} um2 beyond the Metal5 source ring")
 
 
 def walk(gds, block):
     if block not in PATHS:
         raise WalkError(f"no waffle walk for block {block}")
     drain_path, source_path, rail = PATHS[block]
+    check_pins(gds, rail)
 
     # DRAIN PATH
     xs, ys, pitch = island_grid(gds)
@@ -320,7 +359,6 @@ def walk(gds, block):
 
     # SOURCE PATH
     line_x, line_y, width, inner = mesh_lines(gds, xs, ys)
-    check_pins(gds, rail, inner)
     mesh, ends = source_contacts(gds, xs, ys, inner)
     devices = 4 * len(islands)
     if 2 * len(mesh) + len(ends) != devices:

@@ -9,7 +9,8 @@ xcpad PAD VSS cparasitic c=10f
 * PAD CLAMPS
 * Extraction is capacitance only, so each zap path is worked here from the drawn counts with
 * the kit's typical values: contact 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, Metal1 0.110,
-* Metal2 to Metal5 0.088 and TopMetal1 0.018 ohm/sq.
+* Metal2 to Metal5 0.088 and TopMetal1 0.018 ohm/sq. Each drain path leaves by the whole pad
+* plate and each source path by all four sides of the Metal5 ring, where the pins are drawn.
 
 * clamp_p drain: 17 + 9 + 3 x 9/4 + 2.2 = 34.95 ohm an island, /132 = 0.2648, pads 0.0017, plate 0.018 x 18.34/16.80 / 3 = 0.0065
 xrdrain_p PAD drain_p Rparasitic r=0.273

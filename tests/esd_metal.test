@@ -176,28 +176,68 @@ test esd_metal-19 {a garbled GDS fails} -body {
     list $code [string match "esd_metal: *" $output]
 } -result {1 1}
 
-# VSSRF CLAMP PINS
-# The walker takes each pin as its whole TopMetal1 band, so a pin on part of a band, or none,
-# must stop it before any path is summed. Bands with no devices pass the pin check and stop at
-# the devices.
-proc run_vssrf_walker {option} {
-    set folder [makeDirectory vssrf_pins_$option]
-    exec [python_exe] [file join $::root tests cases vssrf_pins.py] $folder $option
-    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder vssrf_clamp 2>@1} output options
+# BAND PINS
+# The walkers take each pin of the VSSRF clamp and the rail clamp as its whole TopMetal1 band,
+# so a pin on part of a band, or none, must stop them before any path is summed. Bands with no
+# devices pass the pin check and stop at the devices.
+proc run_band_walker {option {block vssrf_clamp}} {
+    set folder [makeDirectory ${block}_pins_$option]
+    exec [python_exe] [file join $::root tests cases band_pins.py] $folder $option $block
+    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder $block 2>@1} output options
     list [dict get $options -code] [lindex [split $output "\n"] 0]
 }
 
 test esd_metal-26 {whole-band pins pass the pin check} -body {
-    run_vssrf_walker whole
+    run_band_walker whole
 } -result {1 {esd_metal: vssrf_clamp: no gate under the bands}}
 
 test esd_metal-27 {a pin on half of its band fails} -body {
-    lassign [run_vssrf_walker half] code output
+    lassign [run_band_walker half] code output
     list $code [string match "esd_metal: vssrf_clamp: VSS pin shape * is not its whole TopMetal1 band *" $output]
 } -result {1 1}
 
 test esd_metal-28 {a missing pin fails} -body {
-    run_vssrf_walker missing
+    run_band_walker missing
 } -result {1 {esd_metal: vssrf_clamp: 0 pin shapes of VSS, expected one}}
+
+test esd_metal-33 {whole-band pins of the rail clamp pass the pin check} -body {
+    run_band_walker whole rail_clamp
+} -result {1 {esd_metal: rail_clamp: 0 clamp fingers under the bands}}
+
+test esd_metal-34 {a rail clamp pin on half of its band fails} -body {
+    run_band_walker half rail_clamp
+} -result {1 {esd_metal: rail_clamp: VSS pin shape (-1.000, -5.000, 105.050, 4.500) is not its whole TopMetal1 band (-1.000, -5.000, 211.100, 4.500)}}
+
+test esd_metal-35 {a missing rail clamp pin fails} -body {
+    run_band_walker missing rail_clamp
+} -result {1 {esd_metal: rail_clamp: 0 pin shapes of VSS, expected one}}
+
+# WAFFLE PINS
+# The source path leaves the Metal5 ring on all four sides and the drain path leaves the whole
+# plate, so a pin on one side of the ring or on part of the plate must stop the walk before any
+# path is summed. Pins that match pass the check and stop at the missing drains.
+proc run_waffle_walker {option} {
+    set folder [makeDirectory waffle_pins_$option]
+    exec [python_exe] [file join $::root tests cases waffle_pins.py] $folder $option
+    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder clamp_n 2>@1} output options
+    list [dict get $options -code] [lindex [split $output "\n"] 0]
+}
+
+test esd_metal-29 {pins on the whole ring and plate pass the pin check} -body {
+    run_waffle_walker whole
+} -result {1 {esd_metal: clamp_n: no TopVia1 over the drains}}
+
+test esd_metal-30 {a source pin on one side of the ring fails} -body {
+    run_waffle_walker bottom
+} -result {1 {esd_metal: clamp_n: VSS pin shapes leave the top, left and right sides of the Metal5 source ring bare, but the source path leaves the ring on all four sides}}
+
+test esd_metal-31 {a pad pin on half of the plate fails} -body {
+    lassign [run_waffle_walker pad_half] code output
+    list $code [string match "esd_metal: clamp_n: PAD pin shapes cover 50.0% of the TopMetal1 plate *" $output]
+} -result {1 1}
+
+test esd_metal-32 {a missing source pin fails} -body {
+    run_waffle_walker missing
+} -result {1 {esd_metal: clamp_n: no pin shape of VSS}}
 
 cleanupTests

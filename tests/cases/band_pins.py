@@ -2,16 +2,19 @@ import sys
 
 import klayout.db as db
 
-# Two bands drawn as layout/vssrf_clamp.tcl draws them, with no devices under them. "whole"
-# makes each pin shape its whole TopMetal1 band, "half" draws the VSS pin over the band's left
-# half, and "missing" leaves the VSS pin out.
-BANDS = {"VSS": (-1.0, -5.0, 210.1, 0.05), "VSSRF": (-1.0, 1.73, 210.1, 9.0)}
+# Two bands drawn as layout/vssrf_clamp.tcl or layout/rail_clamp.tcl draws them, with no
+# devices under them. "whole" makes each pin shape its whole TopMetal1 band, "half" draws the
+# VSS pin over the band's left half, and "missing" leaves the VSS pin out.
+BANDS = {
+    "vssrf_clamp": {"VSS": (-1.0, -5.0, 210.1, 0.05), "VSSRF": (-1.0, 1.73, 210.1, 9.0)},
+    "rail_clamp": {"VSS": (-1.0, -5.0, 211.1, 4.5), "VDD": (-1.0, 6.2, 206.1, 16.0)},
+}
 
 
-def main(gds_dir, option):
+def main(gds_dir, option, block="vssrf_clamp"):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("gimclamp_vssrf_clamp")
+    cell = layout.create_cell(f"gimclamp_{block}")
 
     def box(x0, y0, x1, y1):
         return db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
@@ -22,7 +25,7 @@ def main(gds_dir, option):
     pin = layout.layer(126, 2)
     label = layout.layer(126, 25)
     cell.shapes(metal1).insert(box(0.0, -2.4, 100.0, -0.6))
-    for net, (x0, y0, x1, y1) in BANDS.items():
+    for net, (x0, y0, x1, y1) in BANDS[block].items():
         cell.shapes(metal3).insert(box(x0, y0, x1, y1))
         cell.shapes(topmetal).insert(box(x0, y0, x1, y1))
         if net == "VSS" and option == "missing":
@@ -32,8 +35,8 @@ def main(gds_dir, option):
         cell.shapes(pin).insert(box(x0, y0, x1, y1))
         centre = db.Point(round((x0 + x1) * 500), round((y0 + y1) * 500))
         cell.shapes(label).insert(db.Text(net, db.Trans(centre)))
-    layout.write(f"{gds_dir}/gimclamp_vssrf_clamp.gds")
+    layout.write(f"{gds_dir}/gimclamp_{block}.gds")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])
