@@ -151,17 +151,67 @@ proc esd_metal::rise {segment volts} {
     line_rise $layer $width $length $share [hbm_i2t $volts]
 }
 
+# POWER-UP SURGE
+# A power-up surge of the rail clamp lasts about a microsecond, far longer than the ns in
+# which a cut sheds its heat, and the rating takes every segment adiabatic at the surge's
+# integral of I squared. It therefore errs high, for a cut most of all.
+proc esd_metal::cut_adiabatic {layer share i2t} {
+    variable cut_resistance
+    variable cut_side
+    variable cut_height
+    variable tc1
+    variable heat_capacity
+    set side [expr {[lookup $cut_side $layer "cut size"] * 1e-6}]
+    set height [expr {[lookup $cut_height $layer "cut height"] * 1e-6}]
+    set energy [expr {$share * $share * $i2t * [lookup $cut_resistance $layer "cut resistance"]}]
+    set x [expr {$energy / ($heat_capacity * $side * $side * $height)}]
+    if {$tc1 * $x > 50} { return Inf }
+    expr {(exp($tc1 * $x) - 1.0) / $tc1}
+}
+
+proc esd_metal::powerup_rise {segment i2t} {
+    dict with segment {}
+    if {$kind eq "cut"} {
+        return [cut_adiabatic $layer $share $i2t]
+    }
+    line_rise $layer $width $length $share $i2t
+}
+
+# OPTIONS
+# -name value pairs, each of the given names present once with a positive number.
+proc esd_metal::read_options {arguments names} {
+    set options [dict create]
+    if {[llength $arguments] % 2} { error "esd_metal: options [list $arguments] are not name and value pairs" }
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || $name ni $names} { error "esd_metal: unknown option $option" }
+        if {[dict exists $options $name]} { error "esd_metal: $option given twice" }
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "esd_metal: $option has [list $value], not a positive number"
+        }
+        dict set options $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $options $name]} { error "esd_metal: -$name is missing" }
+    }
+    return $options
+}
+
 proc esd_metal::dc_factor {segment volts} {
     dict with segment {}
     expr {$share * [hbm_peak $volts] / [dc_limit $kind $layer $width]}
 }
 
-# The segment with the highest value of a figure. Ties keep the first.
-proc esd_metal::worst {segments figure volts} {
+# The segment with the highest value of a figure, which takes a segment and the given
+# arguments. Ties keep the first.
+proc esd_metal::worst {segments figure args} {
     set best {}
     set best_value -Inf
     foreach segment $segments {
-        set value [$figure $segment $volts]
+        set value [$figure $segment {*}$args]
+        if {![string is double -strict $value] || $value != $value} {
+            error "esd_metal: [dict get $segment name] has $value for a figure"
+        }
         if {$value > $best_value} {
             set best $segment
             set best_value $value
@@ -169,6 +219,25 @@ proc esd_metal::worst {segments figure volts} {
     }
     if {$best eq ""} { error "esd_metal: no segment to judge" }
     list $best $best_value
+}
+
+# The worst of the segments of one kind (line or cut).
+proc esd_metal::worst_of_kind {segments kind figure args} {
+    if {$kind ni {line cut}} { error "esd_metal: no segment kind $kind" }
+    set own {}
+    foreach segment $segments {
+        if {[dict get $segment kind] eq $kind} { lappend own $segment }
+    }
+    if {[llength $own] == 0} { error "esd_metal: no $kind segment to judge" }
+    worst $own $figure {*}$args
+}
+
+# What the cut model leaves out, printed beside a cut's rise.
+proc esd_metal::cut_caveat {layer} {
+    if {$layer eq "Cont"} {
+        return "both ends held at ambient, which is optimistic for a contact on a hot drain or source"
+    }
+    return "height taken with the metal below, which overstates a via's rise 1.6 to 1.9 times"
 }
 
 # Drawn resistance of every named path: path to ohms.

@@ -240,4 +240,81 @@ test esd_metal-32 {a missing source pin fails} -body {
     run_waffle_walker missing
 } -result {1 {esd_metal: clamp_n: no pin shape of VSS}}
 
+# WORST LINE AND WORST CUT
+test esd_metal-36 {the worst line and the worst cut are found in either order} -body {
+    set narrow [segment_record narrow line Metal1 0.5 10 4 0.25]
+    set wide [segment_record wide line Metal1 5.0 10 1 1.0]
+    set few [segment_record few cut Via1 0 0 10 0.1]
+    set many [segment_record many cut Via1 0 0 100 0.01]
+    set result {}
+    foreach order [list [list $narrow $few $wide $many] [list $many $wide $few $narrow]] {
+        lappend result [dict get [lindex [esd_metal::worst_of_kind $order line esd_metal::rise 2000] 0] name] \
+            [dict get [lindex [esd_metal::worst_of_kind $order cut esd_metal::rise 2000] 0] name]
+    }
+    set result
+} -result {narrow few narrow few}
+
+# A contact at 13.3 mA, as on each of clamp_n's 100 drain islands: 57.7 K, four times that at 4 kV.
+test esd_metal-37 {the worst cut's rise is the cut's own} -body {
+    set contact [segment_record drain cut Cont 0 0 100 0.01]
+    set via [segment_record via cut Via2 0 0 400 0.0025]
+    lassign [esd_metal::worst_of_kind [list $via $contact] cut esd_metal::rise 2000] worst rise
+    lassign [esd_metal::worst_of_kind [list $contact $via] cut esd_metal::rise 4000] - rise_4kv
+    list [dict get $worst name] [format %.1f $rise] [format %.1f $rise_4kv]
+} -result {drain 57.7 230.7}
+
+test esd_metal-38 {a block with no cut fails} -body {
+    esd_metal::worst_of_kind [list [segment_record bar line Metal1 1.0 1 1 1.0]] cut esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no cut segment to judge}
+
+test esd_metal-39 {no segment at all fails} -body {
+    esd_metal::worst {} esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no segment to judge}
+
+test esd_metal-40 {a kind that is neither line nor cut fails} -body {
+    esd_metal::worst_of_kind [list [segment_record bar line Metal1 1.0 1 1 1.0]] via esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no segment kind via}
+
+test esd_metal-41 {each cut names the limit of its model} -body {
+    list [string match "*hot drain*" [esd_metal::cut_caveat Cont]] [string match "*1.6 to 1.9 times*" [esd_metal::cut_caveat Via3]]
+} -result {1 1}
+
+# POWER-UP SURGE
+# Via2 carrying 0.5 mA of a surge's 2e-6 A^2 s: 0.0005^2 * 2e-6 * 9 ohm over
+# 2.43e6 * 0.19^2 * 1.03 um^3 is 49.80 K, so the rise is (exp(3.53e-3 * 49.80) - 1) / 3.53e-3 = 54.45 K.
+test esd_metal-42 {a known via under a power-up surge} -body {
+    near [esd_metal::powerup_rise [segment_record via cut Via2 0 0 2000 0.0005] 2e-6] 54.45 2e-3
+} -result 1
+
+test esd_metal-43 {a line under a surge of the 4 kV zap's I2t rises as in that zap} -body {
+    set line [segment_record column line Metal1 0.26 0.41 200 0.005]
+    list [near [esd_metal::powerup_rise $line [esd_metal::hbm_i2t 4000]] [esd_metal::rise $line 4000] 1e-9] \
+        [expr {[esd_metal::powerup_rise $line 2e-6] > 3.0 * [esd_metal::powerup_rise $line 0.5e-6]}]
+} -result {1 1}
+
+test esd_metal-44 {the surge is read from the command line} -body {
+    set options [esd_metal::read_options {-powerup_i2t 2e-6} powerup_i2t]
+    list [dict keys $options] [expr {[dict get $options powerup_i2t] == 2e-6}]
+} -result {powerup_i2t 1}
+
+test esd_metal-45 {a missing surge fails} -body {
+    esd_metal::read_options {} powerup_i2t
+} -returnCodes error -result {esd_metal: -powerup_i2t is missing}
+
+test esd_metal-46 {a surge without its value fails} -body {
+    esd_metal::read_options {-powerup_i2t} powerup_i2t
+} -returnCodes error -result {esd_metal: options -powerup_i2t are not name and value pairs}
+
+test esd_metal-47 {a garbled or negative surge fails} -body {
+    set result {}
+    foreach value {2e-6u -2e-6 0 NaN} {
+        lappend result [catch {esd_metal::read_options [list -powerup_i2t $value] powerup_i2t}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test esd_metal-48 {an unknown option fails} -body {
+    esd_metal::read_options {-powerup 2e-6} powerup_i2t
+} -returnCodes error -result {esd_metal: unknown option -powerup}
+
 cleanupTests
