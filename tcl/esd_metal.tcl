@@ -151,6 +151,49 @@ proc esd_metal::rise {segment volts} {
     line_rise $layer $width $length $share [hbm_i2t $volts]
 }
 
+# HAND-OFFS
+# Least width of a line that carries a share of the zap at a given I2t and rises exactly the
+# given limit, from inverting line_rise.
+proc esd_metal::least_width {layer share i2t limit} {
+    variable sheet
+    variable thickness
+    variable tc1
+    variable heat_capacity
+    if {!($share > 0) || !($i2t > 0) || !($limit > 0)} {
+        error "esd_metal: share $share, I2t $i2t and limit $limit must be positive"
+    }
+    set t [expr {[lookup $thickness $layer thickness] * 1e-6}]
+    set rho [expr {[lookup $sheet $layer "sheet resistance"] * $t}]
+    set x [expr {log(1.0 + $tc1 * $limit) / $tc1}]
+    expr {1e6 * $share / $t * sqrt($rho * $i2t / ($heat_capacity * $x))}
+}
+
+# Resistance that a band adds when the level above feeds it at one end in place of along its
+# length. levels holds each drawn level's width in um, all in parallel through full via
+# arrays. The clamp draws its current evenly over each span, and only one span conducts at a
+# time. The worse end and the worse span are taken.
+proc esd_metal::end_feed_resistance {levels band spans} {
+    variable sheet
+    if {[dict size $levels] == 0} { error "esd_metal: a band with no level" }
+    set conductance 0.0
+    dict for {layer width} $levels {
+        if {![string is double -strict $width] || !($width > 0)} { error "esd_metal: $layer band width $width" }
+        set conductance [expr {$conductance + $width / [lookup $sheet $layer "sheet resistance"]}]
+    }
+    lassign $band x0 x1
+    if {[llength $spans] == 0} { error "esd_metal: no span draws current from the band" }
+    set worst 0.0
+    foreach span $spans {
+        lassign $span a b
+        if {!($a >= $x0 - 1.0 && $b <= $x1 + 1.0 && $b > $a)} { error "esd_metal: span $span lies off the band $band" }
+        set a [expr {max($a, $x0)}]
+        set b [expr {min($b, $x1)}]
+        set spread [expr {($b - $a) / 3.0}]
+        set worst [expr {max($worst, ($a - $x0 + $spread) / $conductance, ($x1 - $b + $spread) / $conductance)}]
+    }
+    return $worst
+}
+
 # POWER-UP SURGE
 # A power-up surge of the rail clamp lasts about a microsecond, far longer than the ns in
 # which a cut sheds its heat, and the rating takes every segment adiabatic at the surge's

@@ -317,4 +317,38 @@ test esd_metal-48 {an unknown option fails} -body {
     esd_metal::read_options {-powerup 2e-6} powerup_i2t
 } -returnCodes error -result {esd_metal: unknown option -powerup}
 
+# HAND-OFF WIDTHS
+# TopMetal1 with the whole 2 kV zap reaches 100 K at 2.401 um (esd_metal-4 has 98.3 K at 2.42 um),
+# and 4 kV needs twice the width.
+test esd_metal-49 {least width of a TopMetal1 strap for the whole zap} -body {
+    set width [esd_metal::least_width TopMetal1 1.0 [esd_metal::hbm_i2t 2000] 100.0]
+    list [format %.3f $width] \
+        [near [esd_metal::least_width TopMetal1 1.0 [esd_metal::hbm_i2t 4000] 100.0] [expr {2 * $width}] 1e-9] \
+        [near [esd_metal::least_width TopMetal1 0.5 [esd_metal::hbm_i2t 2000] 100.0] [expr {$width / 2}] 1e-9] \
+        [near [esd_metal::line_rise TopMetal1 $width 10 1.0 [esd_metal::hbm_i2t 2000]] 100.0 1e-9]
+} -result {2.401 1 1 1}
+
+test esd_metal-50 {a least width with no current fails} -body {
+    esd_metal::least_width Metal5 0 1e-7 100.0
+} -returnCodes error -result {esd_metal: share 0, I2t 1e-7 and limit 100.0 must be positive}
+
+# TopMetal1 10 um wide, 100 um long: 0.18 ohm end to end. Fed at one end and drawn evenly along
+# the whole band it adds a third, 60 mohm. Drawn over the right half only, the left end is
+# worse: 50 um plus a third of 50 um, 120 mohm. A Metal5 band of the same width beside it
+# brings the first to 100/3 um over (10/0.018 + 10/0.088) um/ohm, 49.8 mohm.
+test esd_metal-51 {a band fed from one end} -body {
+    set levels {TopMetal1 10.0}
+    list [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{0 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{50 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{50 100} {0 50}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{0 50} {50 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance {TopMetal1 10.0 Metal5 10.0} {0 100} {{0 100}}]]
+} -result {0.0600 0.1200 0.1200 0.1200 0.0498}
+
+test esd_metal-52 {a band with no span or no level fails} -body {
+    list [catch {esd_metal::end_feed_resistance {TopMetal1 10.0} {0 100} {}} first] $first \
+        [catch {esd_metal::end_feed_resistance {} {0 100} {{0 100}}} second] $second \
+        [catch {esd_metal::end_feed_resistance {TopMetal1 x} {0 100} {{0 100}}} third] $third
+} -result {1 {esd_metal: no span draws current from the band} 1 {esd_metal: a band with no level} 1 {esd_metal: TopMetal1 band width x}}
+
 cleanupTests
