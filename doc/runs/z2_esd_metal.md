@@ -54,8 +54,8 @@ overstates a via's rise 1.6 to 1.9 times.
 | rail_clamp | drain_metal1_columns, Metal1 0.26 um, 6.7 mA, 5.4 K | 22.1 K | drain_via2, 0.7 mA a via, 0.1 K | 0.3 K |
 | vssrf_clamp | negative_drain_metal1_columns, Metal1 0.26 um, 13.3 mA, 22.1 K | 99.2 K | negative_drain_via2, 6.7 mA a via, 8.2 K | 32.8 K |
 
-The drain contact of each waffle island is within 1 K of the worst line at 2 kV, and at 4 kV
-both pad clamps exceed 100 K in their source mesh lines and in their drain contacts.
+In clamp_n the drain contact of each island is within 1 K of the worst line at 2 kV. At 4 kV both
+pad clamps exceed 100 K in their source mesh lines and in their drain contacts.
 
 ## Planted fault clamp_n_source_mesh
 

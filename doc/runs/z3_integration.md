@@ -5,8 +5,8 @@ width of its strap and the join that the netlist's path resistance assumes.
 `tclsh scripts/z3_handoff.tcl` (after `make layout`) reads the built GDS through esd_metal's
 walkers and scripts/esd_handoff.py and prints the table with esd_metal's own procs. The least
 width is the width at which a strap of that metal rises exactly 100 K in the adiabatic model of
-esd_metal, carrying its share of the zap (100 pF through 1500 ohm, so C V^2 / 2R of I2t), with
-the kit's typical sheet resistance and thickness. 4 kV has four times the I2t and needs twice the
+esd_metal, carrying its share of the zap with the kit's typical sheet resistance and thickness.
+The zap's I2t is C V^2 / 2R of the 100 pF and 1500 ohm source. 4 kV has four times the I2t and needs twice the
 width.
 
 The last column is the resistance that a band adds when the level above feeds it at one end in
@@ -34,8 +34,9 @@ Output of `tclsh scripts/z3_handoff.tcl` on the layout of this release:
 The share of a ring side is the largest side share of esd_metal's mesh solve. These figures agree
 with the design review's finding Z3: TopMetal1 2.4 um at 2 kV and 4.8 um at 4 kV, Metal5
 10.7 um, and about 80 mohm added to each 16 mohm path of the rail clamp by a band fed from one
-end. A VSSRF clamp band fed from one end adds two to three times the VSSRF clamp's own paths
-(107.7 and 55.2 mohm), so those bands must also be joined along their length.
+end. A VSSRF clamp band fed from one end adds 216.8 and 282.4 mohm, two and five times the clamp's
+own drain and tap paths (107.7 and 55.2 mohm), so those bands must also be joined along their
+length.
 
 ## Not covered
 
