@@ -148,7 +148,6 @@ class Gds:
         return result
 
 
-
 # PIN SHAPES
 # The level above joins a block where its pin is drawn, so a walk that takes the current out
 # over some metal holds only where the pin shapes cover exactly that metal.
