@@ -22,6 +22,12 @@ proc row {handoff layer share join {added -}} {
 }
 
 if {[catch {
+    # A power-up surge through the rail clamp, in A^2 s, adds rows for its bands when given.
+    set powerup_i2t {}
+    if {[llength $argv]} {
+        set powerup_i2t [dict get [esd_metal::read_options $argv powerup_i2t] powerup_i2t]
+    }
+
     # GEOMETRY
     set segments [esd_metal::read_segments [exec [python_exe] [file join $root scripts esd_metal.py] $gds \
         clamp_n clamp_p rail_clamp vssrf_clamp 2>@1]]
@@ -57,7 +63,17 @@ if {[catch {
                 [format "%.1f mohm" [expr {1e3 * $added}]]
         }
     }
+
+    if {$powerup_i2t ne ""} {
+        puts ""
+        puts "| hand-off at a power-up surge of [format %.3g $powerup_i2t] A^2 s | metal | least width, um |"
+        puts "|---|---|---|"
+        dict for {net band} [dict get $bands rail_clamp] {
+            puts [format "| %s bus to the rail_clamp band | TopMetal1 | %.1f |" $net \
+                      [esd_metal::least_width TopMetal1 1.0 $powerup_i2t $limit]]
+        }
+    }
 } message]} {
-    puts stderr "z3_handoff: $message"
+    puts stderr "z3_handoff: [regsub {^esd_metal: } $message {}]"
     exit 1
 }

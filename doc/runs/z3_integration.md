@@ -38,9 +38,21 @@ end. A VSSRF clamp band fed from one end adds 216.8 and 282.4 mohm, two and five
 own drain and tap paths (107.7 and 55.2 mohm), so those bands must also be joined along their
 length.
 
+## Rail clamp bands at a power-up surge
+
+A power-up firing of the rail clamp runs its whole surge through the VDD and VSS hand-offs of
+the rail clamp. `tclsh scripts/z3_handoff.tcl -powerup_i2t 2e-6` adds the least width of those
+straps at the surge, here at the 2e-6 A^2 s that the configuration holds in place until the
+power-up benches give the figure:
+
+| hand-off at a power-up surge of 2e-06 A^2 s | metal | least width, um |
+|---|---|---|
+| VDD bus to the rail_clamp band | TopMetal1 | 9.3 |
+| VSS bus to the rail_clamp band | TopMetal1 | 9.3 |
+
+The strap is taken adiabatic over the surge, which errs high for a surge of about a microsecond.
+
 ## Not covered
 
-- The table does not rate the hand-offs at the rail clamp's power-up surge, which esd_metal
-  rates only on the clamp's own path.
 - The bus resistance budget and the pad peak's slope against it (esd_pos at 85 C with the buses at
   0.1, 0.25 and 0.5 ohm) were not run.
