@@ -35,8 +35,8 @@ cut values, with the device count taken from signoff's extraction.
   waffle_pins.py and band_pins.py) show that a VSS pin on the bottom side of the ring alone, a PAD
   pin on half of the plate, a rail clamp pin on half of its band and a missing pin each stop the
   walk.
-- The Release 1.1 drawing (VSS pin on the bottom side alone) was also built on a copy and run with
-  `signoff sim signoff/gimclamp.toml esd_metal -j 1 --corner tt`. The bench stopped with "clamp_n:
+- A copy with the rail pins drawn on the bottom side of each ring alone, as in Release 1.1, was
+  built and run with `signoff sim signoff/gimclamp.toml esd_metal -j 1 --corner tt`. The bench stopped with "clamp_n:
   VSS pin shapes leave the top, left and right sides of the Metal5 source ring bare", and signoff's
   LVS of clamp_n still passed on it.
 
