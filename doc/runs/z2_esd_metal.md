@@ -36,9 +36,9 @@ cut values, with the device count taken from signoff's extraction.
   pin on half of the plate, a rail clamp pin on half of its band and a missing pin each stop the
   walk.
 - A copy with the rail pins drawn on the bottom side of each ring alone, as in Release 1.1, was
-  built and run with `signoff sim signoff/gimclamp.toml esd_metal -j 1 --corner tt`. The bench stopped with "clamp_n:
-  VSS pin shapes leave the top, left and right sides of the Metal5 source ring bare", and signoff's
-  LVS of clamp_n still passed on it.
+  built and run with `signoff sim signoff/gimclamp.toml esd_metal -j 1 --corner tt`. The bench
+  stopped with "clamp_n: VSS pin shapes leave the top, left and right sides of the Metal5 source
+  ring bare", and signoff's LVS of clamp_n still passed on it.
 
 ## Worst line and worst cut
 
