@@ -176,28 +176,179 @@ test esd_metal-19 {a garbled GDS fails} -body {
     list $code [string match "esd_metal: *" $output]
 } -result {1 1}
 
-# VSSRF CLAMP PINS
-# The walker takes each pin as its whole TopMetal1 band, so a pin on part of a band, or none,
-# must stop it before any path is summed. Bands with no devices pass the pin check and stop at
-# the devices.
-proc run_vssrf_walker {option} {
-    set folder [makeDirectory vssrf_pins_$option]
-    exec [python_exe] [file join $::root tests cases vssrf_pins.py] $folder $option
-    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder vssrf_clamp 2>@1} output options
+# BAND PINS
+# The walkers take each pin of the VSSRF clamp and the rail clamp as its whole TopMetal1 band,
+# so a pin on part of a band, or none, must stop them before any path is summed. Bands with no
+# devices pass the pin check and stop at the devices.
+proc run_band_walker {option {block vssrf_clamp}} {
+    set folder [makeDirectory ${block}_pins_$option]
+    exec [python_exe] [file join $::root tests cases band_pins.py] $folder $option $block
+    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder $block 2>@1} output options
     list [dict get $options -code] [lindex [split $output "\n"] 0]
 }
 
 test esd_metal-26 {whole-band pins pass the pin check} -body {
-    run_vssrf_walker whole
+    run_band_walker whole
 } -result {1 {esd_metal: vssrf_clamp: no gate under the bands}}
 
 test esd_metal-27 {a pin on half of its band fails} -body {
-    lassign [run_vssrf_walker half] code output
+    lassign [run_band_walker half] code output
     list $code [string match "esd_metal: vssrf_clamp: VSS pin shape * is not its whole TopMetal1 band *" $output]
 } -result {1 1}
 
 test esd_metal-28 {a missing pin fails} -body {
-    run_vssrf_walker missing
+    run_band_walker missing
 } -result {1 {esd_metal: vssrf_clamp: 0 pin shapes of VSS, expected one}}
+
+test esd_metal-33 {whole-band pins of the rail clamp pass the pin check} -body {
+    run_band_walker whole rail_clamp
+} -result {1 {esd_metal: rail_clamp: 0 clamp fingers under the bands}}
+
+test esd_metal-34 {a rail clamp pin on half of its band fails} -body {
+    run_band_walker half rail_clamp
+} -result {1 {esd_metal: rail_clamp: VSS pin shape (-1.000, -5.000, 105.050, 4.500) is not its whole TopMetal1 band (-1.000, -5.000, 211.100, 4.500)}}
+
+test esd_metal-35 {a missing rail clamp pin fails} -body {
+    run_band_walker missing rail_clamp
+} -result {1 {esd_metal: rail_clamp: 0 pin shapes of VSS, expected one}}
+
+# WAFFLE PINS
+# The source path leaves the Metal5 ring on all four sides and the drain path leaves the whole
+# plate, so a pin on one side of the ring or on part of the plate must stop the walk before any
+# path is summed. Pins that match pass the check and stop at the missing drains.
+proc run_waffle_walker {option} {
+    set folder [makeDirectory waffle_pins_$option]
+    exec [python_exe] [file join $::root tests cases waffle_pins.py] $folder $option
+    catch {exec [python_exe] [file join $::root scripts esd_metal.py] $folder clamp_n 2>@1} output options
+    list [dict get $options -code] [lindex [split $output "\n"] 0]
+}
+
+test esd_metal-29 {pins on the whole ring and plate pass the pin check} -body {
+    run_waffle_walker whole
+} -result {1 {esd_metal: clamp_n: no TopVia1 over the drains}}
+
+test esd_metal-30 {a source pin on one side of the ring fails} -body {
+    run_waffle_walker bottom
+} -result {1 {esd_metal: clamp_n: VSS pin shapes leave the top, left and right sides of the Metal5 source ring bare, but the source path leaves the ring on all four sides}}
+
+test esd_metal-31 {a pad pin on half of the plate fails} -body {
+    lassign [run_waffle_walker pad_half] code output
+    list $code [string match "esd_metal: clamp_n: PAD pin shapes cover 50.0% of the TopMetal1 plate *" $output]
+} -result {1 1}
+
+test esd_metal-32 {a missing source pin fails} -body {
+    run_waffle_walker missing
+} -result {1 {esd_metal: clamp_n: no pin shape of VSS}}
+
+# WORST LINE AND WORST CUT
+test esd_metal-36 {the worst line and the worst cut are found in either order} -body {
+    set narrow [segment_record narrow line Metal1 0.5 10 4 0.25]
+    set wide [segment_record wide line Metal1 5.0 10 1 1.0]
+    set few [segment_record few cut Via1 0 0 10 0.1]
+    set many [segment_record many cut Via1 0 0 100 0.01]
+    set result {}
+    foreach order [list [list $narrow $few $wide $many] [list $many $wide $few $narrow]] {
+        lappend result [dict get [lindex [esd_metal::worst_of_kind $order line esd_metal::rise 2000] 0] name] \
+            [dict get [lindex [esd_metal::worst_of_kind $order cut esd_metal::rise 2000] 0] name]
+    }
+    set result
+} -result {narrow few narrow few}
+
+# A contact at 13.3 mA, as on each of clamp_n's 100 drain islands: 57.7 K, four times that at 4 kV.
+test esd_metal-37 {the worst cut's rise is the cut's own} -body {
+    set contact [segment_record drain cut Cont 0 0 100 0.01]
+    set via [segment_record via cut Via2 0 0 400 0.0025]
+    lassign [esd_metal::worst_of_kind [list $via $contact] cut esd_metal::rise 2000] worst rise
+    lassign [esd_metal::worst_of_kind [list $contact $via] cut esd_metal::rise 4000] - rise_4kv
+    list [dict get $worst name] [format %.1f $rise] [format %.1f $rise_4kv]
+} -result {drain 57.7 230.7}
+
+test esd_metal-38 {a block with no cut fails} -body {
+    esd_metal::worst_of_kind [list [segment_record bar line Metal1 1.0 1 1 1.0]] cut esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no cut segment to judge}
+
+test esd_metal-39 {no segment at all fails} -body {
+    esd_metal::worst {} esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no segment to judge}
+
+test esd_metal-40 {a kind that is neither line nor cut fails} -body {
+    esd_metal::worst_of_kind [list [segment_record bar line Metal1 1.0 1 1 1.0]] via esd_metal::rise 2000
+} -returnCodes error -result {esd_metal: no segment kind via}
+
+test esd_metal-41 {each cut names the limit of its model} -body {
+    list [string match "*hot drain*" [esd_metal::cut_caveat Cont]] [string match "*1.6 to 1.9 times*" [esd_metal::cut_caveat Via3]]
+} -result {1 1}
+
+# POWER-UP SURGE
+# Via2 carrying 0.5 mA of a surge's 2e-6 A^2 s: 0.0005^2 * 2e-6 * 9 ohm over
+# 2.43e6 * 0.19^2 * 1.03 um^3 is 49.80 K, so the rise is (exp(3.53e-3 * 49.80) - 1) / 3.53e-3 = 54.45 K.
+test esd_metal-42 {a known via under a power-up surge} -body {
+    near [esd_metal::powerup_rise [segment_record via cut Via2 0 0 2000 0.0005] 2e-6] 54.45 2e-3
+} -result 1
+
+test esd_metal-43 {a line under a surge of the 4 kV zap's I2t rises as in that zap} -body {
+    set line [segment_record column line Metal1 0.26 0.41 200 0.005]
+    list [near [esd_metal::powerup_rise $line [esd_metal::hbm_i2t 4000]] [esd_metal::rise $line 4000] 1e-9] \
+        [expr {[esd_metal::powerup_rise $line 2e-6] > 3.0 * [esd_metal::powerup_rise $line 0.5e-6]}]
+} -result {1 1}
+
+test esd_metal-44 {the surge is read from the command line} -body {
+    set options [esd_metal::read_options {-powerup_i2t 2e-6} powerup_i2t]
+    list [dict keys $options] [expr {[dict get $options powerup_i2t] == 2e-6}]
+} -result {powerup_i2t 1}
+
+test esd_metal-45 {a missing surge fails} -body {
+    esd_metal::read_options {} powerup_i2t
+} -returnCodes error -result {esd_metal: -powerup_i2t is missing}
+
+test esd_metal-46 {a surge without its value fails} -body {
+    esd_metal::read_options {-powerup_i2t} powerup_i2t
+} -returnCodes error -result {esd_metal: options -powerup_i2t are not name and value pairs}
+
+test esd_metal-47 {a garbled or negative surge fails} -body {
+    set result {}
+    foreach value {2e-6u -2e-6 0 NaN} {
+        lappend result [catch {esd_metal::read_options [list -powerup_i2t $value] powerup_i2t}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test esd_metal-48 {an unknown option fails} -body {
+    esd_metal::read_options {-powerup 2e-6} powerup_i2t
+} -returnCodes error -result {esd_metal: unknown option -powerup}
+
+# HAND-OFF WIDTHS
+# TopMetal1 with the whole 2 kV zap reaches 100 K at 2.401 um (esd_metal-4 has 98.3 K at 2.42 um),
+# and 4 kV needs twice the width.
+test esd_metal-49 {least width of a TopMetal1 strap for the whole zap} -body {
+    set width [esd_metal::least_width TopMetal1 1.0 [esd_metal::hbm_i2t 2000] 100.0]
+    list [format %.3f $width] \
+        [near [esd_metal::least_width TopMetal1 1.0 [esd_metal::hbm_i2t 4000] 100.0] [expr {2 * $width}] 1e-9] \
+        [near [esd_metal::least_width TopMetal1 0.5 [esd_metal::hbm_i2t 2000] 100.0] [expr {$width / 2}] 1e-9] \
+        [near [esd_metal::line_rise TopMetal1 $width 10 1.0 [esd_metal::hbm_i2t 2000]] 100.0 1e-9]
+} -result {2.401 1 1 1}
+
+test esd_metal-50 {a least width with no current fails} -body {
+    esd_metal::least_width Metal5 0 1e-7 100.0
+} -returnCodes error -result {esd_metal: share 0, I2t 1e-7 and limit 100.0 must be positive}
+
+# TopMetal1 10 um wide, 100 um long: 0.18 ohm end to end. Fed at one end and drawn evenly along
+# the whole band it adds a third, 60 mohm. Drawn over the right half only, the left end is
+# worse: 50 um plus a third of 50 um, 120 mohm. A Metal5 band of the same width beside it
+# brings the first to 100/3 um over (10/0.018 + 10/0.088) um/ohm, 49.8 mohm.
+test esd_metal-51 {a band fed from one end} -body {
+    set levels {TopMetal1 10.0}
+    list [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{0 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{50 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{50 100} {0 50}}]] \
+        [format %.4f [esd_metal::end_feed_resistance $levels {0 100} {{0 50} {50 100}}]] \
+        [format %.4f [esd_metal::end_feed_resistance {TopMetal1 10.0 Metal5 10.0} {0 100} {{0 100}}]]
+} -result {0.0600 0.1200 0.1200 0.1200 0.0498}
+
+test esd_metal-52 {a band with no span or no level fails} -body {
+    list [catch {esd_metal::end_feed_resistance {TopMetal1 10.0} {0 100} {}} first] $first \
+        [catch {esd_metal::end_feed_resistance {} {0 100} {{0 100}}} second] $second \
+        [catch {esd_metal::end_feed_resistance {TopMetal1 x} {0 100} {{0 100}}} third] $third
+} -result {1 {esd_metal: no span draws current from the band} 1 {esd_metal: a band with no level} 1 {esd_metal: TopMetal1 band width x}}
 
 cleanupTests
