@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x3 x8 two_tone p1db plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x3 x8 z3 two_tone p1db plots clean
 
 # FRONT END AT TYPICAL
 # Every bench of the configuration at tt and the mismatch rows at their own corner. Each table
@@ -70,6 +70,11 @@ x3:
 
 x8:
 	tclsh scripts/x8_waffle_saving.tcl
+
+# The +2 kV zap at 85 C with the pad wiring and both buses at 0.1, 0.25 and 0.5 ohm; needs
+# make layout.
+z3:
+	tclsh scripts/z3_bus_budget.tcl
 
 # Two tones and the input P1dB of the front end on transistors at tt; each needs make layout
 # and takes about half an hour.

@@ -19,7 +19,7 @@ xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 
 .save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n)
-+ v(xdut.xpad.drain_p) v(xdut.xpad.source_p)
++ v(xdut.xpad.drain_p) v(xdut.xpad.source_p) v(xdut.xlna.xcore.mid) v(xdut.xlna.drain)
 * The run goes on well past the rail clamp's release to catch any late rise of VDD from the
 * HBM capacitor's last charge.
 * reltol is 1e-3 to keep the extracted negative zap, which shares the setting, to a quarter of
@@ -29,10 +29,14 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .option reltol=1e-3 rshunt=1e9
 .tran 0.1n 5u 0 0.5n uic
 
-.meas tran vpad_peak_v max v(rfin)
-.meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))')
-.meas tran vdd_peak_v max v(vdd)
+* PEAKS
+* Every peak is taken from 1 ns on, to leave out the nodes settling from the uic start.
+.meas tran vpad_peak_v max v(rfin) from=1n
+.meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))') from=1n
+.meas tran vgd_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.xcore.mid))') from=1n
+.meas tran vds_cascode_peak_v max par('abs(v(xdut.xlna.drain)-v(xdut.xlna.xcore.mid))') from=1n
+.meas tran vdd_peak_v max v(vdd) from=1n
 .meas tran vdd_late_peak_v max v(vdd) from=300n   ; two HBM time constants after the edge
-.meas tran vclamp_n_peak_v max par('abs(v(xdut.xpad.drain_n)-v(xdut.xpad.source_n))')
-.meas tran vclamp_p_peak_v max par('abs(v(xdut.xpad.drain_p)-v(xdut.xpad.source_p))')
+.meas tran vclamp_n_peak_v max par('abs(v(xdut.xpad.drain_n)-v(xdut.xpad.source_n))') from=1n
+.meas tran vclamp_p_peak_v max par('abs(v(xdut.xpad.drain_p)-v(xdut.xpad.source_p))') from=1n
 .end

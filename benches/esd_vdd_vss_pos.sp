@@ -22,7 +22,7 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .option reltol=1e-3 rshunt=1e9
 
 .control
-save v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n) v(xdut.xpad.drain_p) v(xdut.xpad.source_p)
+save v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n) v(xdut.xpad.drain_p) v(xdut.xpad.source_p) v(xdut.xlna.xcore.mid) v(xdut.xlna.drain)
 
 * The rail clamp holds for about 2.2 us, and by 3 us the HBM capacitor has discharged
 * through 20 time constants, so nothing is left to raise VDD after the release.
@@ -30,16 +30,22 @@ tran 0.1n 3u 0 0.5n uic
 
 * PEAKS
 * A failed meas prints zero, so the peaks come from vecmax once the run is known complete.
+* Each is taken from 1 ns on, to leave out the nodes settling from the uic start.
 let last = length(time) - 1
 if time[last] < 2.999e-6
   echo "error: transient stopped before 3 us"
 else
-  let vpin_peak_v = vecmax(abs(v(vdd)))
-  let vgs_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)))
-  let vclamp_n_peak_v = vecmax(abs(v(xdut.xpad.drain_n) - v(xdut.xpad.source_n)))
-  let vclamp_p_peak_v = vecmax(abs(v(xdut.xpad.drain_p) - v(xdut.xpad.source_p)))
+  let after = time ge 1e-9
+  let vpin_peak_v = vecmax(abs(v(vdd)) * after)
+  let vgs_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)) * after)
+  let vgd_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.xcore.mid)) * after)
+  let vds_cascode_peak_v = vecmax(abs(v(xdut.xlna.drain) - v(xdut.xlna.xcore.mid)) * after)
+  let vclamp_n_peak_v = vecmax(abs(v(xdut.xpad.drain_n) - v(xdut.xpad.source_n)) * after)
+  let vclamp_p_peak_v = vecmax(abs(v(xdut.xpad.drain_p) - v(xdut.xpad.source_p)) * after)
   echo "vpin_peak_v = $&vpin_peak_v"
   echo "vgs_m1_peak_v = $&vgs_m1_peak_v"
+  echo "vgd_m1_peak_v = $&vgd_m1_peak_v"
+  echo "vds_cascode_peak_v = $&vds_cascode_peak_v"
   echo "vclamp_n_peak_v = $&vclamp_n_peak_v"
   echo "vclamp_p_peak_v = $&vclamp_p_peak_v"
 end

@@ -1,0 +1,64 @@
+gimclamp +2 kV HBM-equivalent stress into the unpowered RF pad at the harsh edge of the standard
+.include spice/gimclamp_front_end.spice
+.include spice/gimclamp_pad.spice
+.include spice/gimclamp_lna.spice
+.include benches/hbm_harsh.inc
+
+* HBM NETWORK
+* 100 pF charged to 2 kV, with the resistance and inductance of hbm_harsh.inc for a 2 ns
+* 10-90% rise and 1.48 A peak into a short.
+chbm charge 0 100p ic=2000
+lhbm charge series {hbm_harsh_inductance}
+rhbm series rfin {hbm_harsh_resistance}
+
+* DUT
+* IREF floats and RFOUT carries only the replica's gate pair and its bias resistor.
+xdut rfin rfout iref vdd 0 vssrf gimclamp_front_end
+rreplica_bias rfout 0 50k
+xreplica_plus 0 rfout 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+
+* The floating pins need a DC path in ngspice, so every node gets 1 Gohm.
+.option reltol=1e-3 rshunt=1e9
+
+.control
+save v(rfin) v(vdd) v(xdut.xlna.gate) v(xdut.xlna.source) v(xdut.xpad.drain_n) v(xdut.xpad.source_n) v(xdut.xpad.drain_p) v(xdut.xpad.source_p) v(xdut.xlna.xcore.mid) v(xdut.xlna.drain) v(xdut.vdd_rail) v(xdut.vss_rail)
+
+* The rail clamp holds for about 2.2 us, and by 3 us the HBM capacitor has discharged
+* through 20 time constants, so nothing is left to move the pins after the release.
+tran 0.1n 3u 0 0.5n uic
+
+* PEAKS
+* A failed meas prints zero, so the peaks come from vecmax once the run is known complete.
+* Each is taken from 1 ns on, to leave out the nodes settling from the uic start. At this edge
+* the current into a short is already 0.96 A at 1 ns, so the pad's and M1's peaks over the first
+* nanosecond are printed as well, to show that the window loses no part of the zap.
+let last = length(time) - 1
+if time[last] < 2.999e-6
+  echo "error: transient stopped before 3 us"
+else
+  let after = time ge 1e-9
+  let before = 1 - after
+  let vpad_peak_v = vecmax(abs(v(rfin)) * after)
+  let vpad_start_peak_v = vecmax(abs(v(rfin)) * before)
+  let vgs_m1_start_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)) * before)
+  let vgs_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)) * after)
+  let vgd_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.xcore.mid)) * after)
+  let vds_cascode_peak_v = vecmax(abs(v(xdut.xlna.drain) - v(xdut.xlna.xcore.mid)) * after)
+  let vdd_peak_v = vecmax(abs(v(vdd)) * after)
+  let vclamp_n_peak_v = vecmax(abs(v(xdut.xpad.drain_n) - v(xdut.xpad.source_n)) * after)
+  let vclamp_p_peak_v = vecmax(abs(v(xdut.xpad.drain_p) - v(xdut.xpad.source_p)) * after)
+  let vrail_clamp_peak_v = vecmax(abs(v(xdut.vdd_rail) - v(xdut.vss_rail)) * after)
+  echo "vpad_peak_v = $&vpad_peak_v"
+  echo "vgs_m1_peak_v = $&vgs_m1_peak_v"
+  echo "vgd_m1_peak_v = $&vgd_m1_peak_v"
+  echo "vds_cascode_peak_v = $&vds_cascode_peak_v"
+  echo "vpad_start_peak_v = $&vpad_start_peak_v"
+  echo "vgs_m1_start_peak_v = $&vgs_m1_start_peak_v"
+  echo "vdd_peak_v = $&vdd_peak_v"
+  echo "vclamp_n_peak_v = $&vclamp_n_peak_v"
+  echo "vclamp_p_peak_v = $&vclamp_p_peak_v"
+  echo "vrail_clamp_peak_v = $&vrail_clamp_peak_v"
+end
+.endc
+.end
