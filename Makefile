@@ -71,8 +71,8 @@ x3:
 x8:
 	tclsh scripts/x8_waffle_saving.tcl
 
-# The +2 kV zap at 85 C with the pad wiring and both buses at 0.1, 0.25 and 0.5 ohm; needs
-# make layout.
+# The +2 kV zap at 85 C, mild and harsh edge, with the pad wiring and both buses at 0.1, 0.25
+# and 0.5 ohm; needs make layout.
 z3:
 	tclsh scripts/z3_bus_budget.tcl
 

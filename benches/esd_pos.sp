@@ -4,12 +4,13 @@ gimclamp +2 kV HBM-equivalent stress into the unpowered RF pad
 .include spice/gimclamp_lna.spice
 
 * HBM NETWORK
-.param hbm_inductance = 8.9u   ; 2u gives the 2 ns edge of the fast-edge record (--at)
+.param hbm_resistance = 1500
+.param hbm_inductance = 8.9u   ; --at both with the values of hbm_harsh.inc gives the harsh edge
 * 100 pF charged to 2 kV, 1500 ohm, and 8.9 uH for a 10.0 ns 10-90% rise into a short.
 * The tester has no other source, and VDD sees only the chip's own decoupling and wiring.
 chbm charge 0 100p ic=2000
 lhbm charge series {hbm_inductance}
-rhbm series rfin 1500
+rhbm series rfin {hbm_resistance}
 
 * DUT
 * IREF floats and RFOUT carries only the replica's gate pair and its bias resistor.

@@ -4,11 +4,12 @@ gimclamp +2 kV HBM-equivalent stress into the unpowered VDD pin against VSS
 .include spice/gimclamp_lna.spice
 
 * HBM NETWORK
-.param hbm_inductance = 8.9u   ; --at hbm_inductance=2u gives a 2 ns edge
+.param hbm_resistance = 1500
+.param hbm_inductance = 8.9u   ; --at both with the values of hbm_harsh.inc gives the harsh edge
 * 100 pF charged to 2 kV, 1500 ohm, and 8.9 uH for a 10.0 ns 10-90% rise into a short.
 chbm charge 0 100p ic=2000
 lhbm charge series {hbm_inductance}
-rhbm series vdd 1500
+rhbm series vdd {hbm_resistance}
 
 * DUT
 * VSS is the return. RFIN, IREF and RFOUT float, with only the replica's gate pair and its
