@@ -30,9 +30,12 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 .tran 0.1n 5u 0 0.5n uic
 
 * PEAKS
-* Every peak is taken from 1 ns on, to leave out the nodes settling from the uic start.
+* Every peak is taken from 1 ns on. The first nanosecond holds the pad's fast first step,
+* which can ring M1's gate through Cin and Lg, so its peaks are printed apart.
 .meas tran vpad_peak_v max par('-v(rfin)') from=1n
 .meas tran vgs_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))') from=1n
+.meas tran vpad_start_peak_v max par('-v(rfin)') to=1n
+.meas tran vgs_m1_start_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.source))') to=1n
 .meas tran vgd_m1_peak_v max par('abs(v(xdut.xlna.gate)-v(xdut.xlna.xcore.mid))') from=1n
 .meas tran vds_cascode_peak_v max par('abs(v(xdut.xlna.drain)-v(xdut.xlna.xcore.mid))') from=1n
 .meas tran vdd_peak_v max v(vdd) from=1n

@@ -30,9 +30,9 @@ tran 0.1n 3u 0 0.5n uic
 
 * PEAKS
 * A failed meas prints zero, so the peaks come from vecmax once the run is known complete.
-* Each is taken from 1 ns on, to leave out the nodes settling from the uic start. At this edge
-* the current into a short is already 0.96 A at 1 ns, so the pad's and M1's peaks over the first
-* nanosecond are printed as well, to show that the window loses no part of the zap.
+* Each is taken from 1 ns on. The first nanosecond holds the pad's fast first step, which can
+* ring M1's gate through Cin and Lg, and at this edge the current into a short is already 0.96 A
+* at 1 ns, so its peaks are printed apart.
 let last = length(time) - 1
 if time[last] < 2.999e-6
   echo "error: transient stopped before 3 us"

@@ -31,13 +31,17 @@ tran 0.1n 3u 0 0.5n uic
 
 * PEAKS
 * A failed meas prints zero, so the peaks come from vecmax once the run is known complete.
-* Each is taken from 1 ns on, to leave out the nodes settling from the uic start.
+* Each is taken from 1 ns on. The first nanosecond holds the pin's fast first step,
+* which can ring M1's gate through Cin and Lg, so its peaks are printed apart.
 let last = length(time) - 1
 if time[last] < 2.999e-6
   echo "error: transient stopped before 3 us"
 else
   let after = time ge 1e-9
+  let before = 1 - after
   let vpin_peak_v = vecmax(abs(v(vssrf)) * after)
+  let vpin_start_peak_v = vecmax(abs(v(vssrf)) * before)
+  let vgs_m1_start_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)) * before)
   let vgs_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.source)) * after)
   let vgd_m1_peak_v = vecmax(abs(v(xdut.xlna.gate) - v(xdut.xlna.xcore.mid)) * after)
   let vds_cascode_peak_v = vecmax(abs(v(xdut.xlna.drain) - v(xdut.xlna.xcore.mid)) * after)
@@ -49,6 +53,8 @@ else
   echo "vgs_m1_peak_v = $&vgs_m1_peak_v"
   echo "vgd_m1_peak_v = $&vgd_m1_peak_v"
   echo "vds_cascode_peak_v = $&vds_cascode_peak_v"
+  echo "vpin_start_peak_v = $&vpin_start_peak_v"
+  echo "vgs_m1_start_peak_v = $&vgs_m1_start_peak_v"
   echo "vclamp_n_peak_v = $&vclamp_n_peak_v"
   echo "vclamp_p_peak_v = $&vclamp_p_peak_v"
   echo "vrail_clamp_peak_v = $&vrail_clamp_peak_v"
