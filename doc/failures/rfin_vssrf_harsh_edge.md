@@ -7,9 +7,8 @@ at the mild edge only, where the pin reaches 5.041 V and the gate 3.555 V.
 
 The cause is the one of the mild edge (note "RFIN against VSSRF misses 5.0 V at 85 C"). The
 zap runs through the whole positive pad path, the VSSRF clamp's forward drop and the VSSRF
-straps in series, and each resistive part of that stack carries 1.48 A in place of 1.21 A.
-M1's gate follows the pad through Cin and Lg, and its n gate clamp returns to VSSRF, so the
-gate-source peak rises with the pin.
+straps in series, and the harsh network drives 1.48 A into a short in place of 1.21 A. M1's
+gate-source peak rises with the pin, from 3.555 to 4.242 V.
 
 It is not fixed. The run was `signoff sim signoff/gimclamp.toml esd_rfin_vssrf_pos --corner tt
 -j 1 --samples 0 --at temp=85 --at hbm_resistance=1311 --at hbm_inductance=1.311u` and is
