@@ -30,9 +30,10 @@ run at the harsh edge with `--at hbm_resistance=1311 --at hbm_inductance=1.311u`
 
 `signoff sim signoff/gimclamp.toml BENCH --corner tt -j 1 --samples 0 --at temp=85` for
 esd_pos_harsh and esd_neg_harsh on commit 8258819, and the same for every mild zap deck on
-commit e942666 (the harsh decks differ between the two only in comments). Every drawn block is simulated from its extraction (both pad clamps, the rail
-clamp, the VSSRF clamp and the LNA core), and the bias block and the coils are schematic. The
-rail clamp is the one of Release 1.2.
+commit e942666 (the harsh decks differ between the two only in comments). Every drawn block
+is simulated from its extraction (both pad clamps, the rail clamp, the VSSRF clamp and the LNA
+core), and the bias block and the coils are schematic. The rail clamp is the one of
+Release 1.2.
 
 M1's drain is the net mid inside gimclamp_lna_core. layout/lna_core.tcl labels it, so the
 extracted core keeps the name, and the decks read v(xdut.xlna.xcore.mid) on both netlists. A
@@ -46,7 +47,7 @@ extracted core keeps the name, and the decks read v(xdut.xlna.xcore.mid) on both
 | M1 gate-source, vgs_m1_peak_v (V) | 2.102 | 2.834 | 0.755 | 0.835 |
 | M1 gate-drain, vgd_m1_peak_v (V) | 2.097 | 2.833 | 0.638 | 0.706 |
 | cascode drain-source, vds_cascode_peak_v (V) | 1.431 | 2.047 | 0.152 | 0.170 |
-| VDD peak, vdd_peak_v (V) | 1.861 | 2.140 | 0.038 | 0.048 |
+| VDD peak, vdd_peak_v (V), see below | 1.861 | 2.140 | 0.038 | 0.048 |
 | clamp_n drain-source, vclamp_n_peak_v (V) | 3.426 | 3.844 | 0.965 | 0.973 |
 | clamp_p drain-source, vclamp_p_peak_v (V) | 0.990 | 1.000 | 1.685 | 1.855 |
 | pad peak in the first nanosecond (V) | 2.061 | 3.408 | 1.089 | 1.823 |
@@ -59,7 +60,9 @@ extracted core keeps the name, and the decks read v(xdut.xlna.xcore.mid) on both
 | esd_negative_harsh | at most 5.0 V | 2.307 V | met |
 | esd_negative_harsh_gate | at most 4.0 V | 0.835 V | met |
 
-Every row is met at the first attempt, so no design attempt was made.
+Every row is met at the first attempt, so no design attempt was made. Note that vdd_peak_v is
+VDD's highest value in esd_pos and esd_neg but its largest magnitude in the harsh decks, so the
+two negative figures are not alike.
 
 - The harsh edge raises the positive pad peak by 0.50 V and M1's gate-source by 0.73 V. The
   2 ns run with 1500 ohm (1.29 A into a short) of the design review, finding Z5, gave 3.94 V
