@@ -55,6 +55,8 @@ else
   echo "vds_cascode_peak_v = $&vds_cascode_peak_v"
   echo "vpin_start_peak_v = $&vpin_start_peak_v"
   echo "vgs_m1_start_peak_v = $&vgs_m1_start_peak_v"
+  let vgs_m1_worst_v = max(vgs_m1_peak_v, vgs_m1_start_peak_v)
+  echo "vgs_m1_worst_v = $&vgs_m1_worst_v"
   echo "vclamp_n_peak_v = $&vclamp_n_peak_v"
   echo "vclamp_p_peak_v = $&vclamp_p_peak_v"
   echo "vrail_clamp_peak_v = $&vrail_clamp_peak_v"
