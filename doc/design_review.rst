@@ -394,3 +394,83 @@ to Y3 to Release 1.2. Open parts of these rows stand in signoff/pending.
      - Own row model_gain on the model, and the same patch in two fault entries.
      - Faults bias_mirror_width_model (fails model_gain) and bias_mirror_width (fails gain) in
        every ``signoff run``.
+
+A review of the landed Release 1.1 reran the zap benches, solved each clamp's source side by
+finite differences on the GDS and ran power-ups of the whole front end that no bench had made.
+It added Z1 to Z8. A review of the plan for Release 1.3 added Q1 to Q5. Release 1.3 fixes all
+of them on the design of Release 1.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Z1
+     - @Z1@
+   * - Z2
+     - clamp_n's VSS pin and clamp_p's VDD pin covered the bottom side of the Metal5 ring alone,
+       while esd_metal took the current out on all four sides. With the exit at the drawn pin the
+       source paths are 21% and 24% above the netlist's, and the worst mesh line 72.3 K.
+     - medium
+     - Each rail pin is drawn as four Metal5 pin shapes, one on every side of the ring, so the
+       netlist's 141 and 123 mohm hold as drawn. Before it walks a block esd_metal reads the pin
+       shapes from the same GDS and stops when they differ from the exit it assumes: the whole
+       ring on the pad clamps, the whole plate for PAD, one pin on the whole band for the rail
+       clamp and the VSSRF clamp.
+     - tcltests on generated GDS files: a one-sided ring pin, a half-plate PAD pin, a half-band
+       rail pin and a missing pin each stop the walk. A copy with the Release 1.1 pins stopped
+       esd_metal while LVS still passed (record "Z2, Z4, Z7 and Q3: pins and heating of the drawn
+       zap path").
+   * - Z3
+     - The hand-offs to the level above had no rated width, and the bus estimates carried about
+       0.66 V of the +2 kV drop with no budget stated.
+     - medium
+     - An integration table in the datasheet: the least width and join of every hand-off at 2 and
+       4 kV from esd_metal's own procs, and the bus budget with the pad peak's slope against it.
+     - ``tclsh scripts/z3_handoff.tcl`` (record "Z3: hand-offs to the level above") and
+       ``make z3`` (record "Z3: bus resistance budget of the positive zap"): 1.43 V per ohm at
+       the mild edge and 1.76 V per ohm at the harsh edge, on Release 1.2's rail clamp.
+   * - Z4
+     - No planted fault made the metal rise fail; half_drain_vias is caught only by the path
+       resistance.
+     - medium
+     - Planted fault clamp_n_source_mesh narrows clamp_n's source mesh lines from 0.52 to 0.36 um.
+       LVS and esd_path_resistance pass it (3.85%), and esd_metal_rise must fail (135.1 K).
+     - Fault entry clamp_n_source_mesh in every ``signoff run``. half_drain_vias stays.
+   * - Z5
+     - The zaps took the mildest edge of the HBM standard, printed no gate-drain peak of M1 and no
+       drain-source peak of the cascode, and took the negative zaps' M1 figure from the first
+       nanosecond.
+     - medium
+     - esd_pos_harsh and esd_neg_harsh take a 2 ns rise and 1.48 A into a short, from a network
+       sized by hbm_calibration's own search (1311 ohm, 1.311 uH), with rows of our own. Every zap
+       deck prints M1's gate-drain and the cascode's drain-source peaks, takes its peaks from 1 ns
+       on and prints the first nanosecond apart. A run with the HBM capacitor uncharged moved no
+       node, so the first-nanosecond peak is the zap's own first step ringing through Cin and Lg,
+       and the gate rows read the larger of both windows.
+     - Rows esd_positive_harsh, esd_negative_harsh and their gate rows at tt, 85 C, and
+       hbm_harsh_peak and hbm_harsh_rise on the network (record "Z5: zaps at the harsh edge of the
+       HBM waveform"). clamp_n_breakdown and clamp_p_breakdown take the harsh edge (3.84 and
+       4.01 V). RFIN against VSSRF at the harsh edge misses our targets and is listed.
+   * - Z6
+     - IREF's status was unstated, and a +2 kV zap into it would reach the bias unit's gate.
+     - low
+     - The ports tables state that IREF is fed from the chip's own reference and never bonded, so
+       it gets no clamp. A product that bonds it must add clamps and zap rows first.
+     - The statement in the README and the datasheet.
+   * - Z7
+     - esd_metal printed only the worst segment of each block, so clamp_n's drain contact
+       (57.7 K at 2 kV, 231 K at 4 kV) never showed.
+     - low
+     - esd_metal prints the worst line and the worst cut of each block at 2 and 4 kV, with the cut
+       model's limits beside them.
+     - esd_metal in every ``signoff run`` and its tcltests.
+   * - Z8
+     - R1's row said both pad clamps extract as 528 devices.
+     - low
+     - R1 now gives 400 on clamp_n and 528 on clamp_p.
+     - esd_metal checks the device count round the drawn islands in every run.
