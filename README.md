@@ -173,14 +173,15 @@ The specification's checks for logic (an OpenROAD flow, a reset test, a planted 
 do not apply, because gimclamp holds no logic. The rail clamp's NAND driver is part of its
 analog trigger and is simulated as transistors.
 
-CI also runs five planted faults, each a patch to a copy under tests/faults:
+CI also runs six planted faults, each a patch to a copy under tests/faults:
 
 | fault | slip | must fail |
 |---|---|---|
 | rail_clamp_trigger | trigger resistor and capacitor of the rail clamp swapped, in the schematic and the drawn cell | esd_positive |
 | tank_capacitor_size | tank capacitor drawn 28.3 um square in place of 23.8 um | model_agreement, because the model is fitted from block runs |
 | waffle_drain_row | a drain row of clamp_n drawn without its vias | LVS of clamp_n |
-| half_drain_vias | the waffle drain stacks drawn with two vias a level in place of four, which LVS passes | esd_path_resistance, because the drawn drain paths then differ from the pad subcircuit by 19% |
+| half_drain_vias | the waffle drain stacks drawn with two vias a level in place of four, which LVS passes | esd_path_resistance, because the drawn drain paths then differ from the pad subcircuit by 15.8% |
+| clamp_n_source_mesh | clamp_n's Metal1 source mesh lines drawn 0.36 um wide in place of 0.52 um, which LVS and the path resistance pass | esd_metal_rise, because the most loaded line then rises about 135 K |
 | bias_mirror_width | the bias unit's M1 typed 25 um wide in place of 2.5 um, so the core runs at a tenth of its current | model_gain on the model, which is fitted with the bias block, and gain on the transistors, as two entries |
 
 ## Layout
