@@ -22,6 +22,20 @@ lbond_return 0 return_wire {lbond_vssrf}
 rbond_return return_wire VSSRF {rbond_vssrf}
 .ends board_supply
 
+* SWITCHED SUPPLY
+* A charged board switched onto the chip, with no bulk capacitor on the chip's side of the switch.
+* Only the source resistance sits before the bonds. VSS and VSSRF return through their own bonds.
+.param rsource = 0.1        ; source resistance of the switched supply
+.subckt board_switched BOARD VDD VSS VSSRF
+rsource BOARD bulk {rsource}
+lbond_supply bulk supply_wire {lbond_vdd}
+rbond_supply supply_wire VDD {rbond_vdd}
+lbond_ground 0 ground_wire {lbond_vss}
+rbond_ground ground_wire VSS {rbond_vss}
+lbond_return 0 return_wire {lbond_vssrf}
+rbond_return return_wire VSSRF {rbond_vssrf}
+.ends board_switched
+
 * REFERENCE CURRENT
 * 100 uA into IREF with the reference's own output resistance.
 .subckt board_reference IREF VSS

@@ -1,19 +1,19 @@
 gimclamp rail clamp alone, 100 mV step on a powered VDD
 
+.include spice/gimclamp_decap.spice
+.include benches/board.inc
+
 * SUPPLY
-* Ramp to vdd in 1 us, step by 100 mV in 10 ns at 20 us. Regulator, bond wire and the chip's
-* decoupling as in the front end. vsense reads the rail clamp's own current.
+* Ramp to vdd in 1 us, step by 100 mV in 10 ns at 20 us, from the switched supply of 0.1 ohm
+* and the package. The board's bulk capacitor is left out so that the step keeps its edge.
+* vsense reads the rail clamp's own current.
 vsupply board 0 pwl(0 0 1u {vdd} 20u {vdd} 20.01u {vdd+0.1})
-rregulator board bond 0.1
-lbond bond wire 1n
-rbond wire vdd 0.3
-cbare vdd 0 2.4p
-cdamp vdd damp 38p
-rdamp damp 0 2.5
+xsupply board vdd vss vssrf board_switched
+xdecap vdd vss gimclamp_decap
 vsense vdd clamp 0
 
 * DUT
-xdut clamp 0 gimclamp_rail_clamp
+xdut clamp vss gimclamp_rail_clamp
 
 .save i(vsense)
 .tran 2n 30u 0 10n

@@ -1,10 +1,9 @@
 gimclamp rail clamp alone, 1.33 A zap current into the unpowered VDD
 
+.include spice/gimclamp_decap.spice
+
 * CHIP DECOUPLING
-* The LNA's bare 2.4 pF and its 38 pF behind 2.5 ohm, as on VDD in the front end.
-cbare vdd 0 2.4p
-cdamp vdd damp 38p
-rdamp damp 0 2.5
+xdecap vdd 0 gimclamp_decap
 
 * ZAP CURRENT
 * 1.33 A is the HBM peak of 2 kV through 1500 ohm. It rises in 10 ns, stays 40 ns so the

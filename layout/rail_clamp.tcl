@@ -1,28 +1,28 @@
 # RAIL_CLAMP
-# The kit's MOS generator puts the source and drain columns on Metal2 at a 0.51 um pitch from
-# x = 0.51 (drains on the even columns), gate straps above and below the fingers, and a ring
-# whose Metal1 runs from -0.08 to 0.51 (nf + 1) + 0.59, all from the device's origin.
+# The kit's MOS generator puts the source and drain columns on Metal2 at a pitch of l + 0.38 um
+# from x = 0.51 (drains on the even columns), gate straps above and below the fingers, and a
+# ring whose Metal1 runs from -0.08 to 0.51 + (l + 0.38) nf + 0.59, all from the device's origin.
 
-proc rail_column_x {x k} {
-    return [expr {$x + 0.51 + 0.51 * $k}]
+proc rail_column_x {x k {l 0.13}} {
+    return [expr {$x + 0.51 + ($l + 0.38) * $k}]
 }
 
-proc rail_mos {generator name x y w nf} {
-    device $generator $name $x $y w $w l 0.13 nf $nf guard 1 conn_gates 1
+proc rail_mos {generator name x y w nf {l 0.13}} {
+    device $generator $name $x $y w $w l $l nf $nf guard 1 conn_gates 1
 }
 
-proc rail_ring_right {x nf} {
-    return [expr {$x + 0.51 * ($nf + 1) + 0.59}]
+proc rail_ring_right {x nf {l 0.13}} {
+    return [expr {$x + 0.51 + ($l + 0.38) * $nf + 0.59}]
 }
 
 # Via2 on the drain (parity 0) or source (parity 1) columns from y0 to y1, joined by a Metal3
 # strap that reaches from 1 um left of the ring to 0.8 um right of it.
-proc rail_strap {x y nf parity y0 y1} {
+proc rail_strap {x y nf parity y0 y1 {l 0.13}} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
-        set cx [rail_column_x $x $k]
+        set cx [rail_column_x $x $k $l]
         rect via2 [expr {$cx - 0.1}] [expr {$y + $y0}] [expr {$cx + 0.1}] [expr {$y + $y1}]
     }
-    rect metal3 [expr {$x - 1.0}] [expr {$y + $y0}] [expr {[rail_ring_right $x $nf] + 0.8}] [expr {$y + $y1}]
+    rect metal3 [expr {$x - 1.0}] [expr {$y + $y0}] [expr {[rail_ring_right $x $nf $l] + 0.8}] [expr {$y + $y1}]
 }
 
 proc rail_via3 {x0 y0 x1 y1} {
@@ -97,6 +97,8 @@ proc draw_rail_clamp {} {
     set stack_track 30.85
     set vss_track 32.3
     set vdd_track 34.1
+    set blank_track 35.5
+    set pull_track 36.7
 
     # CLAMP NMOS
     # 400 fingers of 10 um, sources on the VSS band below, drains on the VDD band above.
@@ -138,28 +140,31 @@ proc draw_rail_clamp {} {
     set row_y 18.5
     set pad_y [expr {$row_y + 7.25}]
     set tracks [dict create gate $gate_track trigger $trigger_track hold $hold_track \
-        hold_n $hold_n_track stack $stack_track VSS $vss_track]
+        hold_n $hold_n_track stack $stack_track VSS $vss_track blank_n $blank_track \
+        pull $pull_track]
     set drivers {
-        ptrigger sg13_lv_pmos  2.0 5 8 gate   VDD   trigger
-        set      sg13_lv_pmos 10.0 5 2 hold   VDD   trigger
-        phold    sg13_lv_pmos 15.0 5 2 gate   VDD   hold_n
-        pinv     sg13_lv_pmos 20.0 4 1 hold_n VDD   hold
-        ninv     sg13_lv_nmos 26.0 4 1 hold_n VSS   hold
-        ntrigger sg13_lv_nmos 31.0 5 2 gate   stack trigger
-        nhold    sg13_lv_nmos 36.0 5 2 stack  VSS   hold_n
+        ptrigger sg13_lv_pmos  2.0 5 8 0.13 gate    VDD   trigger
+        set      sg13_lv_pmos 10.0 5 2 0.13 hold    VDD   trigger
+        phold    sg13_lv_pmos 15.0 5 2 0.13 gate    VDD   hold_n
+        pinv     sg13_lv_pmos 20.0 4 1 0.13 hold_n  VDD   hold
+        ninv     sg13_lv_nmos 26.0 4 1 0.13 hold_n  VSS   hold
+        ntrigger sg13_lv_nmos 31.0 5 2 0.13 gate    stack trigger
+        nhold    sg13_lv_nmos 36.0 5 2 0.13 stack   VSS   hold_n
+        nblank   sg13_lv_nmos 41.0 4 1 0.13 pull    VSS   hold
+        pblank   sg13_lv_pmos 50.0 5 4 0.13 trigger VDD   blank_n
     }
-    foreach {name generator x w nf drain source gate} $drivers {
-        rail_mos $generator $name $x $row_y $w $nf
-        if {$nf == 1} {
-            # A single finger's lower gate strap is under the Metal2 area rule.
+    foreach {name generator x w nf l drain source gate} $drivers {
+        rail_mos $generator $name $x $row_y $w $nf $l
+        if {$nf == 1 && $l < 0.2} {
+            # A single short finger's lower gate strap is under the Metal2 area rule.
             rect metal2 [expr {$x + 0.51}] $row_y [expr {$x + 1.02}] [expr {$row_y + 0.515}]
         }
-        set right [rail_ring_right $x $nf]
+        set right [rail_ring_right $x $nf $l]
 
         # Sources on the lower Metal3 strap, drains on the upper one
         set split [expr {0.725 + ($w - 0.27) / 2.0}]
-        rail_strap $x $row_y $nf 1 0.8 [expr {$split - 0.25}]
-        rail_strap $x $row_y $nf 0 [expr {$split + 0.25}] [expr {$w + 0.35}]
+        rail_strap $x $row_y $nf 1 0.8 [expr {$split - 0.25}] $l
+        rail_strap $x $row_y $nf 0 [expr {$split + 0.25}] [expr {$w + 0.35}] $l
         set source_y [expr {$row_y + ($split + 0.55) / 2.0}]
         set drain_y [expr {$row_y + ($split + $w + 0.6) / 2.0}]
 
@@ -207,6 +212,33 @@ proc draw_rail_clamp {} {
     rail_rppd_pad 132.0 [expr {$res_y + 0.005}]
     rail_riser 132.0 [expr {$res_y + 0.19}] $vss_track
 
+    # Pull-down resistor of blank_n as two 50 um segments
+    rail_rppd pull_a 52.0 $res_y 50
+    rail_rppd pull_b 54.0 $res_y 50
+    rect metal2 52.07 $top_pad 54.43 [expr {$top_pad + 0.37}]
+    rail_rppd_pad 52.0 [expr {$res_y + 0.005}]
+    rail_riser 52.0 [expr {$res_y + 0.19}] $pull_track
+    rail_rppd_pad 54.0 [expr {$res_y + 0.005}]
+    rail_riser 54.0 [expr {$res_y + 0.19}] $blank_track
+
+    # Blanking resistor as six segments of 100 um, from VDD at the first to blank_n at the last
+    for {set segment 0} {$segment < 6} {incr segment} {
+        set x [expr {60.0 + 2.0 * $segment}]
+        rail_rppd blank_$segment $x $res_y 100
+        if {$segment < 5} {
+            if {$segment % 2 == 0} {
+                set y_pad [expr {$res_y + 100.485}]
+            } else {
+                set y_pad [expr {$res_y + 0.005}]
+            }
+            rect metal2 [expr {$x + 0.07}] $y_pad [expr {$x + 2.43}] [expr {$y_pad + 0.37}]
+        }
+    }
+    rail_rppd_pad 60.0 [expr {$res_y + 0.005}]
+    rail_riser 60.0 [expr {$res_y + 0.19}] $vdd_track
+    rail_rppd_pad 70.0 [expr {$res_y + 0.005}]
+    rail_riser 70.0 [expr {$res_y + 0.19}] $blank_track
+
     # CAPACITORS
     # Hold capacitor as four 30 um plates, trigger capacitor as one of 25 um.
     device cap_cmim hold_cap 170.0 75.0 w 30 l 30 nx 2 ny 2
@@ -225,6 +257,14 @@ proc draw_rail_clamp {} {
     rect metal5 222.0 40.0 224.0 43.5
     rail_plate_tap 222.0 40.0 $vss_track
 
+    # Blanking capacitor, top plate on blank_n and bottom plate on VDD
+    device cap_cmim blank_cap 75.0 43.0 w 30 l 30
+    rect metal6 80.0 37.0 82.0 44.5
+    rect via5 80.4 37.4 81.6 38.6
+    rail_plate_tap 80.0 37.0 $blank_track
+    rect metal5 92.0 40.0 94.0 43.5
+    rail_plate_tap 92.0 40.0 $vdd_track
+
     # TRACKS
     foreach {net y x1} [list trigger $trigger_track 226.0 hold $hold_track 163.0 \
             hold_n $hold_n_track 40.0 stack $stack_track 40.0 VSS $vss_track 226.0] {
@@ -232,6 +272,10 @@ proc draw_rail_clamp {} {
     }
     rect metal3 105.0 [expr {$vdd_track - 0.3}] 116.0 [expr {$vdd_track + 0.3}]
     rail_riser 105.5 15.5 $vdd_track
+    rect metal3 57.0 [expr {$vdd_track - 0.3}] 95.0 [expr {$vdd_track + 0.3}]
+    rail_riser 57.5 15.5 $vdd_track
+    rect metal3 40.0 [expr {$blank_track - 0.3}] 82.0 [expr {$blank_track + 0.3}]
+    rect metal3 42.5 [expr {$pull_track - 0.3}] 53.0 [expr {$pull_track + 0.3}]
 
     # VSS track to the VSS band past the end of the VDD band
     set riser_x [expr {$vss_end - 3.0}]

@@ -56,10 +56,6 @@ xcc drain coupled cap_cmim w=20u l=20u              ; 600 fF, about 0.3 dB into 
 xrout coupled OUT VSS rsil w=1u l=6u                ; 50 ohm
 
 * SUPPLY DECAP
-* Most of the decap sits behind a damping resistor. The 38 pF rings with the VDD and VSS bonds
-* at 0.4 to 0.6 GHz for 1 to 2 nH each, and 6 ohm is near the ring's sqrt(L/C) over that range.
-xdecap VDD VSS cap_cmim w=40u l=40u                 ; 2.4 pF, local RF return
-xcdamp VDD damp cap_cmim w=160u l=160u              ; 38 pF
-xrdamp damp VSS VSS rsil w=10u l=7.5u               ; about 6 ohm
+xsupply_decap VDD VSS gimclamp_decap
 
 .ends gimclamp_lna

@@ -8,13 +8,23 @@ xc trigger VSS cap_cmim w=25u l=25u           ; 625 um2, about 0.94 pF, 50 ns wi
 
 * HOLD TIMER
 * The trigger charges the hold node within a few ns, and rppd discharges it over microseconds,
-* so the clamp stays on until the HBM capacitor is empty. The timer is not fed back to the
-* trigger, so it can't latch.
+* so the clamp stays on until the HBM capacitor is empty.
 xmset hold trigger VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2   ; charges 5 pF to VDD within the edge
 xchold hold VSS cap_cmim w=30u l=30u m=4                        ; 3600 um2, about 5.4 pF
 xrhold hold VSS VSS rppd w=0.5u l=800u b=0                     ; 1600 squares, about 420 kohm, 2.2 us
 xmpinv hold_n hold VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xmninv hold_n hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* BLANKING
+* While the hold runs and for about a microsecond after it, a PMOS ties the trigger to VDD.
+* The clamp holds VDD below the supply while it conducts, so its release steps VDD up within
+* nanoseconds, and the trigger would take that step for a new zap. blank_n rests at VDD through
+* rppd and its MIM, which also makes it follow VDD up at the start of a zap from 0 V.
+xrblank VDD blank_n VSS rppd w=0.5u l=600u b=0                 ; 1200 squares, about 315 kohm
+xcblank blank_n VDD cap_cmim w=30u l=30u                        ; 900 um2, about 1.35 pF, 420 ns
+xmnblank blank_pull hold VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xrpull blank_n blank_pull VSS rppd w=0.5u l=100u b=0            ; about 52 kohm, so the set PMOS fills the hold node before the blank starts
+xmpblank trigger blank_n VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ; carries the trigger MIM up with a 0.8 V step of VDD
 
 * GATE DRIVER
 * A NAND of trigger and hold_n, so a fresh edge or a running hold turns the clamp on.
