@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x3 x8 two_tone p1db plots clean
+.PHONY: all typical test tcltest layout model signoff pending runs r1 crossings x2 x3 x8 two_tone p1db powerup z1_crossings plots clean
 
 # FRONT END AT TYPICAL
 # Every bench of the configuration at tt and the mismatch rows at their own corner. Each table
@@ -78,6 +78,17 @@ two_tone:
 
 p1db:
 	signoff sim scripts/recorded_runs.toml p1db --corner tt --samples 0 -j 1
+
+# Power-up of the whole front end from a switched supply with no bulk capacitor, every ramp and
+# source of the rail clamp's own bench at tt, slow and fast; needs make layout and takes about an
+# hour of CPU.
+powerup:
+	signoff sim $(CONFIG) powerup --corner tt,slow,fast --at grid=1 --samples 0 -j 2
+
+# The power-up benches with fast transistors on wcs passives (1.32 and 1.0 V) and slow ones on
+# bcs passives; needs make layout.
+z1_crossings:
+	tclsh scripts/z1_crossings.tcl
 
 # PLOTS
 # The plots run their own benches on the extracted core, so make layout comes first.

@@ -94,7 +94,7 @@ proc write_deck {path bench clamp_dir} {
     puts $deck ".option seed=1 reltol=1e-4 method=gear"
     puts $deck ".temp $temp"
     puts $deck ".param vdd=1.2"
-    foreach cell {bias coil lna_core rail_clamp clamp_n_stripe} {
+    foreach cell {bias coil decap lna_core rail_clamp clamp_n_stripe} {
         puts $deck ".include [file join $root spice gimclamp_$cell.spice]"
     }
     foreach cell {clamp_n clamp_p} {

@@ -143,3 +143,46 @@ patch: esd_positive read 8.79 V at tt and 27 C and 8.59 V at 85 C, against 5.0 V
   length, so that 1.33 A does not enter at one end.
 - The architecture gives the trigger time constant as 0.3 to 0.5 us (design review R5). The
   trigger is now 50 ns, and the hold timer takes over the role of the long time constant.
+
+## Release 1.3: trigger blanked after the hold
+
+Release 1.3 adds a blanking PMOS that ties the trigger to VDD while the hold runs and for about
+a microsecond after it, so the clamp's own release can't fire it again (record "Z1: power-up of
+the rail clamp"). The trigger, the hold timer and the NAND driver keep their sizes.
+
+| device | size | reason |
+|---|---|---|
+| blanking PMOS | 20 um, 4 fingers | carries the trigger MIM up with VDD's release step |
+| blank_n rppd, to VDD | w = 0.5 um, l = 600 um | about 315 kohm, drawn as six 100 um segments |
+| blank_n cap_cmim, to VDD | 30 by 30 um | about 1.35 pF, 420 ns with the rppd |
+| blank pull-down NMOS, gate on hold | 4 um | pulls blank_n low while the hold runs |
+| its series rppd | w = 0.5 um, l = 100 um | about 52 kohm, so the set PMOS fills the hold node before the blank starts |
+
+The drawn cell passes DRC and LVS in `signoff run signoff/gimclamp_rail_clamp.toml --only
+drc,lvs` (19 devices after merging, 9 nets). The hold node still reaches VDD on the zap's edge:
+in the rail_clamp_zap deck run by hand in ngspice on the schematic, with the hold node saved,
+it reads 1.04 V at 50 ns against VDD's 1.05 V at tt, 1.12 against 1.12 V at slow and 0.97
+against 0.99 V at fast.
+
+Every run below is on the extracted rail clamp, with `-j 1 --samples 0`.
+
+| run | corner | figures |
+|---|---|---|
+| `signoff sim signoff/gimclamp.toml esd_pos --corner tt` | tt, 27 C | vpad_peak_v 3.525, vdd_peak_v 1.706, vdd_late_peak_v 0.747 |
+| same | tt, 85 C | vpad_peak_v 3.789, vdd_peak_v 1.861, vdd_late_peak_v 0.746 |
+| `signoff sim signoff/gimclamp.toml esd_vdd_vss_pos esd_vdd_vss_neg --corner tt` | tt, 85 C | vpin_peak_v 1.875 (positive), 1.701 (negative) |
+| `signoff sim signoff/gimclamp.toml ramp --corner fast` | fast, 85 C | i_clamp_ua 15.07, i_surge_ma 0.145 |
+| `signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_step rail_clamp_zap --corner tt,slow,fast` | tt | i_step_peak_ua 51.1, i_step_settled_ua 0.271, v_clamp_v 1.049 |
+| same | slow | i_step_peak_ua 50.6, i_step_settled_ua 0.00095, v_clamp_v 1.124 |
+| same | fast | i_step_peak_ua 65.8, i_step_settled_ua 15.9, v_clamp_v 0.988 |
+
+The late VDD peak stays under our 1.32 V target with 0.57 V to spare, and the pad peaks equal
+Release 1.2's (3.52 and 3.79 V). rail_clamp_step now runs from the switched supply of
+board.inc with the decap block and VSS on its bond, so its step peak (51 to 66 uA) is not
+comparable with the table above. It stays under 100 uA, and 10 us after the step the current is
+the leakage again, so the clamp does not fire on the step.
+
+The planted fault tests/faults/rail_clamp_trigger.patch was made again for the new drawing
+with the same swap of the trigger rppd and MIM. Applied to a copy with the layout built again,
+`signoff sim signoff/gimclamp.toml esd_pos --corner tt -j 1 --samples 0` read a pad peak of
+9.26 V at 27 C and 9.03 V at 85 C, so esd_positive still fails under it.

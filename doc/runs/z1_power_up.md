@@ -1,0 +1,143 @@
+# Z1: power-up of the rail clamp
+
+The rail clamp (spice/gimclamp_rail_clamp.spice) fires from a 50 ns RC trigger and holds for
+about 2 us through its hold timer. Since Release 1.3 a PMOS ties the trigger to VDD while the
+hold runs and for about a microsecond after it, because the clamp's own release steps VDD up
+within nanoseconds and the free trigger took that step for a new zap (failure note "Rail clamp
+refired on its own release"). A fast power-up still fires the clamp once, and the clamp then
+lets go for good.
+
+## Testbenches
+
+Both benches switch a charged board onto the chip with no bulk capacitor. The switched supply
+of benches/board.inc (board_switched) is a source resistance followed by the package bonds of
+board.inc, with VSS and VSSRF returned through their own bonds. The chip's decap is its own
+block (spice/gimclamp_decap.spice), which the LNA and the rail clamp's benches share.
+
+| bench | deck | circuit | cases | configuration |
+|---|---|---|---|---|
+| rail_clamp_powerup | benches/rail_clamp_powerup.sp | rail clamp alone with the decap block | 0.1, 2 and 10 ohm, each with ramps of 1 ns, 100 ns, 1 us and 10 us | signoff/gimclamp_rail_clamp.toml |
+| powerup | benches/powerup.sp | whole front end | 100 ns ramp from 0.1 and 2 ohm; all twelve cases with `--at grid=1` | signoff/gimclamp.toml |
+
+Each case runs to 14 us after the end of its ramp, and the deck loops over the cases with
+alter. The figures are read from the saved vectors:
+
+| figure | meaning | our row |
+|---|---|---|
+| i_late_ua | largest clamp current from 10 us after the ramp's end to 4 us later | at most 100 uA |
+| vdd_dip_mv | VDD's lowest value in that window below its highest, which is the settled value | at most 20 mV |
+| i_surge_peak_ma | largest clamp current of the whole run | printed |
+| i2t_a2us | integral of the clamp current squared over the whole run | at most 2 A2us |
+
+Each figure is the worst of the cases. A case that stops before the end of its window prints
+an error, and then the deck prints no figure, so the rows fail. The rail clamp's current is
+read from a 0 V source in series with it in rail_clamp_powerup, and from the VDD bus resistor
+of the front end in powerup, as in the ramp bench.
+
+## Release 1.2, before the fix
+
+The rail clamp of Release 1.2 (commit 157d57e) with the decap block and the bonds of board.inc,
+`signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_powerup --corner fast -j 1 --samples 0`,
+extracted rail clamp, 85 C, 1.32 V. It took 328 s.
+
+| source | ramp | current 10 to 14 us after (mA) | VDD dip in the window (mV) | peak (mA) | I2t over 14 us (A2us) |
+|---|---|---|---|---|---|
+| 0.1 ohm | 1 ns | 906.6 | 426 | 906.6 | 11.36 |
+| 0.1 ohm | 100 ns | 906.6 | 426 | 906.7 | 11.35 |
+| 2 ohm | 1 ns | 287.1 | 619 | 287.2 | 1.140 |
+| 2 ohm | 100 ns | 287.1 | 619 | 287.1 | 1.140 |
+| 10 ohm | 1 ns | 80.8 | 723 | 80.8 | 0.090 |
+| 10 ohm | 100 ns | 80.8 | 722 | 80.8 | 0.090 |
+| every source | 1 us and 10 us | 0.015 | 0 | 0.16 or less | 0 |
+
+Every ramp of 100 ns or less kept the clamp refiring to the end of the run, whatever the
+source. The ramps of 1 and 10 us did not fire it.
+
+The whole front end of Release 1.2, 100 ns ramp, fast, 85 C, 1.32 V, extracted core:
+`signoff sim signoff/gimclamp.toml powerup --corner fast -j 1 --samples 0` on a copy of the
+project with the Release 1.2 rail clamp and the new benches. ngspice stopped with "timestep
+too small" in both cases (at 10.11 us from 0.1 ohm and at 5.22 us from 2 ohm), so the bench
+printed no figure. We ran the same deck by hand in ngspice with the waveform written out to
+read the refires up to the stop:
+
+| source | refire period (us) | mean clamp current (mA) | VDD (V) | peak (mA) | I2t up to the stop (A2us) |
+|---|---|---|---|---|---|
+| 0.1 ohm | 1.013 | 488, 2 to 6 us | 0.98 to 1.40, 2 to 6 us | 1037 | 2.40 |
+| 2 ohm | 1.28 | 226, 2 to 5.22 us | 0.76 to 1.27, 2 to 5.22 us | 229 | 0.264 |
+
+These agree with the figures of the review of Release 1.1 (refires every 1.02 us and 488 mA
+from 0.1 ohm, 229 mA from 2 ohm).
+
+## Release 1.3
+
+### Rail clamp alone
+
+`signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_powerup --corner tt,slow,fast -j 1
+--samples 0`, extracted rail clamp. It took 554 s of CPU for the three corners (about 80 s at
+slow, 150 s at tt and 320 s at fast).
+
+| corner | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.254 | 8.4e-7 | 680.5 | 0.646 |
+| slow, 1.0 V, -20 C | 0.00089 | 2.5e-7 | 375.7 | 0.0086 |
+| fast, 1.32 V, 85 C | 15.08 | 2.3e-5 | 906.6 | 1.110 |
+
+The current 10 us after every ramp is the clamp's leakage, the same as after the
+specification's 1 us ramp, and VDD is flat in the window. The cases that still fire the clamp,
+with their peak current and I2t:
+
+| source | ramp | tt | slow | fast |
+|---|---|---|---|---|
+| 0.1 ohm | 1 ns | 681 mA, 0.646 | 376 mA, 0.0086 | 907 mA, 1.110 |
+| 0.1 ohm | 100 ns | 89 mA, 0.00016 | no firing (5.5 mA) | 907 mA, 0.464 |
+| 2 ohm | 1 ns | 221 mA, 0.0028 | 134 mA, 0.0015 | 287 mA, 0.058 |
+| 2 ohm | 100 ns | 39 mA, 0.00003 | no firing (4.6 mA) | 287 mA, 0.097 |
+| 10 ohm | 1 ns | 63 mA, 0.00032 | 38 mA, 0.00015 | 81 mA, 0.011 |
+| 10 ohm | 100 ns | 14 mA | no firing (3.0 mA) | 81 mA, 0.011 |
+
+No ramp of 1 us or 10 us fires the clamp at any corner (peak 0.16 mA or less).
+
+### Whole front end
+
+`signoff sim signoff/gimclamp.toml powerup --corner CORNER -j 1 --samples 0`, extracted core,
+100 ns ramp.
+
+| corner | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) | CPU (s) |
+|---|---|---|---|---|---|
+@FE_ROWS@
+
+From 0.1 ohm at fast the clamp fires once at @FE_PEAK@ and lets go; from 2 ohm it draws 229 mA
+once. Neither case refires.
+
+## Surge energy
+
+A clamp that fires on a stiff power-up takes its energy from the supply, not from 100 pF. The
+2 kV zap's integral of I squared is 0.133 A2us. The largest power-up figure at the three
+corners is 1.110 A2us (rail clamp alone, fast, 1 ns from 0.1 ohm), and the crossings below
+reach @X_WORST@. The event can't be bounded under the zap's figure without shortening the hold,
+which the HBM decay needs (record of the rail clamp hold, V3). We therefore rate the rail path
+at a power-up budget of 2 A2us, about 15 times the zap, and the rows rail_clamp_powerup_i2t and
+powerup_i2t hold the benches to it.
+
+esd_metal gives the rail clamp's own drawn path 5.4 K of adiabatic rise under the 2 kV zap.
+Scaled by the integral of I squared, 2 A2us gives about 81 K, under the 100 K target, and the
+estimate is pessimistic because a 1 to 2 us pulse is not adiabatic for thin metal. The VDD and
+VSS buses of the level above are not drawn and must be rated at the same budget.
+
+## Crossings
+
+`tclsh scripts/z1_crossings.tcl` (`make z1_crossings`) takes the decks of a `signoff sim` run
+at fast and at slow again with the kit's resistor and capacitor sections of the other extreme,
+and at fast also at 1.0 V, and runs them in ngspice. Extracted rail clamp and core.
+
+@CROSSINGS@
+
+## Full grid on the whole front end
+
+`make powerup` runs all twelve cases on the whole front end at tt, slow and fast
+(`signoff sim signoff/gimclamp.toml powerup --corner tt,slow,fast --at grid=1 --samples 0 -j 2`).
+@GRID@
+
+## Not run
+
+@NOT_RUN@
