@@ -76,8 +76,9 @@ foreach bench $benches {
         foreach section {res cap} {
             incr count [regsub -all "(cornerRES|cornerCAP)\\.lib ${section}_$from" $deck "\\1.lib ${section}_$to" deck]
         }
-        incr count [regsub -line {^\.param vdd=\S+$} $deck ".param vdd=$vdd" deck]
-        if {$count != 3} {
+        # signoff sets vdd twice, at the top and after the bench, so every such line is changed.
+        set supplies [regsub -all -line {^\.param vdd=\S+$} $deck ".param vdd=$vdd" deck]
+        if {$count != 2 || $supplies == 0} {
             puts stderr "z1_crossings: $folder/run.sp lacks the res_$from, cap_$from or vdd lines"
             exit 1
         }

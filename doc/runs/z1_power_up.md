@@ -73,8 +73,8 @@ from 0.1 ohm, 229 mA from 2 ohm).
 ### Rail clamp alone
 
 `signoff sim signoff/gimclamp_rail_clamp.toml rail_clamp_powerup --corner tt,slow,fast -j 1
---samples 0`, extracted rail clamp. It took 554 s of CPU for the three corners (about 80 s at
-slow, 150 s at tt and 320 s at fast).
+--samples 0`, extracted rail clamp. It took 554 s of CPU for the three corners with signoff's
+preparation.
 
 | corner | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) |
 |---|---|---|---|---|
@@ -99,22 +99,30 @@ No ramp of 1 us or 10 us fires the clamp at any corner (peak 0.16 mA or less).
 
 ### Whole front end
 
-`signoff sim signoff/gimclamp.toml powerup --corner CORNER -j 1 --samples 0`, extracted core,
-100 ns ramp.
+`signoff sim signoff/gimclamp.toml powerup --corner fast -j 1 --samples 0`, then the same with
+`--corner tt,slow`, extracted core, 100 ns ramp. The fast run took 187 s and the other two
+370 s together, so the bench adds about 9.3 CPU-minutes to CI with signoff's own preparation.
 
-| corner | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) | CPU (s) |
-|---|---|---|---|---|---|
-@FE_ROWS@
+| corner | source | clamp current 10 to 14 us after (uA) | VDD dip (mV) | settled VDD (V) | peak (mA) | I2t (A2us) |
+|---|---|---|---|---|---|---|
+| tt | 0.1 ohm | 0.253 | 3.9e-8 | 1.198 | 58.5 | 6.9e-5 |
+| tt | 2 ohm | 0.252 | 1.3e-7 | 1.190 | 28.6 | 1.7e-5 |
+| slow | 0.1 ohm | 0.00077 | 5.5e-9 | 0.998 | 4.7 | 1.9e-7 |
+| slow | 2 ohm | 0.00076 | 1.0e-8 | 0.990 | 3.0 | 8.0e-8 |
+| fast | 0.1 ohm | 15.07 | 7.4e-7 | 1.318 | 493.3 | 0.224 |
+| fast | 2 ohm | 14.99 | 3.6e-6 | 1.309 | 228.9 | 0.066 |
 
-From 0.1 ohm at fast the clamp fires once at @FE_PEAK@ and lets go; from 2 ohm it draws 229 mA
-once. Neither case refires.
+At fast the clamp fires once from either source and lets go for good, where Release 1.2
+refired every 1.0 to 1.3 us. At tt and slow the clamp conducts only briefly during the ramp
+(58.5 and 4.7 mA at most from 0.1 ohm). The settled VDD sits below the supply by the
+LNA's current through the source and bonds.
 
 ## Surge energy
 
 A clamp that fires on a stiff power-up takes its energy from the supply, not from 100 pF. The
 2 kV zap's integral of I squared is 0.133 A2us. The largest power-up figure at the three
 corners is 1.110 A2us (rail clamp alone, fast, 1 ns from 0.1 ohm), and the crossings below
-reach @X_WORST@. The event can't be bounded under the zap's figure without shortening the hold,
+reach 1.647 A2us (ff with wcs passives). The event can't be bounded under the zap's figure without shortening the hold,
 which the HBM decay needs (record of the rail clamp hold, V3). We therefore rate the rail path
 at a power-up budget of 2 A2us, about 15 times the zap, and the rows rail_clamp_powerup_i2t and
 powerup_i2t hold the benches to it.
@@ -128,9 +136,22 @@ VSS buses of the level above are not drawn and must be rated at the same budget.
 
 `tclsh scripts/z1_crossings.tcl` (`make z1_crossings`) takes the decks of a `signoff sim` run
 at fast and at slow again with the kit's resistor and capacitor sections of the other extreme,
-and at fast also at 1.0 V, and runs them in ngspice. Extracted rail clamp and core.
+and at fast also at 1.0 V, and runs them in ngspice. Extracted rail clamp and core. The first
+run of the script left the second `.param vdd` line of signoff's deck at 1.32 V, so its 1.0 V
+case repeated the 1.32 V one; the script now changes every such line, and that case was run
+again by hand from the corrected deck.
 
-@CROSSINGS@
+| bench | crossing | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) |
+|---|---|---|---|---|---|
+| rail_clamp_powerup | ff, wcs passives, 1.32 V, 85 C | 15.10 | 1.4e-4 | 906.7 | 1.647 |
+| rail_clamp_powerup | ff, wcs passives, 1.0 V, 85 C | 12.40 | 4.8e-5 | 525.6 | 0.542 |
+| rail_clamp_powerup | ss, bcs passives, 1.0 V, -20 C | 0.00079 | 7.8e-8 | 374.6 | 0.0059 |
+@FE_CROSSINGS@
+
+Every case meets the power-up rows. The wcs passives lengthen the hold timer under the strong
+ff clamp, and the largest integral of I squared of every run, 1.647 A2us, is the
+1 ns ramp from 0.1 ohm at ff with wcs passives and 1.32 V. With bcs passives the ss clamp fires
+only on the 1 ns ramps, and the hold still lets go.
 
 ## Full grid on the whole front end
 
