@@ -80,10 +80,10 @@ p1db:
 	signoff sim scripts/recorded_runs.toml p1db --corner tt --samples 0 -j 1
 
 # Power-up of the whole front end from a switched supply with no bulk capacitor, every ramp and
-# source of the rail clamp's own bench at tt, slow and fast; needs make layout and takes about an
-# hour of CPU.
+# source of the rail clamp's own bench at tt, slow and fast; needs make layout and takes one to
+# two hours of CPU.
 powerup:
-	signoff sim $(CONFIG) powerup --corner tt,slow,fast --at grid=1 --samples 0 -j 2
+	signoff sim scripts/recorded_runs.toml powerup_grid --corner tt,slow,fast --at grid=1 --samples 0 -j 2
 
 # The power-up benches with fast transistors on wcs passives (1.32 and 1.0 V) and slow ones on
 # bcs passives; needs make layout.

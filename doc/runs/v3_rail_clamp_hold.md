@@ -158,8 +158,9 @@ the rail clamp"). The trigger, the hold timer and the NAND driver keep their siz
 | blank pull-down NMOS, gate on hold | 4 um | pulls blank_n low while the hold runs |
 | its series rppd | w = 0.5 um, l = 100 um | about 52 kohm, so the set PMOS fills the hold node before the blank starts |
 
-The drawn cell passes DRC and LVS in `signoff run signoff/gimclamp_rail_clamp.toml --only
-drc,lvs` (19 devices after merging, 9 nets). The hold node still reaches VDD on the zap's edge:
+The drawn cell passes DRC and LVS (19 devices after merging, 9 nets), and `signoff run
+signoff/gimclamp_rail_clamp.toml -j 1` ended SIGNOFF PASS with its five rows at the three
+corners. The hold node still reaches VDD on the zap's edge:
 in the rail_clamp_zap deck run by hand in ngspice on the schematic, with the hold node saved,
 it reads 1.04 V at 50 ns against VDD's 1.05 V at tt, 1.12 against 1.12 V at slow and 0.97
 against 0.99 V at fast.
