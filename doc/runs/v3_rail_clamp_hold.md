@@ -159,8 +159,9 @@ the rail clamp"). The trigger, the hold timer and the NAND driver keep their siz
 | its series rppd | w = 0.5 um, l = 100 um | about 52 kohm, so the set PMOS fills the hold node before the blank starts |
 
 The drawn cell passes DRC and LVS (19 devices after merging, 9 nets), and `signoff run
-signoff/gimclamp_rail_clamp.toml -j 1` ended SIGNOFF PASS with its five rows at the three
-corners. The hold node still reaches VDD on the zap's edge:
+signoff/gimclamp_rail_clamp.toml -j 1` ended SIGNOFF PASS with its four rows at the three
+corners. That run leaves rail_clamp_step out because no row reads it, so the step was run with
+`signoff sim` below. The hold node still reaches VDD on the zap's edge:
 in the rail_clamp_zap deck run by hand in ngspice on the schematic, with the hold node saved,
 it reads 1.04 V at 50 ns against VDD's 1.05 V at tt, 1.12 against 1.12 V at slow and 0.97
 against 0.99 V at fast.

@@ -77,10 +77,10 @@ from 0.1 ohm, 229 mA from 2 ohm).
 
 ### Rail clamp alone
 
-`signoff run signoff/gimclamp_rail_clamp.toml -j 1` ended SIGNOFF PASS: DRC, LVS, extraction
-and the five rows (rail_clamp_voltage and the three power-up rows among them) at tt, slow and
-fast, on the extracted rail clamp with the 2 ns step. It took 1522 s, most of it in
-rail_clamp_powerup.
+`signoff run signoff/gimclamp_rail_clamp.toml -j 1` ended SIGNOFF PASS: DRC, LVS, extraction,
+and rail_clamp_voltage and the three power-up rows at tt, slow and fast, on the extracted rail
+clamp with the 2 ns step. It took 1522 s, most of it in rail_clamp_powerup. signoff notes that
+the decap block's MIMs and rsil are in no layout, since the decap is not drawn.
 
 | corner | i_late_ua (uA) | vdd_dip_mv (mV) | i_surge_peak_ma (mA) | i2t_a2us (A2us) |
 |---|---|---|---|---|
@@ -133,8 +133,8 @@ LNA's current through the source and bonds.
 A clamp that fires on a stiff power-up takes its energy from the supply, not from 100 pF. The
 2 kV zap's integral of I squared is 0.133 A2us. The largest power-up figure at the three
 corners is 1.106 A2us (rail clamp alone, fast, 1 ns from 0.1 ohm), and the crossings below
-reach 1.647 A2us (ff with wcs passives). The event can't be bounded under the zap's figure without shortening the hold,
-which the HBM decay needs (record of the rail clamp hold, V3). We therefore rate the rail path
+reach 1.647 A2us (ff with wcs passives). The event can't be bounded under the zap's figure
+without shortening the hold, which the HBM decay needs (record of the rail clamp hold, V3). We therefore rate the rail path
 at a power-up budget of 2 A2us, about 15 times the zap, and the rows rail_clamp_powerup_i2t and
 powerup_i2t hold the benches to it.
 
@@ -159,14 +159,15 @@ script's own run of the front end also stopped on the 5 ns step.
 | rail_clamp_powerup | ff, wcs passives, 1.32 V, 85 C | 15.10 | 1.4e-4 | 906.7 | 1.647 |
 | rail_clamp_powerup | ff, wcs passives, 1.0 V, 85 C | 12.40 | 4.8e-5 | 525.6 | 0.542 |
 | rail_clamp_powerup | ss, bcs passives, 1.0 V, -20 C | 0.00079 | 7.8e-8 | 374.6 | 0.0059 |
-| powerup | ff, wcs passives, 1.32 V, 85 C | not finished | | | |
-| powerup | ff, wcs passives, 1.0 V, 85 C | not finished | | | |
-| powerup | ss, bcs passives, 1.0 V, -20 C | not finished | | | |
+| powerup | ff, wcs passives, 1.32 V, 85 C | 15.08 | 2.2e-5 | 493.3 | 0.265 |
+| powerup | ff, wcs passives, 1.0 V, 85 C | 12.38 | 8.6e-6 | 181.2 | 0.0011 |
+| powerup | ss, bcs passives, 1.0 V, -20 C | 0.00076 | 9.6e-9 | 0.40 | 2.0e-9 |
 
 Every case meets the power-up rows. The wcs passives lengthen the hold timer under the strong
 ff clamp, and the largest integral of I squared of every run, 1.647 A2us, is the
 1 ns ramp from 0.1 ohm at ff with wcs passives and 1.32 V. With bcs passives the ss clamp fires
-only on the 1 ns ramps, and the hold still lets go.
+only on the 1 ns ramps, and the hold still lets go. On the front end the 100 ns ramp fires the
+clamp once at ff from either source and not at all at ss with bcs passives.
 
 ## Full grid on the whole front end
 
