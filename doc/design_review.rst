@@ -410,7 +410,56 @@ of them on the design of Release 1.2.
      - fix
      - test or run
    * - Z1
-     - @Z1@
+     - A 100 ns power-up from 0.1 ohm with no bulk capacitor kept the rail clamp refiring every
+       1.0 us at about 0.5 A, because its release stepped VDD up and the 50 ns trigger took the
+       step for a zap. Rerun on Release 1.2: refires every 1.013 us (0.1 ohm) and 1.28 us
+       (2 ohm) on the front end at fast, and on every ramp of 100 ns or less on the rail clamp
+       alone.
+     - high
+     - A PMOS ties the trigger to VDD while the hold runs and for about a microsecond after it.
+       Its gate follows VDD up at a zap's edge, so the zap job is unchanged. The decap is a block
+       of its own and board.inc gives a switched supply without bulk, so no bench types its own
+       supply network. The comment that the timer can't latch is corrected.
+     - rail_clamp_powerup (rail clamp alone, 0.1, 2 and 10 ohm, 1 ns to 10 us) and powerup
+       (front end, 100 ns from 0.1 and 2 ohm), at tt, slow and fast, with rows of our own on the
+       window current, the VDD dip and the integral of I squared (record "Z1: power-up of the
+       rail clamp"). The zap rows, rail_clamp_step and ramp hold.
+   * - Q1
+     - A power-up grid on the whole front end would have doubled CI.
+     - high
+     - The grid runs on the rail clamp alone in its configuration; the front end runs the
+       100 ns case from 0.1 and 2 ohm in CI and the whole grid as ``make powerup``.
+     - @Q1@
+   * - Q2
+     - A row read at one instant passes a clamp that still refires.
+     - high
+     - The power-up rows read the largest clamp current and VDD's lowest value over a 4 us
+       window from 10 us after the ramp's end, worst over every case.
+     - powerup_clamp_current and powerup_vdd_dip, and the rail clamp's own pair, at every corner.
+   * - Q3
+     - A power-up firing heats the rail path more than the zap.
+     - medium
+     - The surge can't be bounded under the zap's 0.133 A2us without shortening the hold that
+       the HBM decay needs, so the rail path is rated at a power-up budget of 2 A2us, above the
+       worst of every run (1.647 A2us at ff with wcs passives). esd_metal rates every segment of
+       the rail clamp's path at that budget, adiabatic, which errs high for a microsecond
+       surge. The budget binds the VDD and VSS straps of the level above too (integration table).
+     - Rows powerup_i2t and rail_clamp_powerup_i2t (at most 2 A2us) and esd_metal_rise_powerup
+       (at most 100 K).
+   * - Q4
+     - rail_clamp_step typed its own decap and bond, with VSS on ideal ground.
+     - medium
+     - The decap is spice/gimclamp_decap.spice, used by the LNA and by the rail clamp's benches,
+       and the bonds come from board.inc with VSS returned through its bond.
+     - The failing cases were rerun on Release 1.2 before the fix (record "Z1: power-up of the
+       rail clamp").
+   * - Q5
+     - The corners move the trigger and the clamp together, so the worst pairing never ran.
+     - medium
+     - None needed: every crossing meets the power-up rows.
+     - ``make z1_crossings``: the rail clamp alone and the front end's 100 ns case at ff with wcs
+       passives, 85 C, 1.32 and 1.0 V, and at ss with bcs passives, -20 C. The largest I2t,
+       1.647 A2us, is the rail clamp alone at ff with wcs passives.
    * - Z2
      - clamp_n's VSS pin and clamp_p's VDD pin covered the bottom side of the Metal5 ring alone,
        while esd_metal took the current out on all four sides. With the exit at the drawn pin the
