@@ -44,15 +44,15 @@ set i2t_a2us = 0
 * CASES
 * Each case reads the clamp current and VDD from 10 us after the ramp's end for 4 us. A case
 * that stops before the window's end is reported, and then no figure is printed. The step is
-* held to 2 ns, because with 5 ns ngspice stopped with "timestep too small" during the hold in
-* two cases of the front end at fast.
+* held to 3 ns, because with 5 ns ngspice stopped with "timestep too small" during the hold in
+* two cases of the front end at fast. 2 ns reads the same figures at 1.4 times the CPU time.
 foreach source $sources
   foreach ramp $ramps
     alter @r.xsupply.rsource[resistance] = $source
     alter @vsupply[pwl] = [ 0 0 $ramp $&vdd_supply ]
     let window_start = $ramp + 10e-6
     let window_end = window_start + 4e-6
-    tran 1n $&window_end 0 2n
+    tran 1n $&window_end 0 3n
     let reached = 0
     if length(time) > 0
       let reached = time[length(time) - 1]

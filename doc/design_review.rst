@@ -429,7 +429,9 @@ of them on the design of Release 1.2.
      - high
      - The grid runs on the rail clamp alone in its configuration; the front end runs the
        100 ns case from 0.1 and 2 ohm in CI and the whole grid as ``make powerup``.
-     - @Q1@
+     - CPU time on an idle machine: powerup 765 s for three corners with a 3 ns step,
+       rail_clamp_powerup 544 s with 5 ns, 21.8 CPU-minutes added in all (record "Z1: power-up
+       of the rail clamp").
    * - Q2
      - A row read at one instant passes a clamp that still refires.
      - high

@@ -18,8 +18,10 @@ a zap and the pad capacitance then follow the drawn device count.
 Every segment of the zap path is drawn for the 2 kV zap. Each drain island climbs through one
 contact and one Via1, 2 x 2 vias at Via2 to Via4 and one TopVia1 into a TopMetal1 plate over
 the clamp, which is its PAD pin. The sources join a Metal1 mesh that ends on all four sides in
-a ring climbing to Metal5, and that ring is the clamp's VSS or VDD pin. The rail clamp's
-4000 um NMOS reaches TopMetal1 bands along its whole row. VSSRF has its own clamp to VSS, an
+a ring climbing to Metal5, and that ring is the clamp's VSS or VDD pin on all four sides. The
+rail clamp's 4000 um NMOS reaches TopMetal1 bands along its whole row. Its trigger is blanked
+while its hold runs and for about a microsecond after it, so a fast power-up fires it once and
+its own release can't fire it again. VSSRF has its own clamp to VSS, an
 NMOS and a PMOS of 400 um each back to back, whose pins are its whole TopMetal1 bands. Extraction is capacitance only, so
 the resistance of each drawn path is worked from its counts with the kit's values and sits in
 the netlist as the kit's Rparasitic, and the bench esd_metal checks both the metal's heating
@@ -46,10 +48,11 @@ and those values against the built GDS.
 | clamp_n | spice/gimclamp_clamp_n.spice | yes | waffle NMOS, 100 islands, 400 devices of 0.30 um, L 0.5 um, pad to VSS |
 | clamp_p | spice/gimclamp_clamp_p.spice | yes | waffle PMOS, 132 islands, 528 devices of 0.30 um, L 0.36 um, pad to VDD |
 | clamp_n_stripe | spice/gimclamp_clamp_n_stripe.spice | yes | stripe NMOS of equal width, for comparison only |
-| rail_clamp | spice/gimclamp_rail_clamp.spice | yes | 50 ns rppd and cap_cmim trigger, 2 us hold timer, NAND driver, 4000 um NMOS |
+| rail_clamp | spice/gimclamp_rail_clamp.spice | yes | 50 ns rppd and cap_cmim trigger, 2 us hold timer, trigger blanking through the hold and about 1 us after, NAND driver, 4000 um NMOS |
 | lna_core | spice/gimclamp_lna_core.spice | yes | M1 input device and M2 cascode, both in the kit's RF mode (rfmode=1) |
 | vssrf_clamp | spice/gimclamp_vssrf_clamp.spice | yes | NMOS and PMOS of 200 fingers of 2 um each, back to back from VSSRF to VSS |
 | bias | spice/gimclamp_bias.spice | no | a unit of M2 over a unit of M1, fed by IREF, with an RF bypass and a three-diode clamp on vcas |
+| decap | spice/gimclamp_decap.spice | no | supply decap, 2.4 pF bare and 38 pF behind 6 ohm, shared by the LNA and the rail clamp's benches |
 | coil | spice/gimclamp_coil.spice | model | lumped coil whose loss follows frequency (skin-effect ladder, substrate shunt), Q set at 2.44 GHz |
 | pad | spice/gimclamp_pad.spice | level above | pad wiring, each clamp's drawn drain and source path resistance and both pad clamps, shared by the front end and clampcap |
 | lna | spice/gimclamp_lna.spice | level above | Cin, Lg, gate clamps, Rb, M1's drawn gate access, core, Ls, cascode gate feed, tank with Rq, Cc, Rout, decap, ground damping |
@@ -79,7 +82,7 @@ parallel bonds or a down-bond.
 Every figure below is from the extracted core: the six drawn blocks from their Magic
 extraction, with the bias block and the coils from their netlists and every zap path's
 resistance worked from the drawing. It is at tt unless the figure says otherwise, and comes
-from CI's `signoff run signoff/gimclamp.toml` (run record "Release 1.2 runs"). The datasheet
+from CI's `signoff run signoff/gimclamp.toml` (run record "Release 1.3 runs"). The datasheet
 has the corners.
 
 | figure | limit | value |
@@ -103,12 +106,18 @@ has the corners.
 | model gain, every corner | our row, at least 10 dB | 14.42 dB at worst (fast) |
 | waffle saving against stripe (stretch) | at least 20% | -35.3%, missed (-14.1% with the drawn junction) |
 | model IIP3 (stretch) | at least -12 dBm | -8.11 dBm |
+| rail clamp current 10 to 14 us after a 100 ns ramp from 0.1 and 2 ohm, no bulk, every corner | our row, at most 100 uA | 15.07 uA at fast |
+| VDD's dip in that window, every corner | our row, at most 20 mV | under 0.001 mV |
+| integral of I squared of that power-up, every corner | our row, at most 2 A2us | 0.224 A2us at fast |
+| rail path rise at the 2 A2us power-up budget | our row, at most 100 K | 92.1 K |
+| pad peak at the harsh edge (2 ns, 1.48 A into a short), +2 and -2 kV, 85 C | our row, at most 5.0 V | 4.29 V, 2.31 V |
+| M1 gate-source at the harsh edge, +2 and -2 kV, 85 C | our row, at most 4.0 V | 2.83 V, 0.87 V |
 
 A qualification zaps every pin against each supply, so more benches stress the unpowered
 chip beyond the specification's RFIN against VSS. Each has our own row of at most 5.0 V on the
 stressed pin at tt and 85 C, and the VSSRF zaps hold M1's gate-source at most our 4.0 V.
 
-| zap, 2 kV HBM, tt, 85 C | stressed pin peak | M1 gate-source |
+| zap, 2 kV HBM, tt, 85 C | stressed pin peak | M1 gate-source, both windows |
 |---|---|---|
 | RFIN positive against VSS, VDD floating (esd_pos) | 3.79 V | 2.10 V |
 | RFIN negative against VSS, VDD floating (esd_neg) | 2.05 V | 0.84 V |
@@ -134,7 +143,16 @@ above the process's breakdown figures for short devices. PSP shows neither break
 snapback, so only silicon can settle these two, and both are listed. With the kit's high-end
 contact, via and sheet values on every drawn path the pad peaks at 85 C are 4.18 V and 2.54 V
 (`make x2`, run record "X2: pad peaks with the drawn paths at the kit's high-end values").
-Every open item is listed in signoff/pending.
+At the harsh edge of the HBM standard clamp_n holds 3.84 V and clamp_p 4.01 V, and RFIN
+zapped against VSSRF reaches 5.77 V (run record "Z5: zaps at the harsh edge of the HBM
+waveform"). Every open item is listed in signoff/pending.
+
+The rail clamp alone runs a power-up grid in its own configuration: sources of 0.1, 2 and 10 ohm
+with no bulk capacitor and ramps of 1 ns, 100 ns, 1 us and 10 us, at every corner. A stiff
+power-up fires it for its whole hold, up to about 0.9 A, so the rail path is rated at a power-up
+budget of 2 A2us, which the power-up rows and esd_metal hold (run record "Z1: power-up of the
+rail clamp"). The datasheet's integration table gives the least width and join of every hand-off
+to the level above, and what the pad wiring and the buses may spend.
 
 ## Use
 
@@ -164,7 +182,9 @@ Outside CI, `make r1` repeats the clamp split run of the design review, `make cr
 runs at the crossings of supply, temperature and passives, `make x2` the pad zaps with the
 kit's high-end path values, `make x3` the package sweep to 3 nH, `make x8` the split of the
 waffle saving, `make two_tone` the two-tone run of the front end on transistors and `make p1db`
-its input compression point. `make plots` reruns the sparam,
+its input compression point. `make powerup` runs the power-up grid on the whole front end,
+`make z1_crossings` the power-up benches at the crossings of the specification's ranges, and
+`make z3` the bus budget of the positive zap. `make plots` reruns the sparam,
 noise, ESD and clamp forward benches on the extracted core and draws every PNG in doc/plots.
 It needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), which CI does not install,
 and KLayout's Python module for the layout plots.
@@ -206,7 +226,10 @@ esd_metal (benches/esd_metal.tcl) walks each block's drawn zap path from the bui
 KLayout's Python module (scripts/esd_metal.py and a walker a block). It prints each block's
 worst adiabatic rise of a metal line and quasi-static rise of a cut under the 2 kV waveform,
 the same at 4 kV, and the factor over the kit's DC limit (process specification, section
-2.15). It also sums each path's drawn resistance and compares it with the netlist.
+2.15), with the worst line and the worst cut of each block apart. It rates the rail clamp's
+path again at the power-up budget. It also sums each path's drawn resistance and compares it
+with the netlist. Before each walk it reads the pin shapes from the same GDS and stops if they
+differ from the exit the walk assumes.
 
 Magic gives each of the four devices round a waffle island half of the island's drain area, so
 the extracted drain junction is twice the drawn one. The clamp rows are judged on that netlist,
@@ -217,6 +240,6 @@ the drawn geometry.
 
 - doc/datasheet.md: figures at each corner with the run that made each.
 - doc/design_review.rst: findings of the design reviews and the test or run that covers each.
-- doc/runs/: recorded runs, among them "Release 1.1 runs" behind the figures above.
+- doc/runs/: recorded runs, among them "Release 1.3 runs" behind the figures above.
 - doc/failures/: design failures met, with cause and fix.
 - doc/plots/: main curves and the drawn blocks.

@@ -117,12 +117,48 @@ then applies a 2.44 GHz tone of -40 dBm available. Power is taken before the ton
 The tran deck runs on ngspice's KLU solver. With the default sparse solver the run at tt did
 not end within its 10 minutes on the extracted core.
 
+## Power-up
+
+A fast power-up fires the rail clamp like a zap. The clamp then holds for its hold time and
+lets go for good, because its trigger is blanked while the hold runs and for about a
+microsecond after it. The power-up benches switch a charged board onto the chip with no bulk
+capacitor (benches/board.inc, board_switched) and read the clamp over a 4 us window from 10 us
+after the ramp's end. Each figure is the worst of the bench's cases.
+
+| figure | limit | tt | slow | fast | netlist | run |
+|---|---|---|---|---|---|---|
+| rail clamp alone, 0.1, 2 and 10 ohm, ramps of 1 ns to 10 us: clamp current in the window (uA) | our row, at most 100 | 0.254 | 0.0009 | 15.08 | extracted | J |
+| the same, VDD's dip in the window (mV) | our row, at most 20 | 8e-7 | 3e-7 | 2e-5 | extracted | J |
+| the same, surge peak (mA) | none | 680 | 375 | 906 | extracted | J |
+| the same, integral of I squared (A2us) | our row, at most 2 | 0.634 | 0.0086 | 1.106 | extracted | J |
+| front end, 100 ns from 0.1 and 2 ohm: clamp current in the window (uA) | our row, at most 100 | 0.253 | 0.0008 | 15.07 | extracted | I |
+| the same, VDD's dip in the window (mV) | our row, at most 20 | 1e-7 | 3e-8 | 4e-6 | extracted | I |
+| the same, surge peak (mA) | none | 58.8 | 4.7 | 493 | extracted | I |
+| the same, integral of I squared (A2us) | our row, at most 2 | 7e-5 | 2e-7 | 0.224 | extracted | I |
+
+On Release 1.2 the same 100 ns ramp from 0.1 ohm refired the clamp every 1.01 us at 488 mA on
+average, and the rail clamp alone refired after every ramp of 100 ns or less (run V). No ramp of
+1 or 10 us fires the clamp. At the crossings of the specification's ranges (ff with wcs
+passives at 85 C and 1.32 or 1.0 V, ss with bcs passives at -20 C) every case meets the rows,
+and the largest integral of I squared is 1.647 A2us, on the rail clamp alone at ff with wcs
+passives, 1.32 V, 1 ns from 0.1 ohm (run S). `make powerup` runs all twelve cases on the whole
+front end; it was run at fast only, where eleven cases met the rows and the 10 ohm, 10 us case
+was not reached (run W).
+
+A stiff power-up draws up to about 0.9 A through the rail clamp for its hold time, about twelve
+times the 2 kV zap's integral of I squared (0.133 A2us). The hold can't be shortened, because
+the HBM decay needs it, so the rail path is rated at a power-up budget of 2 A2us: the power-up
+rows hold the benches to it, and esd_metal rates the rail clamp's drawn path at it
+(esd_metal_rise_powerup). The VDD and VSS straps of the level above must carry the same budget
+(see Integration).
+
 ## Protection
 
 The ESD benches stress the unpowered chip with 100 pF charged to 2 kV through 1500 ohm and
-8.9 uH (10 ns rise). They have no supply, RF or IREF source. The specification's zaps (RFIN
-against VSS) run 5 us, and the other modes 3 us, past the rail clamp's 2.2 us hold. All figures
-are at tt and extracted, from run I.
+8.9 uH (10 ns rise, 1.21 A into a short, the mild edge of the HBM standard). They have no
+supply, RF or IREF source. The specification's zaps (RFIN against VSS) run 5 us, and the other
+modes 3 us, past the rail clamp's 2.2 us hold. Every peak is taken from 1 ns on, and the first
+nanosecond is printed apart. All figures are at tt and extracted, from run I.
 
 | figure | limit | our target | 27 C | 85 C |
 |---|---|---|---|---|
@@ -144,6 +180,24 @@ are at tt and extracted, from run I.
 | VSSRF negative against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.44 | 1.14 | 0.34 | 0.34 |
 | RFIN positive against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 5.04, missed | 3.55 | 3.30 | 0.99 |
 | RFIN negative against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 3.57 | 1.68 | 0.97 | 2.16 |
+
+The harsh edge of the standard (2 ns rise, 1.48 A into a short) comes from 100 pF at 2 kV
+through 1311 ohm and 1.311 uH, which the bench hbm_calibration sizes by its own search and
+checks (1.480 A, 2.00 ns). RFIN against VSS, tt, 85 C, extracted, run I:
+
+| figure | limit | mild, +2 kV | harsh, +2 kV | mild, -2 kV | harsh, -2 kV |
+|---|---|---|---|---|---|
+| pad peak (V) | at most 5.0, our row at the harsh edge | 3.79 | 4.29 | 2.05 | 2.31 |
+| M1 gate-source (V) | our row, at most 4.0 at the harsh edge | 2.10 | 2.83 | 0.84 | 0.87 |
+| M1 gate-drain (V) | none | 2.10 | 2.83 | 0.64 | 0.71 |
+| cascode drain-source (V) | none | 1.43 | 2.05 | 0.15 | 0.17 |
+| clamp_n drain-source (V) | none | 3.43 | 3.84 | 0.97 | 0.97 |
+| clamp_p drain-source (V) | none | 0.99 | 1.00 | 1.69 | 1.86 |
+
+At the harsh edge the zap of RFIN against VSSRF reads 5.77 V at RFIN and 4.24 V on M1's
+gate-source, and clamp_p holds 4.01 V in the negative zap against VDD (record "Z5: zaps at the
+harsh edge of the HBM waveform", Release 1.2's rail clamp). No row reads those modes at the
+harsh edge, and they are listed.
 
 The positive zap of RFIN against VSSRF runs the whole positive pad path and then the VSSRF
 clamp's forward drop of about 1 V, and misses our 5.0 V by 41 mV (listed). The VSSRF clamp is
@@ -171,20 +225,64 @@ With every drawn path at the kit's high-end contact, via and sheet values, the p
 | VSSRF clamp drain path, band to the fingers | 108 | not run |
 | VSSRF clamp body tap path, tap row to the VSS band | 55 | not run |
 
-| block | worst segment | rise at 2 kV (K) | rise at 4 kV (K) | factor over the DC limit at 2 kV |
-|---|---|---|---|---|
-| clamp_n | Metal1 source lines, 0.52 um | 58.7 | 318 | 81 |
-| clamp_p | Metal1 source lines, 0.48 um | 54.5 | 289 | 79 |
-| rail_clamp | Metal1 finger columns | 5.4 | 22 | 19 |
-| vssrf_clamp | worst of its drain and tap paths | 22.1 | 99.2 | not printed here |
+| block | worst line | 2 kV (K) | 4 kV (K) | worst cut | 2 kV (K) | 4 kV (K) |
+|---|---|---|---|---|---|---|
+| clamp_n | Metal1 source lines, 0.52 um | 58.7 | 318.2 | drain contact, 13.3 mA | 57.7 | 230.7 |
+| clamp_p | Metal1 source lines, 0.48 um | 54.5 | 289.4 | drain contact, 10.1 mA | 33.1 | 132.4 |
+| rail_clamp | Metal1 drain columns, 0.26 um | 5.4 | 22.1 | Via2 on the drain | 0.1 | 0.3 |
+| vssrf_clamp | Metal1 drain columns, 0.26 um | 22.1 | 99.2 | Via2 on the drain | 8.2 | 32.8 |
 
-These come from esd_metal in run I. A metal line's rise is adiabatic, with its resistivity
+At the power-up budget of 2 A2us the rail clamp's worst line, its Metal1 drain columns, rises
+92.1 K (our row, at most 100 K). Every segment is taken adiabatic there, which errs high for a
+surge of a microsecond or two.
+
+These come from esd_metal in run I. Before it walks a block, esd_metal reads the pin shapes
+from the same GDS and stops if they differ from the exit its walk assumes: each pad clamp's rail
+pin on all four sides of its Metal5 ring and its PAD pin on the whole plate, and one pin on the
+whole of each TopMetal1 band of the rail clamp and the VSSRF clamp. A metal line's rise is adiabatic, with its resistivity
 rising at the kit's 3.53e-3/K. A contact or via sheds its heat into the metal above and below
 within a few ns, so its rise is taken as quasi-static at the peak current. The VSSRF clamp's
 figures are from the record "Y1: VSSRF clamp" on the same drawing. Our target is 100 K
 at 2 kV. The kit gives no pulse rating, and its DC limits (process specification, section 2.15)
-are printed as a factor only. At 4 kV the pad clamps' source lines and clamp_n's drain contacts
-exceed 100 K, which is no requirement of this IP.
+are printed as a factor only. At 4 kV the pad clamps' source lines and drain contacts exceed
+100 K, which is no requirement of this IP. A cut is held at ambient at both ends, which is
+optimistic for a contact on the device's own hot drain, and its height includes the metal
+below, which overstates a via's rise 1.6 to 1.9 times.
+
+## Integration
+
+The level above is not drawn, so each hand-off of the zap path to it is given here. The least
+width is the strap at which its metal rises 100 K in esd_metal's adiabatic model at the kit's
+typical sheet resistance, carrying its share of the zap (run T). The join is what the netlist's
+path resistance assumes and where the pins are drawn.
+
+| hand-off | metal | least width at 2 kV (um) | at 4 kV (um) | join | a feed from one end adds |
+|---|---|---|---|---|---|
+| bond pad to the clamp_n plate | TopMetal1 | 2.4 | 4.8 | one whole edge (17.78 um) | |
+| bond pad to the clamp_p plate | TopMetal1 | 2.4 | 4.8 | one whole edge (16.80 um) | |
+| VSS to the clamp_n ring, a strap on each side | Metal5 | 2.7 | 5.4 | all four sides | |
+| VSS bus up to the four straps of clamp_n | Metal5 | 10.7 | 21.5 | | |
+| VDD to the clamp_p ring, a strap on each side | Metal5 | 2.9 | 5.7 | all four sides | |
+| VDD bus up to the four straps of clamp_p | Metal5 | 10.7 | 21.5 | | |
+| VDD to the rail clamp band | TopMetal1 | 2.4, 9.3 at the power-up budget | 4.8 | along the band (207 um) | 79 mohm |
+| VSS to the rail clamp band | TopMetal1 | 2.4, 9.3 at the power-up budget | 4.8 | along the band (212 um) | 86 mohm |
+| VSSRF to the VSSRF clamp band | TopMetal1 | 2.4 | 4.8 | along the band (211 um) | 217 mohm |
+| VSS to the VSSRF clamp band | TopMetal1 | 2.4 | 4.8 | along the band (211 um) | 282 mohm |
+
+The pad wiring and the VDD and VSS buses between the pad clamps and the rail clamp (estimated at
+0.25, 0.25 and 0.3 ohm in the front end) set most of the positive zap's drop. esd_pos at tt,
+85 C with all three at the same value (run U, Release 1.2's rail clamp, whose esd_pos figures
+the present clamp repeats):
+
+| each (ohm) | sum (ohm) | pad peak, mild edge (V) | pad peak, harsh edge (V) |
+|---|---|---|---|
+| 0.1 | 0.30 | 3.07 | 3.40 |
+| 0.25 | 0.75 | 3.72 | 4.20 |
+| 0.5 | 1.50 | 4.79 | 5.52 |
+
+The pad peak rises 1.43 V per ohm of the sum at the mild edge and 1.76 V per ohm at the harsh
+edge. To keep the pad under 5.0 V the three together may total about 1.65 ohm at the mild edge
+and 1.20 ohm at the harsh edge.
 
 ### Capacitance and clamps
 
@@ -283,8 +381,10 @@ is no OpenROAD flow, no Icarus reset test and no planted logic fault, because ea
 a logic design to act on. The planted faults are three patches to circuits (rail_clamp_trigger,
 which must fail esd_positive; tank_capacitor_size, which the model does not follow, so it must
 fail model_agreement; bias_mirror_width, which the model follows, so it must fail model_gain
-on the model and gain on the transistors) and two to the layout (waffle_drain_row, caught by
-LVS of clamp_n, and half_drain_vias, which LVS passes and esd_path_resistance must catch).
+on the model and gain on the transistors) and three to the layout (waffle_drain_row, caught by
+LVS of clamp_n; half_drain_vias, which LVS passes and esd_path_resistance must catch; and
+clamp_n_source_mesh, clamp_n's source lines at 0.36 um, which LVS and esd_path_resistance pass
+and esd_metal_rise must catch).
 
 ## Unmet and open items
 
@@ -294,8 +394,11 @@ Every item below is listed in signoff/pending with its reason.
   junction, so the pad reads 283.7 fF against 250 fF. The drawn junction gives 241.0 fF.
 - esd_rfin_vssrf_pos: RFIN zapped +2 kV against VSSRF peaks at 5.04 V at 85 C against our
   5.0 V, because it stacks the positive pad path and the VSSRF clamp.
-- clamp_n_breakdown and clamp_p_breakdown: clamp_n holds 3.43 V and clamp_p 3.56 V from drain
-  to source at 85 C in the zaps named above, and PSP shows neither breakdown nor snapback.
+- clamp_n_breakdown and clamp_p_breakdown: clamp_n holds 3.43 V at the mild edge and 3.84 V at
+  the harsh edge, and clamp_p 3.56 V and 4.01 V, from drain to source at 85 C in the zaps named
+  above, and PSP shows neither breakdown nor snapback.
+- esd_rfin_vssrf_harsh: at the harsh edge RFIN against VSSRF reads 5.77 V at RFIN and 4.24 V on
+  M1's gate-source.
 - waffle_saving (stretch): -35.3% at tt, -14.1% with the drawn junction.
 - mu_rf_min and package_mu_rf_min: our own target of 1.05 is missed (1.003 from 100 MHz, 1.005
   to 1.034 above 1 GHz over the package cases).

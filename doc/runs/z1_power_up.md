@@ -114,6 +114,20 @@ core, 100 ns ramp, 2 ns step. It took 1166 s of CPU (about 440 s at fast, 360 s 
 345 s at slow), so the bench adds about 19.5 CPU-minutes to CI. With the 5 ns step of the first
 runs the same figures came to within 0.1% in 557 s.
 
+To keep CI's budget the front end's step was then set to 3 ns and the rail clamp alone's back to
+5 ns, each run on an otherwise idle machine with `-j 1 --samples 0`:
+
+| bench | step | tt and slow (CPU s) | fast (CPU s) | fast figures |
+|---|---|---|---|---|
+| powerup | 2 ns | | 416 | 15.066 uA, 493.33 mA, 0.2244 A2us |
+| powerup | 3 ns | 474 | 291 | 15.066 uA, 493.33 mA, 0.2243 A2us |
+| powerup | 4 ns | | 240 | 15.066 uA, 493.33 mA, 0.2243 A2us |
+| rail_clamp_powerup | 5 ns | 544 for all three corners | | 15.083 uA, 906.6 mA, 1.110 A2us |
+
+At 3 ns tt and slow read 0.253 and 0.00077 uA, 58.4 and 4.7 mA, as with 2 ns. The two benches
+add about 765 s and 544 s, 21.8 CPU-minutes in all, to CI. 3 ns keeps a margin to the 5 ns step
+that stopped two cases.
+
 | corner | source | clamp current 10 to 14 us after (uA) | VDD dip (mV) | settled VDD (V) | peak (mA) | I2t (A2us) |
 |---|---|---|---|---|---|---|
 | tt | 0.1 ohm | 0.253 | 4.2e-8 | 1.198 | 58.8 | 7.0e-5 |
