@@ -28,8 +28,8 @@ We mark every figure with the netlist that made it:
 - model: the Verilog-A model, fitted from block runs at the same corner.
 
 Each figure names its run. The runs of this datasheet are recorded in the run record
-"Release 1.2 runs", with their commands. The plots were drawn on the Release 1.1 core and are
-marked so; `make plots` needs gnuplot, which was not run for Release 1.2.
+"Release 1.3 runs", with their commands. The plots were drawn on the Release 1.1 core and are
+marked so; `make plots` needs gnuplot, which was not run for Releases 1.2 and 1.3.
 
 ## Ports
 
@@ -410,7 +410,7 @@ Every item below is listed in signoff/pending with its reason.
 
 ## Runs
 
-The commands are in the run record "Release 1.2 runs".
+The commands are in the run record "Release 1.3 runs".
 
 | run | what | netlist |
 |---|---|---|
@@ -419,3 +419,8 @@ The commands are in the run record "Release 1.2 runs".
 | K | `make x2`, the pad zaps with the kit's high-end path values, Release 1.1 | extracted |
 | L | `make x8`, the split of the waffle saving, Release 1.1 | extracted |
 | P | `make plots` (scripts/plots.sh) on the Release 1.1 core, which drew every plot | extracted |
+| S | `make z1_crossings`, the power-up benches at the crossings of the specification's ranges | extracted |
+| T | `tclsh scripts/z3_handoff.tcl -powerup_i2t 2e-6`, the hand-off widths from the built GDS | drawn metal, typical values |
+| U | `make z3`, esd_pos and esd_pos_harsh at tt, 85 C with the pad wiring and buses at 0.1, 0.25 and 0.5 ohm, Release 1.2's rail clamp | extracted |
+| V | the power-up benches on Release 1.2's rail clamp, before the fix | extracted |
+| W | `make powerup`, the power-up grid on the whole front end | extracted |
