@@ -25,9 +25,11 @@ xreplica_minus 0 0 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 * HBM capacitor's last charge.
 * reltol is 1e-3 to keep the extracted negative zap, which shares the setting, to a quarter of
 * its time at 1e-4, with the same pad peak.
-* The 1 Gohm shunt at every node carries the planted trigger fault through the rail clamp's late
-* turn-on, where ngspice otherwise stops with a timestep too small.
-.option reltol=1e-3 rshunt=1e9
+* The 1 Gohm shunt and KLU carry the planted trigger fault through the rail clamp's late
+* turn-on, where ngspice otherwise stops with a timestep too small. With the blanked trigger the
+* faulted run at 27 C still stopped at 0.91 us on the default solver; KLU ends it, and the good
+* design reads the same peaks to seven digits on both solvers.
+.option reltol=1e-3 rshunt=1e9 klu
 .tran 0.1n 5u 0 0.5n uic
 
 * PEAKS

@@ -64,3 +64,15 @@ Runs: `signoff run signoff/gimclamp.toml`, `signoff sim signoff/gimclamp.toml es
 --corner tt -j 4 --samples 0`, `signoff sim signoff/gimclamp.toml tran --corner tt -j 1
 --samples 0` (and `--corner slow`, `--corner fast` on KLU), and ngspice on copies of the
 written decks, with `rusage all` for the solver's times.
+
+## Release 1.3: the trigger fault stopped again
+
+- Failing case: CI's fault run of rail_clamp_trigger on the Release 1.3 rail clamp stopped with
+  "timestep too small" at 0.91 us (node charge) in esd_pos at 27 C, so signoff counted the fault
+  as not caught. The 85 C run ended at 9.03 V.
+- Cause: the faulted clamp still turns on late with a regenerative snap, and the blanking
+  devices changed the extracted cell, so the default sparse solver lost the step again.
+- Fix: esd_pos sets `.option klu` beside the 1 Gohm shunt. On copies of CI's decks the faulted
+  run at 27 C ended at 9.256 V, and the good design read 3.524558 and 3.789389 V at 27 and
+  85 C on KLU, the same seven digits as on the default solver, in about the same time (5 min
+  each). gmin=1e-10 with KLU changed nothing.
