@@ -142,8 +142,9 @@ average, and the rail clamp alone refired after every ramp of 100 ns or less (ru
 passives at 85 C and 1.32 or 1.0 V, ss with bcs passives at -20 C) every case meets the rows,
 and the largest integral of I squared is 1.647 A2us, on the rail clamp alone at ff with wcs
 passives, 1.32 V, 1 ns from 0.1 ohm (run S). `make powerup` runs all twelve cases on the whole
-front end; it was run at fast only, where eleven cases met the rows and the 10 ohm, 10 us case
-was not reached (run W).
+front end at every corner. 35 of the 36 cases ended and met the rows. At fast the case of
+0.1 ohm with a 1 ns ramp stopped with "timestep too small" at the clamp's release on the deck's
+3 ns step, and ended when run alone at 2 ns (15.07 uA, 0.288 A2us, run W); it is listed.
 
 A stiff power-up draws up to about 0.9 A through the rail clamp for its hold time, about twelve
 times the 2 kV zap's integral of I squared (0.133 A2us). The hold can't be shortened, because

@@ -187,33 +187,27 @@ clamp once at ff from either source and not at all at ss with bcs passives.
 
 `make powerup` runs all twelve cases on the whole front end at tt, slow and fast, as the bench
 powerup_grid of scripts/recorded_runs.toml with `--at grid=1`, because twelve cases take longer
-than the 20 minutes that CI allows the powerup bench.
+than the 20 minutes that CI allows the powerup bench. It was run on commit a87495b, with the
+deck's 3 ns step, as `signoff sim scripts/recorded_runs.toml powerup_grid --corner tt,slow,fast
+--at grid=1 --samples 0 -j 3`, extracted core, beside a CI run: 88.9 CPU-minutes for the three
+corners. 35 of the 36 cases ran to the end of their window. At fast the case of 0.1 ohm with a
+1 ns ramp stopped with "timestep too small" at 1.186 us (node xsupply.supply_wire, the VDD
+bond), at the clamp's release, so the run printed no figure at fast. That case was run again
+alone in ngspice from the same deck with its lists cut to it and a 2 ns step, and ended.
 
-Only the fast corner was run, before the step was held to 2 ns:
-`signoff sim signoff/gimclamp.toml powerup --corner fast --at grid=1 --samples 0 -j 1`, extracted
-core. signoff stopped it at its 20 minute limit, after eleven cases. One case, 2 ohm with a 1 ns
-ramp, had stopped with "timestep too small" at 0.458 us, during the hold. It was run again
-alone in ngspice from the deck of the 2 ns CI run at fast, with its case lists cut to that
-case.
+| corner | worst clamp current 10 to 14 us after (uA) | worst VDD dip (mV) | largest peak (mA) | largest I2t (A2us) | case of the largest I2t |
+|---|---|---|---|---|---|
+| tt | 0.2531 | 3.9e-7 | 406.2 | 0.105 | 0.1 ohm, 1 ns |
+| slow | 0.00085 | 2.5e-7 | 250.0 | 0.0043 | 0.1 ohm, 1 ns |
+| fast, 11 cases at 3 ns | 15.07 | 1.4e-5 | 231.7 | 0.066 | 2 ohm, 100 ns |
+| fast, 0.1 ohm and 1 ns alone at 2 ns | 15.07 | 8.6e-7 | 493.6 | 0.288 | |
 
-| source | ramp | clamp current 10 to 14 us after (uA) | VDD dip (mV) | settled VDD (V) | peak (mA) | I2t (A2us) |
-|---|---|---|---|---|---|---|
-| 0.1 ohm | 1 ns | 15.07 | 8.6e-7 | 1.318 | 493.6 | 0.289 |
-| 0.1 ohm | 100 ns | 15.07 | 7.4e-7 | 1.318 | 493.3 | 0.224 |
-| 0.1 ohm | 1 us | 15.06 | 1.5e-8 | 1.318 | 0.156 | 5.7e-9 |
-| 0.1 ohm | 10 us | 15.06 | 1.3e-9 | 1.318 | 0.039 | 5.5e-9 |
-| 2 ohm | 1 ns, 2 ns step, run alone | 14.99 | 2.3e-6 | 1.309 | 231.7 | 0.024 |
-| 2 ohm | 100 ns | 14.99 | 3.6e-6 | 1.309 | 228.9 | 0.066 |
-| 2 ohm | 1 us | 14.99 | 3.5e-8 | 1.309 | 0.156 | 5.6e-9 |
-| 2 ohm | 10 us | 14.99 | 6.1e-9 | 1.309 | 0.039 | 5.4e-9 |
-| 10 ohm | 1 ns | 14.68 | 1.4e-5 | 1.272 | 76.0 | 3.4e-4 |
-| 10 ohm | 100 ns | 14.68 | 1.2e-5 | 1.272 | 22.2 | 1.6e-5 |
-| 10 ohm | 1 us | 14.68 | 1.7e-7 | 1.272 | 0.153 | 5.5e-9 |
-| 10 ohm | 10 us | not run (time limit) | | | | |
-
-The estimated VDD and VSS buses of the front end (0.25 and 0.3 ohm) lie in series with the
+No case refires, and every case that ended meets the power-up rows. The ramps of 1 and 10 us
+draw at most 0.16 mA. The fast case of 0.1 ohm and 100 ns reads 493.3 mA and 0.224 A2us, as in
+CI. The estimated VDD and VSS buses of the front end (0.25 and 0.3 ohm) lie in series with the
 clamp, so its surge is lower than on the rail clamp alone (493 against 907 mA from 0.1 ohm).
-No case refires.
+The stop at 3 ns comes at the release of a 0.5 A clamp through a 1 nH bond. The whole grid
+was not run again at 2 ns, and it stays listed in signoff/pending.
 
 ## Not run
 
@@ -221,7 +215,6 @@ No case refires.
   one bench at a time, as listed above.
 - `signoff run signoff/gimclamp.toml --only faults`. The trigger fault was checked with
   `signoff sim` of esd_pos on a patched copy (record of the rail clamp hold, V3).
-- `make powerup` at tt and slow, and the case of 10 ohm with a 10 us ramp at fast.
 - After the decap moved into its own block, the model bench and sparam ran at tt (model gain
   error 0.060 dB, model gain 15.77 dB, mu 1.002, as in Release 1.2), and esd_pos,
   esd_vdd_vss_pos, esd_vdd_vss_neg, ramp and powerup ran as listed. noise, tran, package,
