@@ -73,6 +73,6 @@ written decks, with `rusage all` for the solver's times.
 - Cause: the faulted clamp still turns on late with a regenerative snap, and the blanking
   devices changed the extracted cell, so the default sparse solver lost the step again.
 - Fix: esd_pos sets `.option klu` beside the 1 Gohm shunt. On copies of CI's decks the faulted
-  run at 27 C ended at 9.256 V, and the good design read 3.524558 and 3.789389 V at 27 and
+  runs ended at 9.256 V (27 C) and 9.032 V (85 C), and the good design read 3.524558 and 3.789389 V at 27 and
   85 C on KLU, the same seven digits as on the default solver, in about the same time (5 min
   each). gmin=1e-10 with KLU changed nothing.
