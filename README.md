@@ -88,7 +88,7 @@ has the corners.
 | figure | limit | value |
 |---|---|---|
 | gain, EMF to replica gate less 6 dB, worst in band | at least 10 dB | 15.52 dB (13.91 dB at fast) |
-| gain over 30 mismatch samples at slow | at least 10 dB | 13.73 to 14.25 dB |
+| gain over 30 mismatch samples at slow | at least 10 dB | 13.76 to 14.30 dB |
 | noise figure, worst in band | at most 4.0 dB | 1.63 dB |
 | S11, worst in band | at most -10 dB | -12.50 dB |
 | stability mu, 10 MHz to 20 GHz, stated package | at least 1 | 1.002 |
@@ -99,7 +99,7 @@ has the corners.
 | pad clamp capacitance at 2.44 GHz | at most 250 fF | 283.7 fF on signoff's netlist, missed ('tool:' row); 241.0 fF with the drawn drain junction, our stand-in row |
 | pad peak, +2 kV HBM, 27 and 85 C | at most 5.0 V | 3.52 V, 3.79 V |
 | pad peak, -2 kV HBM, 27 and 85 C | at most 5.0 V | 1.93 V, 2.05 V |
-| rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 15.05 uA |
+| rail clamp current 10 us after a 1 us ramp, fast | at most 100 uA | 15.06 uA |
 | worst zap path rise at 2 kV, any segment of clamp_n, clamp_p, rail_clamp and vssrf_clamp | our row, at most 100 K | 58.7 K |
 | zap path resistance in the netlist against the drawing | our row, within 10% | 0.31% |
 | model gain against the transistors, worst corner | at most 0.5 dB | 0.079 dB (slow) |
@@ -125,7 +125,7 @@ stressed pin at tt and 85 C, and the VSSRF zaps hold M1's gate-source at most ou
 | RFIN negative against VDD, VSS floating (esd_rfin_vdd_neg) | 3.93 V | 0.85 V |
 | VDD positive against VSS, RFIN floating (esd_vdd_vss_pos) | 1.87 V | 0.22 V |
 | VDD negative against VSS, RFIN floating (esd_vdd_vss_neg) | 1.70 V | 0.41 V |
-| VSSRF positive against VSS (esd_vssrf_vss_pos) | 1.51 V | 0.66 V |
+| VSSRF positive against VSS (esd_vssrf_vss_pos) | 1.51 V | 0.65 V |
 | VSSRF negative against VSS (esd_vssrf_vss_neg) | 1.44 V | 1.14 V |
 | RFIN positive against VSSRF, VDD and VSS floating (esd_rfin_vssrf_pos) | 5.04 V, missed | 3.55 V |
 | RFIN negative against VSSRF, VDD and VSS floating (esd_rfin_vssrf_neg) | 3.57 V | 1.68 V |

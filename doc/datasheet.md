@@ -71,8 +71,8 @@ replica's gate, less 6 dB. The noise figure refers the source to 290 K at every 
 | figure | limit | our target | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|---|
 | gain (dB) | at least 10 | 14 | 15.52 | 14.01 | 13.91 | extracted | I |
-| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 13.73 to 14.25 | | extracted | I |
-| S11 (dB) | -10 at tt, -8 | | -12.50 | -13.97 | -10.63 | extracted | I |
+| gain, 30 mismatch samples (dB) | at least 10 | 14 | | 13.76 to 14.30 | | extracted | I |
+| S11 (dB) | -10 at tt, -8 | | -12.50 | -13.96 | -10.63 | extracted | I |
 | mu, 10 MHz to 20 GHz | at least 1 | | 1.002 | 1.002 | 1.002 | extracted | I |
 | least mu over the package cases | our row, at least 1 | | 1.002 | 1.002 | 1.002 | extracted | I |
 | least mu above 1 GHz over the package cases | stretch | 1.05 | 1.017 | 1.034 | 1.005 | extracted | I |
@@ -112,7 +112,7 @@ then applies a 2.44 GHz tone of -40 dBm available. Power is taken before the ton
 |---|---|---|---|---|---|---|
 | transient gain at -40 dBm (dB) | at least 10 | 15.70 | 14.84 | 14.41 | extracted | I |
 | supply power (mW) | 7.5 at tt | 5.50 | 4.50 | 6.26 | extracted | I |
-| rail clamp peak current during power-up (mA) | none | 0.026 | 0.028 | 0.155 | extracted | I |
+| rail clamp peak current during power-up (mA) | none | 0.026 | 0.027 | 0.154 | extracted | I |
 
 The tran deck runs on ngspice's KLU solver. With the default sparse solver the run at tt did
 not end within its 10 minutes on the extracted core.
@@ -165,20 +165,20 @@ nanosecond is printed apart. All figures are at tt and extracted, from run I.
 |---|---|---|---|---|
 | pad peak, +2 kV (V) | at most 5.0 | 4.5 | 3.52 | 3.79 |
 | pad peak, -2 kV (V) | at most 5.0 | 4.5 | 1.93 | 2.05 |
-| M1 gate-source peak, +2 kV (V) | none | 4.0 | 2.04 | 2.10 |
-| M1 gate-source peak, -2 kV (V) | none | 4.0 | 0.90 | 0.84 |
+| M1 gate-source peak, both windows, +2 kV (V) | none | 4.0 | 2.04 | 2.10 |
+| M1 gate-source peak, both windows, -2 kV (V) | none | 4.0 | 0.90 | 0.84 |
 | clamp_n drain-source peak, +2 kV (V) | none | | 3.22 | 3.43 |
 | VDD peak, +2 kV (V) | none | | 1.71 | 1.86 |
 | VDD from 300 ns on, +2 kV (V) | none | 1.32 | 0.75 | 0.75 |
 
-| zap at 85 C, 2 kV | own row | stressed pin (V) | M1 gate-source (V) | clamp_n (V) | clamp_p (V) |
+| zap at 85 C, 2 kV | own row | stressed pin (V) | M1 gate-source, both windows (V) | clamp_n (V) | clamp_p (V) |
 |---|---|---|---|---|---|
 | RFIN positive against VDD, VSS floating | at most 5.0 | 1.93 | 0.87 | 1.54 | 0.99 |
 | RFIN negative against VDD, VSS floating | at most 5.0 | 3.93 | 0.85 | 0.97 | 3.56 |
 | VDD positive against VSS, RFIN floating | at most 5.0 | 1.87 | 0.22 | 0.25 | 1.70 |
 | VDD negative against VSS, RFIN floating | at most 5.0 | 1.70 | 0.41 | 0.82 | 0.85 |
-| VSSRF positive against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.51 | 0.66 | 0.76 | 0.39 |
-| VSSRF negative against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.44 | 1.14 | 0.34 | 0.34 |
+| VSSRF positive against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.51 | 0.65 | 0.76 | 0.28 |
+| VSSRF negative against VSS, RFIN and VDD floating | at most 5.0, M1 at most 4.0 | 1.44 | 1.14 | 0.24 | 0.33 |
 | RFIN positive against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 5.04, missed | 3.55 | 3.30 | 0.99 |
 | RFIN negative against VSSRF, VDD and VSS floating | at most 5.0, M1 at most 4.0 | 3.57 | 1.68 | 0.97 | 2.16 |
 
@@ -189,11 +189,11 @@ checks (1.480 A, 2.00 ns). RFIN against VSS, tt, 85 C, extracted, run I:
 | figure | limit | mild, +2 kV | harsh, +2 kV | mild, -2 kV | harsh, -2 kV |
 |---|---|---|---|---|---|
 | pad peak (V) | at most 5.0, our row at the harsh edge | 3.79 | 4.29 | 2.05 | 2.31 |
-| M1 gate-source (V) | our row, at most 4.0 at the harsh edge | 2.10 | 2.83 | 0.84 | 0.87 |
+| M1 gate-source, both windows (V) | our row, at most 4.0 at the harsh edge | 2.10 | 2.83 | 0.84 | 0.87 |
 | M1 gate-drain (V) | none | 2.10 | 2.83 | 0.64 | 0.71 |
 | cascode drain-source (V) | none | 1.43 | 2.05 | 0.15 | 0.17 |
 | clamp_n drain-source (V) | none | 3.43 | 3.84 | 0.97 | 0.97 |
-| clamp_p drain-source (V) | none | 0.99 | 1.00 | 1.69 | 1.86 |
+| clamp_p drain-source (V) | none | 0.99 | 1.00 | 1.68 | 1.85 |
 
 At the harsh edge the zap of RFIN against VSSRF reads 5.77 V at RFIN and 4.24 V on M1's
 gate-source, and clamp_p holds 4.01 V in the negative zap against VDD (record "Z5: zaps at the
@@ -293,8 +293,8 @@ and 1.20 ohm at the harsh edge.
 | the same with the drawn drain junction (fF) | our row, at most 250 | 241.0 | | | extracted, drawn junction | I |
 | waffle saving against a stripe clamp (%) | stretch, at least 20 at tt | -35.3 | | | extracted, missed | I |
 | stripe clamp alone (fF) | own row, at most 250 | 103.5 | 104.0 | 105.1 | extracted | J |
-| rail clamp current 10 us after a 1 us ramp (uA) | at most 100 at fast | | | 15.05 | extracted | I |
-| rail clamp surge during a 1 us ramp (mA) | none | | | 0.146 | extracted | I |
+| rail clamp current 10 us after a 1 us ramp (uA) | at most 100 at fast | | | 15.06 | extracted | I |
+| rail clamp surge during a 1 us ramp (mA) | none | | | 0.145 | extracted | I |
 | clamp_n forward drop at 1.33 A (V) | own row, at most 1.4 | 1.03 | 1.07 | 0.97 | extracted | J |
 | clamp_p forward drop at 1.33 A (V) | own row, at most 1.4 | 1.04 | 1.06 | 0.99 | extracted | J |
 | rail clamp voltage at 1.33 A (V) | own row, at most 1.6 | 1.05 | 1.12 | 0.99 | extracted | J |
