@@ -169,8 +169,10 @@ make test        # CI's command: the Tcl tests, make layout, signoff run on ever
 ```
 
 `make` prints every bench's table whatever its rows read, and fails only when a bench can't
-run. On a fresh clone it took 4509 s with JOBS=3 on 8 cores while a CI run shared the machine
-(run record "Release 1.2 runs", run M), so it is shorter on an idle machine.
+run. On a fresh clone of Release 1.2 it took 4509 s with JOBS=3 on 8 cores while a CI run
+shared the machine (run record "Release 1.2 runs", run M). It was not timed on Release 1.3,
+which adds the power-up and harsh-edge benches. `make test` took 2065 s on 8 cores and 171.8
+CPU-minutes (run record "Release 1.3 runs").
 
 `make layout` must run once before any `signoff sim`, because the benches simulate the drawn
 blocks from build/gds. On a fresh machine, `bash .ci/run` installs what is missing and then

@@ -15,7 +15,28 @@ drawing.
 | V | the power-up benches on Release 1.2's rail clamp (record "Z1: power-up of the rail clamp") | 157d57e with the new benches | extracted |
 | W | `signoff sim scripts/recorded_runs.toml powerup_grid --corner tt,slow,fast --at grid=1 --samples 0 -j 3`, the bench of `make powerup` | a87495b | extracted |
 
-@SUMMARY@
+Run I ended SIGNOFF OPEN for gimclamp. 40 of its 42 rows passed; the two misses,
+clamp_capacitance (the 'tool:' row) and our own esd_rfin_vssrf_pos (5.04 V), stand in
+signoff/pending. Every block configuration ended SIGNOFF PASS with no DRC error and an LVS
+match. All six planted faults of gimclamp.toml were caught (rail_clamp_trigger,
+tank_capacitor_size, half_drain_vias, clamp_n_source_mesh, and bias_mirror_width on model_gain
+and on gain), and waffle_drain_row in clamp_n's configuration. It printed 188 tcltests passed
+and none failed. `make test` took 2065 s on 8 cores with nothing else running, with 171.8
+CPU-minutes of user time; Release 1.2's run took 162.5 CPU-minutes beside a `make` run, so the
+two are not strictly comparable.
+
+An earlier CI run on a87495b ended SIGNOFF FAIL: the rail_clamp_trigger fault's esd_pos run at
+27 C stopped with "timestep too small" at 0.91 us, so the fault counted as not caught (failure
+note "Benches too slow with every block extracted"). esd_pos now runs on KLU, and every figure
+of run I equals that earlier run's to the last printed digit.
+
+In the fault runs of run I clamp_n_source_mesh read 135.1 K on esd_metal_rise with the path
+resistance at 3.85%, and half_drain_vias read 15.83% with the rise at 58.7 K.
+
+CPU time of the benches added in this release, on an idle machine with `-j 1` (record "Z1:
+power-up of the rail clamp" and record "Z5: zaps at the harsh edge of the HBM waveform"):
+powerup 765 s for three corners, rail_clamp_powerup 544 s, esd_pos_harsh and esd_neg_harsh
+about 226 s each, hbm_calibration under 3 s.
 
 ## Run I
 
