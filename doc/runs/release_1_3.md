@@ -10,7 +10,7 @@ drawing.
 | I | `bash .ci/run` in a clean clone with CI=true, an empty HOME and a bare environment, which runs `make test`: the tcltests, `make layout`, and `signoff run` on every configuration | 5b4fc98 | extracted, and the model against it |
 | J | the block configurations' `signoff run` inside run I | 5b4fc98 | extracted |
 | S | `make z1_crossings` and hand edits of the decks it names (record "Z1: power-up of the rail clamp") | 5a0d6a1 and later | extracted |
-| T | `tclsh scripts/z3_handoff.tcl -powerup_i2t 2e-6` (record "Z3: hand-offs to the level above") | wip of Release 1.3 | drawn metal, typical values |
+| T | `tclsh scripts/z3_handoff.tcl -powerup_i2t 2e-6` (record "Z3: hand-offs to the level above") | 684220f, before the merge of the rail clamp | drawn metal, typical values |
 | U | `make z3` in its first form and `tclsh scripts/z3_bus_budget.tcl esd_pos_harsh` (record "Z3: bus resistance budget of the positive zap") | 8258819, f8c7bf2 | extracted, Release 1.2's rail clamp |
 | V | the power-up benches on Release 1.2's rail clamp (record "Z1: power-up of the rail clamp") | 157d57e with the new benches | extracted |
 | W | `signoff sim scripts/recorded_runs.toml powerup_grid --corner tt,slow,fast --at grid=1 --samples 0 -j 3`, the bench of `make powerup` | a87495b | extracted |
