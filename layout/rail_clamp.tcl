@@ -74,6 +74,23 @@ proc rail_rppd {name x y l} {
     device rppd $name $x $y w 0.5 l $l bar 0 guard 0
 }
 
+# Serpentine of equal rppd segments at a 2 um pitch, joined by Metal2 at alternate ends, so
+# both ends of the chain lie at the bottom when the count is even.
+proc rail_rppd_chain {name x0 y count l} {
+    for {set segment 0} {$segment < $count} {incr segment} {
+        set x [expr {$x0 + 2.0 * $segment}]
+        rail_rppd ${name}_$segment $x $y $l
+        if {$segment < $count - 1} {
+            if {$segment % 2 == 0} {
+                set y_pad [expr {$y + $l + 0.485}]
+            } else {
+                set y_pad [expr {$y + 0.005}]
+            }
+            rect metal2 [expr {$x + 0.07}] $y_pad [expr {$x + 2.43}] [expr {$y_pad + 0.37}]
+        }
+    }
+}
+
 proc rail_rppd_pad {x y_pad} {
     rect metal2 $x $y_pad [expr {$x + 0.5}] [expr {$y_pad + 0.37}]
     rect via2 [expr {$x + 0.07}] $y_pad [expr {$x + 0.43}] [expr {$y_pad + 0.37}]
@@ -195,18 +212,7 @@ proc draw_rail_clamp {} {
     rail_rppd_pad 114.0 [expr {$res_y + 0.005}]
     rail_riser 114.0 [expr {$res_y + 0.19}] $vdd_track
 
-    for {set segment 0} {$segment < 8} {incr segment} {
-        set x [expr {118.0 + 2.0 * $segment}]
-        rail_rppd hold_$segment $x $res_y 100
-        if {$segment < 7} {
-            if {$segment % 2 == 0} {
-                set y_pad [expr {$res_y + 100.485}]
-            } else {
-                set y_pad [expr {$res_y + 0.005}]
-            }
-            rect metal2 [expr {$x + 0.07}] $y_pad [expr {$x + 2.43}] [expr {$y_pad + 0.37}]
-        }
-    }
+    rail_rppd_chain hold 118.0 $res_y 8 100
     rail_rppd_pad 118.0 [expr {$res_y + 0.005}]
     rail_riser 118.0 [expr {$res_y + 0.19}] $hold_track
     rail_rppd_pad 132.0 [expr {$res_y + 0.005}]
@@ -222,18 +228,7 @@ proc draw_rail_clamp {} {
     rail_riser 54.0 [expr {$res_y + 0.19}] $blank_track
 
     # Blanking resistor as six segments of 100 um, from VDD at the first to blank_n at the last
-    for {set segment 0} {$segment < 6} {incr segment} {
-        set x [expr {60.0 + 2.0 * $segment}]
-        rail_rppd blank_$segment $x $res_y 100
-        if {$segment < 5} {
-            if {$segment % 2 == 0} {
-                set y_pad [expr {$res_y + 100.485}]
-            } else {
-                set y_pad [expr {$res_y + 0.005}]
-            }
-            rect metal2 [expr {$x + 0.07}] $y_pad [expr {$x + 2.43}] [expr {$y_pad + 0.37}]
-        }
-    }
+    rail_rppd_chain blank 60.0 $res_y 6 100
     rail_rppd_pad 60.0 [expr {$res_y + 0.005}]
     rail_riser 60.0 [expr {$res_y + 0.19}] $vdd_track
     rail_rppd_pad 70.0 [expr {$res_y + 0.005}]

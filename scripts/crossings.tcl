@@ -73,12 +73,8 @@ proc swapped_run {bench corner temp from to} {
     set handle [open [file join $folder run.sp] r]
     set deck [read $handle]
     close $handle
-    set count 0
-    foreach section {res cap} {
-        incr count [regsub -all "(cornerRES|cornerCAP)\\.lib ${section}_$from" $deck "\\1.lib ${section}_$to" deck]
-    }
-    if {$count != 2} {
-        puts stderr "crossings: $folder/run.sp has no res_$from and cap_$from sections to swap"
+    if {[catch {swap_passives $deck $from $to} deck]} {
+        puts stderr "crossings: $folder/run.sp: $deck"
         exit 1
     }
     set handle [open [file join $folder run.sp] w]

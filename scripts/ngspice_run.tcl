@@ -14,3 +14,16 @@ proc ngspice_run {who folder} {
     }
     return $log
 }
+
+# Moves the kit's resistor and capacitor sections of a deck from one extreme to the other and
+# returns the deck. A deck without both sections at the from extreme is an error.
+proc swap_passives {deck from to} {
+    set count 0
+    foreach section {res cap} {
+        incr count [regsub -all "(cornerRES|cornerCAP)\\.lib ${section}_$from" $deck "\\1.lib ${section}_$to" deck]
+    }
+    if {$count != 2} {
+        error "no res_$from and cap_$from sections to swap"
+    }
+    return $deck
+}

@@ -4,6 +4,7 @@
 set root [file normalize [pwd]]
 source [file join $root tcl esd_metal.tcl]
 source [file join $root tcl textfile.tcl]
+source [file join $root tcl project_copy.tcl]
 
 set benches {esd_pos esd_neg}
 set temperature 85
@@ -19,13 +20,7 @@ set high [esd_metal::paths $segments max]
 
 # PROJECT COPY
 set copy [file join $root build x2_max_resistance]
-file delete -force $copy
-file mkdir $copy
-foreach item {benches spice signoff tcl model scripts Makefile} {
-    file copy [file join $root $item] [file join $copy $item]
-}
-file mkdir [file join $copy build]
-file copy [file join $root build gds] [file join $copy build gds]
+copy_project $root $copy
 
 foreach netlist $netlists {
     set path [file join $copy $netlist]

@@ -72,14 +72,14 @@ foreach bench $benches {
         set handle [open [file join $folder run.sp] r]
         set deck [read $handle]
         close $handle
-        set count 0
-        foreach section {res cap} {
-            incr count [regsub -all "(cornerRES|cornerCAP)\\.lib ${section}_$from" $deck "\\1.lib ${section}_$to" deck]
+        if {[catch {swap_passives $deck $from $to} deck]} {
+            puts stderr "z1_crossings: $folder/run.sp: $deck"
+            exit 1
         }
         # signoff sets vdd twice, at the top and after the bench, so every such line is changed.
         set supplies [regsub -all -line {^\.param vdd=\S+$} $deck ".param vdd=$vdd" deck]
-        if {$count != 2 || $supplies == 0} {
-            puts stderr "z1_crossings: $folder/run.sp lacks the res_$from, cap_$from or vdd lines"
+        if {$supplies == 0} {
+            puts stderr "z1_crossings: $folder/run.sp lacks the vdd lines"
             exit 1
         }
         set handle [open [file join $folder run.sp] w]

@@ -4,6 +4,7 @@
 # The benches are given as arguments, esd_pos and esd_pos_harsh by default.
 set root [file normalize [pwd]]
 source [file join $root tcl textfile.tcl]
+source [file join $root tcl project_copy.tcl]
 source [file join $root tcl bus_budget.tcl]
 
 set benches [expr {$argc > 0 ? $argv : {esd_pos esd_pos_harsh}}]
@@ -26,13 +27,7 @@ foreach bench $benches {
 
         # PROJECT COPY
         set copy [file join $root build z3_bus_budget $bench r$resistance]
-        file delete -force $copy
-        file mkdir $copy
-        foreach item {benches spice signoff tcl model scripts Makefile} {
-            file copy [file join $root $item] [file join $copy $item]
-        }
-        file mkdir [file join $copy build]
-        file copy [file join $root build gds] [file join $copy build gds]
+        copy_project $root $copy
 
         foreach {netlist name} $buses {
             set path [file join $copy $netlist]

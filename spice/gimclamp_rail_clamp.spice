@@ -2,7 +2,8 @@
 
 * TRIGGER
 * A short time constant fires on the zap's edge but lags a 1 us supply ramp by only 60 mV,
-* so power-up and supply steps leave the clamp off.
+* so the 1 us and 10 us ramps and a 100 mV supply step leave the clamp off. A ramp of 100 ns or
+* less can fire it once, like a zap.
 xr VDD trigger VSS rppd w=0.5u l=100u b=0     ; 200 squares, about 50 kohm
 xc trigger VSS cap_cmim w=25u l=25u           ; 625 um2, about 0.94 pF, 50 ns with the gate load
 
