@@ -28,8 +28,7 @@ set i2t_a2us = 0
 * CASES
 * Each case reads the clamp current and VDD from 10 us after the ramp's end for 4 us. A case
 * that stops before the window's end is reported, and then no figure is printed. A 5 ns step
-* runs every case of the rail clamp alone, and 2 ns reads the same figures within 0.5% at
-* two and a half times the CPU time.
+* runs every case of the rail clamp alone and reads the figures of a 2 ns step within 0.5%.
 foreach source $sources
   foreach ramp $ramps
     alter @r.xsupply.rsource[resistance] = $source

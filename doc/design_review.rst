@@ -423,7 +423,8 @@ of them on the design of Release 1.2.
      - rail_clamp_powerup (rail clamp alone, 0.1, 2 and 10 ohm, 1 ns to 10 us) and powerup
        (front end, 100 ns from 0.1 and 2 ohm), at tt, slow and fast, with rows of our own on the
        window current, the VDD dip and the integral of I squared (record "Z1: power-up of the
-       rail clamp"). The zap rows, rail_clamp_step and ramp hold.
+       rail clamp"). The zap rows and the ramp row hold, and rail_clamp_step reads 51 to 66 uA
+       at its 100 mV step with no firing.
    * - Q1
      - A power-up grid on the whole front end would have doubled CI.
      - high
