@@ -30,6 +30,11 @@ An earlier CI run on a87495b ended SIGNOFF FAIL: the rail_clamp_trigger fault's 
 note "Benches too slow with every block extracted"). esd_pos now runs on KLU, and every figure
 of run I equals that earlier run's to the last printed digit.
 
+A third CI run on d1d9782, after the rail clamp's two rppd serpentines became one proc (same
+geometry on every layer of the built GDS) and two script blocks became shared procs, reported
+every block configuration SIGNOFF PASS and 40 of gimclamp's 42 rows met, as in run I; its fault
+runs had not ended when this record was written.
+
 In the fault runs of run I clamp_n_source_mesh read 135.1 K on esd_metal_rise with the path
 resistance at 3.85%, and half_drain_vias read 15.83% with the rise at 58.7 K.
 
