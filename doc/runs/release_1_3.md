@@ -31,9 +31,10 @@ note "Benches too slow with every block extracted"). esd_pos now runs on KLU, an
 of run I equals that earlier run's to the last printed digit.
 
 A third CI run on d1d9782, after the rail clamp's two rppd serpentines became one proc (same
-geometry on every layer of the built GDS) and two script blocks became shared procs, reported
-every block configuration SIGNOFF PASS and 40 of gimclamp's 42 rows met, as in run I; its fault
-runs had not ended when this record was written.
+geometry on every layer of the built GDS) and two script blocks became shared procs, exited 0
+with SIGNOFF OPEN, every block configuration SIGNOFF PASS, the same 40 of 42 rows and the same
+figures as run I, and all six faults caught. `make test` took 2227 s on 8 cores and 185.7
+CPU-minutes.
 
 In the fault runs of run I clamp_n_source_mesh read 135.1 K on esd_metal_rise with the path
 resistance at 3.85%, and half_drain_vias read 15.83% with the rise at 58.7 K.
